@@ -1,0 +1,87 @@
+Khaviq macro wake-up and code steps
+.include ../spice/khaviq_dac.spice
+.param vdd=1.8
+.param tck=250n
+.param twake=3u
+.param tfirst=19.125u
+.param tstep=4.5u
+.param tstop={tfirst + 7*tstep}
+
+* Supplies and reference
+vdda vdda 0 {vdd}
+vccd vccd 0 {vdd}
+iref 0 irefsrc 1u
+rsource irefsrc 0 100meg
+viref irefsrc iref 0
+
+* Clock, power-down and code through their source impedance
+vclock clocksrc 0 pulse(0 {vdd} 0 2n 2n {tck/2 - 2n} {tck})
+rclock clocksrc clk 200
+vpd pdsrc 0 pwl(0 {vdd} {twake} {vdd} {twake + 2n} 0)
+rpd pdsrc pd 200
+
+* Code bits: 255 at wake-up, then 0 1 127 128 170 85 255
+.subckt codebit out b0=1 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=1
+vbit src 0 pwl(0 {b0*vdd} {tfirst} {b0*vdd} {tfirst + 2n} {b1*vdd}
++ {tfirst + tstep} {b1*vdd} {tfirst + tstep + 2n} {b2*vdd}
++ {tfirst + 2*tstep} {b2*vdd} {tfirst + 2*tstep + 2n} {b3*vdd}
++ {tfirst + 3*tstep} {b3*vdd} {tfirst + 3*tstep + 2n} {b4*vdd}
++ {tfirst + 4*tstep} {b4*vdd} {tfirst + 4*tstep + 2n} {b5*vdd}
++ {tfirst + 5*tstep} {b5*vdd} {tfirst + 5*tstep + 2n} {b6*vdd}
++ {tfirst + 6*tstep} {b6*vdd} {tfirst + 6*tstep + 2n} {b7*vdd})
+rbit src out 1k
+.ends codebit
+xcode0 code0 codebit b2=1 b3=1 b6=1
+xcode1 code1 codebit b3=1 b5=1
+xcode2 code2 codebit b3=1 b6=1
+xcode3 code3 codebit b3=1 b5=1
+xcode4 code4 codebit b3=1 b6=1
+xcode5 code5 codebit b3=1 b5=1
+xcode6 code6 codebit b3=1 b6=1
+xcode7 code7 codebit b4=1 b5=1
+
+* Macro
+xdut vdda 0 vccd 0 iref iout clk pd code0 code1 code2 code3 code4 code5 code6 code7 ready khaviq_dac
+cready ready 0 5f
+
+* Driver mirror input
+viout iout drv 0
+xdriver drv drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cwiring drv 0 0.2p
+
+.tran 5n {tstop} 0 20n
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* Transient
+* The compiled sequencer runs once per load, so the transient's own operating point serves and no op comes first.
+run
+let vsupply = v(vdda)
+
+* Analog nodes for the rail check, over the whole run
+let gbus = v(xdut.xcore.xloop.gbus)
+let rep = v(xdut.xcore.rep)
+let reference = v(iref)
+let output = v(iout)
+let tail = v(xdut.xcore.xloop.xota.tail)
+let mirror = v(xdut.xcore.xloop.xota.dm)
+let source = v(xdut.xcore.xloop.xarray.xreplica.x1.x1.x1.s)
+wrdata op.txt vsupply gbus rep reference output tail mirror source
+let iout = i(viout)
+let isupply = -i(vdda) - i(vccd)
+let en = v(xdut.en)
+let sw0 = v(xdut.sw0)
+let sw1 = v(xdut.sw1)
+let sw2 = v(xdut.sw2)
+let sw3 = v(xdut.sw3)
+let sw4 = v(xdut.sw4)
+let sw5 = v(xdut.sw5)
+let sw6 = v(xdut.sw6)
+let sw7 = v(xdut.sw7)
+let pd = v(pd)
+let ready = v(ready)
+wrdata dac_wave.txt pd ready en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 iout gbus isupply vsupply
+.endc
+.end

@@ -1,0 +1,61 @@
+* Khaviq source array
+
+* Binary groups, one instance per unit so that each draws its own mismatch
+.subckt khaviq_units2 vdda vssa gbus swb out
+x1 vdda vssa gbus swb out khaviq_unit
+x2 vdda vssa gbus swb out khaviq_unit
+.ends khaviq_units2
+
+.subckt khaviq_units4 vdda vssa gbus swb out
+x1 vdda vssa gbus swb out khaviq_units2
+x2 vdda vssa gbus swb out khaviq_units2
+.ends khaviq_units4
+
+.subckt khaviq_units8 vdda vssa gbus swb out
+x1 vdda vssa gbus swb out khaviq_units4
+x2 vdda vssa gbus swb out khaviq_units4
+.ends khaviq_units8
+
+.subckt khaviq_units16 vdda vssa gbus swb out
+x1 vdda vssa gbus swb out khaviq_units8
+x2 vdda vssa gbus swb out khaviq_units8
+.ends khaviq_units16
+
+.subckt khaviq_units32 vdda vssa gbus swb out
+x1 vdda vssa gbus swb out khaviq_units16
+x2 vdda vssa gbus swb out khaviq_units16
+.ends khaviq_units32
+
+.subckt khaviq_units64 vdda vssa gbus swb out
+x1 vdda vssa gbus swb out khaviq_units32
+x2 vdda vssa gbus swb out khaviq_units32
+.ends khaviq_units64
+
+.subckt khaviq_units128 vdda vssa gbus swb out
+x1 vdda vssa gbus swb out khaviq_units64
+x2 vdda vssa gbus swb out khaviq_units64
+.ends khaviq_units128
+
+.subckt khaviq_array vdda vssa gbus rep iout swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7
+
+* Bits
+xbit0 vdda vssa gbus swb0 iout khaviq_unit
+xbit1 vdda vssa gbus swb1 iout khaviq_units2
+xbit2 vdda vssa gbus swb2 iout khaviq_units4
+xbit3 vdda vssa gbus swb3 iout khaviq_units8
+xbit4 vdda vssa gbus swb4 iout khaviq_units16
+xbit5 vdda vssa gbus swb5 iout khaviq_units32
+xbit6 vdda vssa gbus swb6 iout khaviq_units64
+xbit7 vdda vssa gbus swb7 iout khaviq_units128
+
+* Replica, switches held on
+xreplica vdda vssa gbus vssa rep khaviq_units8
+
+* Dummies, off, with every terminal at vdda
+xdummy vdda vssa vdda vdda vdda khaviq_units8
+
+* Wire loads, estimated until the array is drawn
+cwire_gbus gbus vssa 0.5p
+cwire_iout iout vssa 0.3p
+cwire_rep rep vssa 0.05p
+.ends khaviq_array

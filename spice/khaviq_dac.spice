@@ -1,0 +1,29 @@
+* Khaviq DAC macro
+.include khaviq_core.spice
+
+.subckt khaviq_dac vdda vssa vccd vssd iref iout clk pd code0 code1 code2 code3 code4 code5 code6 code7 ready
+
+* Sequencer, simulated in Icarus through d_cosim
+* One threshold at half the supply keeps the inputs out of the unknown state, which Icarus would take as a clock edge.
+.model khaviq_seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model khaviq_seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p)
+.model khaviq_seq_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/khaviq_seq_cosim.vvp"] delay=300p)
+aseq_in [code7 code6 code5 code4 code3 code2 code1 code0 pd clk] [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dpd dclk] khaviq_seq_in
+aseq [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dpd dclk] [dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0 den dready] khaviq_seq_logic
+aseq_out [dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0 den dready] [seqsw7 seqsw6 seqsw5 seqsw4 seqsw3 seqsw2 seqsw1 seqsw0 seqen seqready] khaviq_seq_out
+
+* Output cells of the sequencer
+xbuf_en seqen vssd vssd vccd vccd en sky130_fd_sc_hd__buf_1
+xbuf_ready seqready vssd vssd vccd vccd ready sky130_fd_sc_hd__buf_1
+xbuf_sw0 seqsw0 vssd vssd vccd vccd sw0 sky130_fd_sc_hd__buf_1
+xbuf_sw1 seqsw1 vssd vssd vccd vccd sw1 sky130_fd_sc_hd__buf_1
+xbuf_sw2 seqsw2 vssd vssd vccd vccd sw2 sky130_fd_sc_hd__buf_1
+xbuf_sw3 seqsw3 vssd vssd vccd vccd sw3 sky130_fd_sc_hd__buf_1
+xbuf_sw4 seqsw4 vssd vssd vccd vccd sw4 sky130_fd_sc_hd__buf_1
+xbuf_sw5 seqsw5 vssd vssd vccd vccd sw5 sky130_fd_sc_hd__buf_1
+xbuf_sw6 seqsw6 vssd vssd vccd vccd sw6 sky130_fd_sc_hd__buf_1
+xbuf_sw7 seqsw7 vssd vssd vccd vccd sw7 sky130_fd_sc_hd__buf_1
+
+* Analog core
+xcore vdda vssa iref iout en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 khaviq_core
+.ends khaviq_dac

@@ -1,0 +1,568 @@
+# Khaviq bench figure tests
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(BENCHES))
+
+import khaviq_figures as figures  # noqa: E402
+from khaviq_figures import FigureError  # noqa: E402
+
+VDD = 1.8
+UNIT = 125e-9
+US = 1e-6
+NS = 1e-9
+
+
+# Helpers
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_post(script, folder, use_env=True):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if use_env:
+        env["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, str(BENCHES / script)], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=60)
+    printed = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        printed[name] = float(value)
+    return result, printed
+
+
+def assert_fails(result):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+
+
+def write_op(path, **nodes):
+    columns = {"vsupply": [VDD]}
+    columns.update({name: [value] for name, value in nodes.items()})
+    write_wrdata(path, columns)
+
+
+def ideal_bits():
+    return UNIT * 2.0 ** np.arange(8)
+
+
+def write_bits(path, currents, order=range(8)):
+    Path(path).write_text("".join(f"{bit} {currents[bit]:.9E}\n" for bit in order))
+
+
+# Rail check
+
+def test_op_formats_from_ngspice():
+    for name in ("op_pairs.txt", "op_singlescale.txt", "op_temp_sweep.txt"):
+        print("rail check on", name)
+        assert figures.check_operating_point(CASES / name) == 0.0
+
+
+def test_op_pairs_fold_repeated_scale():
+    table = figures.read_table(CASES / "op_pairs.txt")
+    assert sorted(table) == ["gbus", "iout", "rep", "vdda#branch", "vsupply"]
+    assert table["rep"][0] == pytest.approx(0.792)
+
+
+@pytest.mark.parametrize("low, high, expected", [(-0.05, 0.08, 80.0), (-0.08, 0.05, 80.0)])
+def test_rail_excursion_picks_largest(tmp_path, low, high, expected):
+    write_op(tmp_path / "op.txt", low=low, high=VDD + high, inside=0.9)
+    assert figures.check_operating_point(tmp_path / "op.txt") == pytest.approx(expected)
+
+
+def test_rail_ignores_currents_and_parameters(tmp_path):
+    write_op(tmp_path / "op.txt", **{"vdda#branch": -5.0, "i(viout)": 3.0,
+                                     "@m.x1.m1[id]": 4.0, "rep": 0.8})
+    assert figures.check_operating_point(tmp_path / "op.txt") == 0.0
+
+
+@pytest.mark.parametrize("low, high, worst", [(-0.15, 0.12, "nlow"), (-0.12, 0.15, "nhigh")])
+def test_rail_failure_names_worst_node(tmp_path, low, high, worst):
+    write_op(tmp_path / "op.txt", nlow=low, nhigh=VDD + high)
+    with pytest.raises(FigureError, match=f"node {worst} "):
+        figures.check_operating_point(tmp_path / "op.txt")
+
+
+def test_rail_checks_every_row(tmp_path):
+    write_wrdata(tmp_path / "op.txt", {"v-sweep": [0.0, 1.0], "rep": [0.5, -0.2],
+                                       "vsupply": [1.62, 1.62]})
+    with pytest.raises(FigureError, match="node rep "):
+        figures.check_operating_point(tmp_path / "op.txt")
+
+
+def test_rail_needs_vsupply(tmp_path):
+    write_wrdata(tmp_path / "op.txt", {"vdda": [1.8], "rep": [0.8]})
+    with pytest.raises(FigureError, match="vsupply"):
+        figures.check_operating_point(tmp_path / "op.txt")
+
+
+def test_op_post_cli(tmp_path):
+    write_op(tmp_path / "op.txt", low=-0.03, rep=0.8)
+    result, printed = run_post("op_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed == {"rail_excursion_mv": pytest.approx(30.0)}
+
+    write_op(tmp_path / "op.txt", low=-0.3, rep=0.8)
+    result, _ = run_post("op_post.py", tmp_path)
+    assert_fails(result)
+    assert "node low " in result.stderr
+
+
+def test_op_post_uses_current_folder(tmp_path):
+    write_op(tmp_path / "op.txt", rep=VDD + 0.02)
+    result, printed = run_post("op_post.py", tmp_path, use_env=False)
+    assert result.returncode == 0, result.stderr
+    assert printed["rail_excursion_mv"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "\n\n",
+    " vsupply  rep\n",
+    " vsupply  rep\n 1.8e+00  7.9e-0x\n",
+    " vsupply  rep\n 1.8e+00  nan\n",
+    " vsupply  rep\n 1.8e+00  -inf\n",
+    " vsupply  rep\n 1.8e+00\n",
+    " 1.8e+00  7.9e-01\n 1.8e+00  7.9e-01\n",
+    " vsupply  rep  vsupply\n 1.8e+00  7.9e-01  1.7e+00\n",
+], ids=["missing", "empty", "blank", "no-rows", "garbled", "nan", "inf", "short-row",
+        "no-header", "repeat-differs"])
+def test_op_post_rejects_bad_input(tmp_path, text):
+    if text is not None:
+        (tmp_path / "op.txt").write_text(text)
+    result, _ = run_post("op_post.py", tmp_path)
+    assert_fails(result)
+
+
+# Linearity
+
+def step_dnl(currents, code):
+    # A step to code c turns on its lowest set bit j and turns off every bit below j.
+    lowest = (code & -code).bit_length() - 1
+    lsb = sum(currents) / 255
+    return (currents[lowest] - sum(currents[:lowest])) / lsb - 1
+
+
+def test_ideal_bits_are_linear():
+    result = figures.linearity(ideal_bits())
+    assert result["dnl_lsb"] == pytest.approx(0, abs=1e-12)
+    assert result["inl_lsb"] == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("error", [0.01, -0.01])
+def test_msb_error(error):
+    units = [1, 2, 4, 8, 16, 32, 64, 128 * (1 + error)]
+    result = figures.linearity(np.array(units) * UNIT)
+
+    # Check the 127 to 128 step by hand
+    total = 255 + 128 * error
+    expected_dnl = (128 * (1 + error) - 127) * 255 / total - 1
+    assert expected_dnl == pytest.approx(1.268613 if error > 0 else -1.281413, abs=1e-6)
+    assert result["dnl_lsb"] == pytest.approx(abs(expected_dnl), rel=1e-9)
+    assert result["worst_dnl_code"] == 128
+
+    # INL peaks at codes 127 and 128 with equal size
+    expected_inl = 127 * 128 * abs(error) / total
+    assert result["inl_lsb"] == pytest.approx(expected_inl, rel=1e-9)
+    assert result["worst_inl_code"] == 127
+
+
+def test_msb_halved():
+    units = np.array([1, 2, 4, 8, 16, 32, 64, 64])
+    result = figures.linearity(units * UNIT)
+    assert result["dnl_lsb"] == pytest.approx(63 * 255 / 191 + 1, rel=1e-9)
+    assert result["worst_dnl_code"] == 128
+
+
+def test_lsb_halved():
+    units = np.array([0.5, 2, 4, 8, 16, 32, 64, 128])
+    result = figures.linearity(units * UNIT)
+
+    # Odd codes step by 0.5 unit and even codes by 1.5 units
+    assert 1.5 * 255 / 254.5 - 1 == pytest.approx(0.502947, abs=1e-6)
+    assert result["dnl_lsb"] == pytest.approx(1.5 * 255 / 254.5 - 1, rel=1e-9)
+    assert result["worst_dnl_code"] == 2
+
+
+@pytest.mark.parametrize("step_errors, worst_code", [
+    ({1: 0.1, 6: -0.5}, 64),
+    ({1: -0.5, 6: 0.1}, 2),
+])
+def test_worst_dnl_in_both_orders(step_errors, worst_code):
+    # Build each bit from the step it makes, so one bit's error stays in its own steps
+    units = []
+    for bit in range(8):
+        units.append(1 + step_errors.get(bit, 0.0) + sum(units))
+    currents = list(np.array(units) * UNIT)
+
+    # The step short by half a unit dominates wherever it sits
+    worst_bit = worst_code.bit_length() - 1
+    expected = abs((1 + step_errors[worst_bit]) * 255 / sum(units) - 1)
+    assert expected == pytest.approx(max(abs(step_dnl(currents, code)) for code in range(1, 256)))
+
+    result = figures.linearity(np.array(currents))
+    assert result["dnl_lsb"] == pytest.approx(expected, rel=1e-9)
+    assert result["worst_dnl_code"] == worst_code
+
+
+@pytest.mark.parametrize("error, worst_code", [(0.02, 64), (-0.02, 64)])
+def test_inl_of_bit_six(error, worst_code):
+    units = 2.0 ** np.arange(8)
+    units[6] *= 1 + error
+    result = figures.linearity(units * UNIT)
+
+    # INL(c) = 64 e (255 b6(c) - c) / (255 + 64 e), largest at c = 64 and 191
+    expected = 64 * abs(error) * 191 / (255 + 64 * error)
+    assert result["inl_lsb"] == pytest.approx(expected, rel=1e-9)
+    assert result["worst_inl_code"] == worst_code
+
+
+def test_read_bits_from_ngspice_echo():
+    currents = figures.read_bit_currents(CASES / "bits_echo.txt")
+    assert currents[0] == pytest.approx(125e-9)
+    assert currents[7] == pytest.approx(1.616e-5)
+
+
+def test_read_bits_in_any_order(tmp_path):
+    write_bits(tmp_path / "bits.txt", ideal_bits(), order=[7, 3, 0, 1, 2, 6, 5, 4])
+    np.testing.assert_allclose(figures.read_bit_currents(tmp_path / "bits.txt"), ideal_bits())
+
+
+def test_linearity_post_cli(tmp_path):
+    currents = ideal_bits()
+    currents[7] *= 1.01
+    write_op(tmp_path / "op.txt", rep=0.8)
+    write_bits(tmp_path / "bits.txt", currents)
+    result, printed = run_post("linearity_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert set(printed) == {"rail_excursion_mv", "dnl_lsb", "worst_dnl_code",
+                            "inl_lsb", "worst_inl_code"}
+    assert printed["dnl_lsb"] == pytest.approx(1.268613, abs=1e-5)
+    assert printed["worst_dnl_code"] == 128
+    assert printed["rail_excursion_mv"] == 0
+
+
+def test_linearity_post_runs_rail_check(tmp_path):
+    write_op(tmp_path / "op.txt", rep=VDD + 0.2)
+    write_bits(tmp_path / "bits.txt", ideal_bits())
+    result, _ = run_post("linearity_post.py", tmp_path)
+    assert_fails(result)
+    assert "node rep " in result.stderr
+
+
+IDEAL_LINES = [f"{bit} {UNIT * 2 ** bit:.6E}" for bit in range(8)]
+
+
+@pytest.mark.parametrize("lines", [
+    None,
+    [],
+    IDEAL_LINES[:7],
+    IDEAL_LINES + ["3 1E-06"],
+    IDEAL_LINES[:3] + ["3 1.0E-O6"] + IDEAL_LINES[4:],
+    IDEAL_LINES[:3] + ["3 nan"] + IDEAL_LINES[4:],
+    IDEAL_LINES[:3] + ["3 -1E-06"] + IDEAL_LINES[4:],
+    IDEAL_LINES[:3] + ["3 0"] + IDEAL_LINES[4:],
+    IDEAL_LINES[:3] + ["8 1E-06"] + IDEAL_LINES[4:],
+    IDEAL_LINES[:3] + ["3.5 1E-06"] + IDEAL_LINES[4:],
+    IDEAL_LINES[:3] + ["3 1E-06 2E-06"] + IDEAL_LINES[4:],
+], ids=["missing", "empty", "bit-absent", "bit-repeated", "garbled", "nan", "negative",
+        "zero", "index-range", "index-fraction", "extra-field"])
+def test_linearity_post_rejects_bad_bits(tmp_path, lines):
+    write_op(tmp_path / "op.txt", rep=0.8)
+    if lines is not None:
+        (tmp_path / "bits.txt").write_text("".join(line + "\n" for line in lines))
+    result, _ = run_post("linearity_post.py", tmp_path)
+    assert_fails(result)
+
+
+# DAC wake-up and code sequence
+
+def pwl(time, points):
+    return np.interp(time, [point[0] for point in points], [point[1] for point in points])
+
+
+def logic(edges, start_high=False):
+    # Edges are (center, rising) with 10 ns ramps centered on the crossing
+    level = VDD if start_high else 0.0
+    points = [(0.0, level)]
+    for center, rising in edges:
+        points.append((center - 5 * NS, level))
+        level = VDD if rising else 0.0
+        points.append((center + 5 * NS, level))
+    return points
+
+
+class Run:
+    pd_fall = 3 * US
+    release = 7 * US
+    ready = 11.7 * US
+    fullscale_end = 17 * US
+    final = 31.6e-6
+    offset = 50e-9
+    lsb = 123e-9
+
+    def __init__(self, **changes):
+        self.sequence = [(0, 3, 0.3), (37, 4, 0.4), (255, 3, 0.0), (200, 3, -0.7),
+                         (0, 3, 0.0)]
+        self.first_code = 255
+        self.dead = False
+        self.late_ramp = False
+        for name, value in changes.items():
+            setattr(self, name, value)
+
+    def code_current(self, code, error):
+        return self.offset + (code + error) * self.lsb
+
+    def build(self):
+        final, band = self.final, self.final / 255
+        release = self.release
+
+        # Code changes and their settled currents
+        changes = [(release, self.first_code)]
+        when = self.fullscale_end
+        for code, length, _ in self.sequence:
+            changes.append((when, code))
+            when += length * US
+        end = when
+
+        # Switch edges with 3 ns skew per bit
+        edges = {bit: [] for bit in range(8)}
+        code = 0
+        for when, new in changes:
+            for bit in range(8):
+                old_bit, new_bit = (code >> bit) & 1, (new >> bit) & 1
+                if old_bit != new_bit:
+                    edges[bit].append((when + 3 * bit * NS, bool(new_bit)))
+            code = new
+        switches = {bit: logic(edges[bit]) for bit in range(8)}
+
+        # Release overshoot, undershoot, then the last entry into the band
+        iout = [(0, 0.0), (release, 0.0), (release + 20 * NS, 1.8 * final),
+                (release + 2 * US, final - 5 * band), (release + 6 * US, final)]
+        if self.late_ramp:
+            iout += [(self.fullscale_end - 0.3 * US, final),
+                     (self.fullscale_end - 0.01 * US, final + 3 * band)]
+        previous = iout[-1][1]
+        when = self.fullscale_end
+        for code, length, error in self.sequence:
+            settled = self.code_current(code, error)
+            iout += [(when + 30 * NS, previous), (when + 0.5 * US, settled)]
+            previous = settled
+            when += length * US
+        iout.append((end, previous))
+        if self.dead:
+            iout = [(0, 0.0), (end, 0.0)]
+
+        # Supply current beyond iout
+        extra = [(0, 5e-6), (0.5 * US, 5e-6), (0.6 * US, 25e-9), (self.pd_fall - 0.15 * US, 25e-9),
+                 (self.pd_fall - 0.1 * US, 40e-9), (self.pd_fall, 40e-9),
+                 (self.pd_fall + 0.1 * US, 6e-6), (release, 6e-6),
+                 (release + 0.1 * US, 26e-6), (release + 1 * US, 6e-6), (end, 6e-6)]
+        gbus = [(0, VDD), (self.pd_fall + 0.5 * US, VDD), (self.pd_fall + 2 * US, 0.7),
+                (release, 0.7), (release + 0.3 * US, 0.52), (release + 3 * US, 0.7), (end, 0.7)]
+        pd = logic([(self.pd_fall, False)], start_high=True)
+        ready = logic([(self.ready, True)])
+        en = logic([(self.pd_fall + 0.5 * US, True)])
+
+        # Non-uniform grid holding every breakpoint
+        generator = np.random.default_rng(7)
+        steps = generator.uniform(2 * NS, 40 * NS, size=int(end / (10 * NS)))
+        grid = np.cumsum(np.concatenate(([0.0], steps)))
+        signals = [iout, extra, gbus, pd, ready, en] + list(switches.values())
+        breakpoints = [point[0] for signal in signals for point in signal]
+        time = np.unique(np.concatenate((grid[grid < end], breakpoints, [end])))
+        time = time[time <= end]
+
+        current = pwl(time, iout)
+        columns = {"time": time, "pd": pwl(time, pd), "ready": pwl(time, ready),
+                   "en": pwl(time, en)}
+        columns.update({f"sw{bit}": pwl(time, switches[bit]) for bit in range(8)})
+        columns.update({"iout": current, "gbus": pwl(time, gbus),
+                        "isupply": current + pwl(time, extra),
+                        "vsupply": np.full(time.size, VDD)})
+        return columns
+
+    def wave(self, tmp_path):
+        path = tmp_path / "dac_wave.txt"
+        write_wrdata(path, self.build())
+        return figures.read_waveform(path)
+
+
+def test_dac_figures_known_answers(tmp_path):
+    result = figures.dac_figures(Run().wave(tmp_path))
+    print("dac figures:", result)
+    expected = {
+        "final_fs": 31.6e-6,
+        "wakeup_us": 9.2,
+        "release_us": 4.0,
+        "ready_us": 8.7,
+        "settle_after_release_us": 5.2,
+        "ready_error_lsb": 1.625,
+        "release_peak_pct": 80.0,
+        "gbus_dip_mv": 180.0,
+        "code_error_lsb": 0.7,
+        "iq_ua": 6.0,
+        "ipd_na": 25.0,
+    }
+    assert list(result) == list(expected)
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+def test_wakeup_is_not_first_crossing(tmp_path):
+    wave = Run().wave(tmp_path)
+    line = figures.timeline(wave)
+    final = figures.final_fs(wave, line)
+    inside = np.abs(wave["iout"] - final) <= final / 255
+    first = wave["time"][np.flatnonzero(inside & (wave["time"] > line.release))[0]]
+    assert (first - line.pd_fall) / US < 6.0
+    assert figures.wakeup_us(wave, line) == pytest.approx(9.2, rel=1e-6)
+
+
+def test_timeline_skips_bit_skew(tmp_path):
+    line = figures.timeline(Run().wave(tmp_path))
+    assert line.release == pytest.approx(7 * US, abs=1e-15)
+    assert line.fullscale.start == pytest.approx(7 * US + 21 * NS, rel=1e-9)
+    assert line.fullscale.stop == pytest.approx(17 * US - 50 * NS, rel=1e-9)
+    assert [interval.code for interval in line.later] == [0, 37, 255, 200, 0]
+
+
+@pytest.mark.parametrize("errors", [(0.4, -0.7), (-0.7, 0.4)])
+def test_code_error_in_both_orders(tmp_path, errors):
+    sequence = [(0, 3, 0.3), (37, 4, errors[0]), (255, 3, 0.0), (200, 3, errors[1]),
+                (0, 3, 0.0)]
+    wave = Run(sequence=sequence).wave(tmp_path)
+    line = figures.timeline(wave)
+    assert figures.code_error_lsb(figures.settled_codes(wave, line)) == pytest.approx(0.7, rel=1e-6)
+
+
+def test_code_error_uses_last_repeat():
+    lsb, offset = 123e-9, 50e-9
+    settled = [(0, offset + 0.3 * lsb), (37, offset + 37.4 * lsb), (255, offset + 255 * lsb),
+               (200, offset + 199.3 * lsb), (0, offset)]
+    assert figures.code_error_lsb(settled) == pytest.approx(0.7, rel=1e-9)
+
+    # The line through the first code 0 gives another answer
+    first_line = (offset + 255 * lsb - offset - 0.3 * lsb) / 255
+    other = abs(offset + 199.3 * lsb - (offset + 0.3 * lsb + 200 * first_line)) / first_line
+    assert other == pytest.approx(0.7647, abs=1e-3)
+
+
+def test_code_error_needs_rising_line():
+    with pytest.raises(FigureError, match="LSB"):
+        figures.code_error_lsb([(0, 1e-6), (255, 1e-6)])
+    with pytest.raises(FigureError, match="LSB"):
+        figures.code_error_lsb([(0, 30e-6), (255, 1e-6)])
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"ready": 6.5 * US}, "ready rises"),
+    ({"ready": 18 * US}, "ready rises"),
+    ({"late_ramp": True}, "outside"),
+    ({"first_code": 128}, "first released code is 128"),
+    ({"pd_fall": 2 * US}, "before 2.5 us"),
+    ({"dead": True}, "not positive"),
+    ({"sequence": [(0, 3, 0.0), (37, 4, 0.4), (200, 3, 0.0)]}, "no settled code 255"),
+    ({"sequence": [(37, 4, 0.4), (255, 3, 0.0), (200, 3, 0.0)]}, "no settled code 0"),
+    ({"sequence": [(0, 3, 0.0), (37, 1.5, 0.4), (255, 3, 0.0)]}, "less than 2 us"),
+    ({"sequence": [(0, 3, 0.0), (37, 4, 0.4), (255, 1.5, 0.0)]}, "less than 2 us"),
+])
+def test_dac_figures_fail(tmp_path, changes, message):
+    with pytest.raises(FigureError, match=message):
+        figures.dac_figures(Run(**changes).wave(tmp_path))
+
+
+def test_dac_needs_pd_fall(tmp_path):
+    columns = Run().build()
+    columns["pd"] = np.full(columns["time"].size, VDD)
+    write_wrdata(tmp_path / "dac_wave.txt", columns)
+    with pytest.raises(FigureError, match="pd never falls"):
+        figures.dac_figures(figures.read_waveform(tmp_path / "dac_wave.txt"))
+
+
+def test_dac_post_cli(tmp_path):
+    write_op(tmp_path / "op.txt", rep=0.8, gbus=VDD)
+    write_wrdata(tmp_path / "dac_wave.txt", Run().build())
+    result, printed = run_post("dac_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed["wakeup_us"] == pytest.approx(9.2, rel=1e-5)
+    assert printed["ready_error_lsb"] == pytest.approx(1.625, rel=1e-5)
+    assert printed["code_error_lsb"] == pytest.approx(0.7, rel=1e-5)
+    assert printed["gbus_dip_mv"] == pytest.approx(180, rel=1e-5)
+    assert printed["rail_excursion_mv"] == 0
+
+
+def test_dac_post_zero_output_fails(tmp_path):
+    write_op(tmp_path / "op.txt", rep=0.8)
+    write_wrdata(tmp_path / "dac_wave.txt", Run(dead=True).build())
+    result, _ = run_post("dac_post.py", tmp_path)
+    assert_fails(result)
+
+
+def garble(text):
+    lines = text.splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    return "\n".join(lines)
+
+
+def put_nan(text):
+    lines = text.splitlines()
+    fields = lines[40].split()
+    fields[-4] = "nan"
+    lines[40] = " ".join(fields)
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: None,
+    lambda text: "",
+    lambda text: text.splitlines()[0] + "\n",
+    garble,
+    put_nan,
+    lambda text: "\n".join(text.splitlines()[1:]),
+], ids=["missing", "empty", "header-only", "garbled", "nan", "no-header"])
+def test_dac_post_rejects_bad_wave(tmp_path, edit):
+    write_op(tmp_path / "op.txt", rep=0.8)
+    write_wrdata(tmp_path / "dac_wave.txt", Run().build())
+    text = edit((tmp_path / "dac_wave.txt").read_text())
+    if text is None:
+        (tmp_path / "dac_wave.txt").unlink()
+    else:
+        (tmp_path / "dac_wave.txt").write_text(text)
+    result, _ = run_post("dac_post.py", tmp_path)
+    assert_fails(result)
+
+
+@pytest.mark.parametrize("column", ["gbus", "ready", "sw7", "isupply", "vsupply"])
+def test_dac_post_rejects_missing_column(tmp_path, column):
+    columns = Run().build()
+    del columns[column]
+    write_op(tmp_path / "op.txt", rep=0.8)
+    write_wrdata(tmp_path / "dac_wave.txt", columns)
+    result, _ = run_post("dac_post.py", tmp_path)
+    assert_fails(result)
+    assert column in result.stderr
+
+
+def test_dac_post_needs_op(tmp_path):
+    write_wrdata(tmp_path / "dac_wave.txt", Run().build())
+    result, _ = run_post("dac_post.py", tmp_path)
+    assert_fails(result)
+    assert "op.txt" in result.stderr
