@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -499,3 +500,15 @@ def format_figures(figures):
                 raise FigureError(f"{name} is not finite")
             lines.append(f"{name} = {value:.6g}")
     return "\n".join(lines)
+
+
+# Command-line reporting
+
+def report(program, measure):
+    try:
+        text = format_figures(measure(bench_dir()))
+    except FigureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0

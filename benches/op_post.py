@@ -7,16 +7,13 @@ import sys
 import khaviq_figures as figures
 
 
+def measure(folder):
+    return {"rail_excursion_mv": figures.check_operating_point(folder / "op.txt")}
+
+
 def main():
     argparse.ArgumentParser(description="Check op.txt in SIGNOFF_DIR against the rails.").parse_args()
-    try:
-        excursion = figures.check_operating_point(figures.bench_dir() / "op.txt")
-        text = figures.format_figures({"rail_excursion_mv": excursion})
-    except figures.FigureError as error:
-        print(f"op_post: {error}", file=sys.stderr)
-        return 1
-    print(text)
-    return 0
+    return figures.report("op_post", measure)
 
 
 if __name__ == "__main__":
