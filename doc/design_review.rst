@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn. Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. Figures are from the schematic (leaf cells from xschem, levels above in SPICE) unless a row says otherwise. Rows marked *open* stay on the pending list, ``signoff/pending``.
+The plan was reviewed against the specification before any circuit was drawn. Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. Figures are from the schematic (leaf cells from xschem, levels above in SPICE), from ``signoff run signoff/khaviq.toml`` unless a row names another run. Rows marked *open* stay on the pending list, ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - gm·R ≥ 1 gives σ(I)/I of 2 to 3%.
      - major
      - Unit sized from the full matching expression: 16 µm² of gate, I·R = 0.1 V.
-     - ``unitmatch``, 30 samples at tt: σ(I)/I = 1.01%. ``linearity`` on the worst of 30 samples: DNL 0.32 LSB, INL 0.19 LSB.
+     - ``unitmatch``, 30 samples at tt: σ(I)/I = 1.01% (stretch row ``unit_sigma``). ``linearity`` on the worst of 30 samples: DNL 0.32 LSB, INL 0.19 LSB.
    * - R6
      - Measuring each bit alone puts the lower bits at a lower V(iout), which adds systematic DNL.
      - major
      - Msw (W/L = 1/8) works as a cascode, with 200 mV or more of V_DS above saturation at every corner.
-     - Nominal-sample ``linearity`` at tt: DNL 0.004 LSB. The sweep of one unit over V(iout) from 0.35 to 0.9 V is *open*.
+     - Nominal-sample ``linearity`` at tt (``signoff sim signoff/khaviq.toml linearity --corner tt --samples 0``): DNL 0.004 LSB. The sweep of one unit over V(iout) from 0.35 to 0.9 V is *open*.
    * - R7
      - ngspice ignores the temperature coefficient of res_xhigh_po.
      - major

@@ -103,6 +103,7 @@ When pd falls, en rises after two clock edges and closes the loop with the switc
 | unitmatch | two units | `unit_mismatch_pct` (σ(I)/I over 30 samples) |
 | powerdown | core with en low | iref dependence of the power-down current, gbus in power-down, pull-up leakage |
 | loop_crosscheck | as loop | the loop gain by double injection, run by hand |
+| codestep | core | overshoot, settling and the lowest iout voltage for a step from code 0 to 255, run by hand |
 
 The DNL, INL and wake-up figures are computed by `benches/khaviq_figures.py`, which `tests/test_figures.py` checks on signals with known answers. Every bench fails when a node leaves the rails by more than 0.1 V.
 
