@@ -2,22 +2,14 @@ Khaviq core step from code 0 to 255 and back
 .include ../spice/khaviq_core.spice
 .param vdd=1.8
 
-* Supply and reference
-vdda vdda 0 {vdd}
-iref 0 irefsrc 1u
-rsource irefsrc 0 100meg
-viref irefsrc iref 0
+* Supply, reference and driver load
+.include khaviq_fixture.spice
 
 * Core, loop closed, every bit from one fast source
 xcore vdda 0 iref iout en sw sw sw sw sw sw sw sw khaviq_core
 ren vdda en 1k
 vsw code 0 pwl(0 0 2u 0 2.001u {vdd} 6u {vdd} 6.001u 0)
 rsw code sw 100
-
-* Driver mirror input
-viout iout drv 0
-xdriver drv drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwiring drv 0 0.2p
 
 .nodeset v(xcore.xloop.gbus)=0.8 v(xcore.rep)=0.8
 .tran 2n 9u

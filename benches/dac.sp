@@ -7,12 +7,9 @@ Khaviq macro wake-up and code steps
 .param tstep=4.5u
 .param tstop={tfirst + 7*tstep}
 
-* Supplies and reference
-vdda vdda 0 {vdd}
+* Supplies, reference and driver load
+.include khaviq_fixture.spice
 vccd vccd 0 {vdd}
-iref 0 irefsrc 1u
-rsource irefsrc 0 100meg
-viref irefsrc iref 0
 
 * Clock, power-down and code through their source impedance
 vclock clocksrc 0 pulse(0 {vdd} 0 2n 2n {tck/2 - 2n} {tck})
@@ -43,11 +40,6 @@ xcode7 code7 codebit b4=1 b5=1
 * Macro
 xdut vdda 0 vccd 0 iref iout clk pd code0 code1 code2 code3 code4 code5 code6 code7 ready khaviq_dac
 cready ready 0 5f
-
-* Driver mirror input
-viout iout drv 0
-xdriver drv drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwiring drv 0 0.2p
 
 .tran 5n {tstop} 0 20n
 

@@ -2,11 +2,8 @@ Khaviq full-scale current at code 255
 .include ../spice/khaviq_core.spice
 .param vdd=1.8
 
-* Supply and reference
-vdda vdda 0 {vdd}
-iref 0 irefsrc 1u
-rsource irefsrc 0 100meg
-viref irefsrc iref 0
+* Supply, reference and driver load
+.include khaviq_fixture.spice
 
 * Core at code 255, loop closed
 xcore vdda 0 iref iout en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 khaviq_core
@@ -19,11 +16,6 @@ rsw4 vdda sw4 1k
 rsw5 vdda sw5 1k
 rsw6 vdda sw6 1k
 rsw7 vdda sw7 1k
-
-* Driver mirror input
-viout iout drv 0
-xdriver drv drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwiring drv 0 0.2p
 
 * Thermal voltage for the saturation margins
 bkt kt4 0 v=4*1.380649e-23*(temper+273.15)/1.602176634e-19

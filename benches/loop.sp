@@ -2,11 +2,8 @@ Khaviq bias loop gain at codes 0 and 255
 .include ../spice/khaviq_core.spice
 .param vdd=1.8
 
-* Supply and reference
-vdda vdda 0 {vdd}
-iref 0 irefsrc 1u
-rsource irefsrc 0 100meg
-viref irefsrc iref 0
+* Supply, reference and driver load
+.include khaviq_fixture.spice
 
 * Core with the loop broken at the OTA's in+ gate
 xcore vdda 0 iref iout en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 rep sense khaviq_core_open
@@ -28,11 +25,6 @@ vinject inject 0 dc 0 ac 1
 
 * Gate load of the OTA's in+ copied onto rep, set from the operating point
 cgate rep 0 0.1p
-
-* Driver mirror input
-viout iout drv 0
-xdriver drv drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwiring drv 0 0.2p
 
 .nodeset v(xcore.gbus)=0.8 v(rep)=0.8
 

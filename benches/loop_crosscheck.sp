@@ -2,11 +2,8 @@ Khaviq bias loop gain by double injection at the OTA's in+ gate
 .include ../spice/khaviq_core.spice
 .param vdd=1.8
 
-* Supply and reference
-vdda vdda 0 {vdd}
-iref 0 irefsrc 1u
-rsource irefsrc 0 100meg
-viref irefsrc iref 0
+* Supply, reference and driver load
+.include khaviq_fixture.spice
 
 * Core with the loop opened at the OTA's in+ gate
 xcore vdda 0 iref iout en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 rep sense khaviq_core_open
@@ -24,11 +21,6 @@ rsw7 code sw7 1k
 * Series voltage and shunt current injection at the break
 vinject sense rep dc 0 ac 1
 iinject 0 sense dc 0 ac 0
-
-* Driver mirror input
-viout iout drv 0
-xdriver drv drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwiring drv 0 0.2p
 
 .nodeset v(xcore.gbus)=0.8 v(rep)=0.8
 

@@ -2,22 +2,14 @@ Khaviq core in power-down
 .include ../spice/khaviq_core.spice
 .param vdd=1.8
 
-* Supply and reference
-vdda vdda 0 {vdd}
-iref 0 irefsrc 1u
-rsource irefsrc 0 100meg
-viref irefsrc iref 0
+* Supply, reference and driver load
+.include khaviq_fixture.spice
 
 * Core with en low and code 0
 xcore vdda 0 iref iout en sw0 sw0 sw0 sw0 sw0 sw0 sw0 sw0 khaviq_core
 ven ensrc 0 0
 ren ensrc en 1k
 rsw sw0 0 1k
-
-* Driver mirror input
-viout iout drv 0
-xdriver drv drv 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cwiring drv 0 0.2p
 
 .control
 set wr_vecnames
