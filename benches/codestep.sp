@@ -12,6 +12,8 @@ vsw code 0 pwl(0 0 2u 0 2.001u {vdd} 6u {vdd} 6.001u 0)
 rsw code sw 100
 
 .nodeset v(xcore.xloop.gbus)=0.8 v(xcore.rep)=0.8
+* Gear integration: trapezoidal rings on iout after units turn off
+.option method=gear
 .tran 2n 9u
 
 .control

@@ -2,30 +2,30 @@ Khaviq macro wake-up and code steps
 .include ../spice/khaviq_dac.spice
 .param vdd=1.8
 .param tck=250n
-.param twake=3u
+.param twake=3.0625u
 .param tfirst=19.125u
 .param tstep=4.5u
 .param tstop={tfirst + 7*tstep}
 
 * Supplies, reference and driver load
 .include khaviq_fixture.spice
-vccd vccd 0 {vdd}
+vccd vccd 0 {vccd}
 
 * Clock, power-down and code through their source impedance
-vclock clocksrc 0 pulse(0 {vdd} 0 2n 2n {tck/2 - 2n} {tck})
+vclock clocksrc 0 pulse(0 {vccd} 0 2n 2n {tck/2 - 2n} {tck})
 rclock clocksrc clk 200
-vpd pdsrc 0 pwl(0 {vdd} {twake} {vdd} {twake + 2n} 0)
+vpd pdsrc 0 pwl(0 {vccd} {twake} {vccd} {twake + 2n} 0)
 rpd pdsrc pd 200
 
 * Code bits: 255 at wake-up, then 0 1 127 128 170 85 255
 .subckt codebit out b0=1 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=1
-vbit src 0 pwl(0 {b0*vdd} {tfirst} {b0*vdd} {tfirst + 2n} {b1*vdd}
-+ {tfirst + tstep} {b1*vdd} {tfirst + tstep + 2n} {b2*vdd}
-+ {tfirst + 2*tstep} {b2*vdd} {tfirst + 2*tstep + 2n} {b3*vdd}
-+ {tfirst + 3*tstep} {b3*vdd} {tfirst + 3*tstep + 2n} {b4*vdd}
-+ {tfirst + 4*tstep} {b4*vdd} {tfirst + 4*tstep + 2n} {b5*vdd}
-+ {tfirst + 5*tstep} {b5*vdd} {tfirst + 5*tstep + 2n} {b6*vdd}
-+ {tfirst + 6*tstep} {b6*vdd} {tfirst + 6*tstep + 2n} {b7*vdd})
+vbit src 0 pwl(0 {b0*vccd} {tfirst} {b0*vccd} {tfirst + 2n} {b1*vccd}
++ {tfirst + tstep} {b1*vccd} {tfirst + tstep + 2n} {b2*vccd}
++ {tfirst + 2*tstep} {b2*vccd} {tfirst + 2*tstep + 2n} {b3*vccd}
++ {tfirst + 3*tstep} {b3*vccd} {tfirst + 3*tstep + 2n} {b4*vccd}
++ {tfirst + 4*tstep} {b4*vccd} {tfirst + 4*tstep + 2n} {b5*vccd}
++ {tfirst + 5*tstep} {b5*vccd} {tfirst + 5*tstep + 2n} {b6*vccd}
++ {tfirst + 6*tstep} {b6*vccd} {tfirst + 6*tstep + 2n} {b7*vccd})
 rbit src out 1k
 .ends codebit
 xcode0 code0 codebit b2=1 b3=1 b6=1
@@ -41,6 +41,8 @@ xcode7 code7 codebit b4=1 b5=1
 xdut vdda 0 vccd 0 iref iout clk pd code0 code1 code2 code3 code4 code5 code6 code7 ready khaviq_dac
 cready ready 0 5f
 
+* Gear integration: trapezoidal rings on iout after units turn off
+.option method=gear
 .tran 5n {tstop} 0 20n
 
 .control

@@ -5,8 +5,8 @@
 
 * Sequencer, simulated in Icarus through d_cosim
 * One threshold at half the supply keeps the inputs out of the unknown state, which Icarus would take as a clock edge.
-.model khaviq_seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-.model khaviq_seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p)
+.model khaviq_seq_in adc_bridge(in_low={vccd/2} in_high={vccd/2} rise_delay=10p fall_delay=10p)
+.model khaviq_seq_out dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} input_load=1f t_rise=200p t_fall=200p)
 .model khaviq_seq_logic d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/khaviq_seq_cosim.vvp"] delay=300p)
 aseq_in [code7 code6 code5 code4 code3 code2 code1 code0 pd clk] [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dpd dclk] khaviq_seq_in
 aseq [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dpd dclk] [dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0 den dready] khaviq_seq_logic
