@@ -8,7 +8,7 @@ SEQUENCER := build/rtl/khaviq_seq_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/khaviq.sim.dac/spec/dac/tt
 
-.PHONY: all netlists rtl test signoff check dac pending clean
+.PHONY: all netlists rtl test signoff check dac pending crossings clean
 
 all: netlists rtl
 
@@ -42,6 +42,10 @@ check: test signoff pending
 dac: all
 	signoff sim signoff/khaviq.toml dac --corner tt --samples 0
 	$(PYTHON) benches/plot_dac.py $(DAC_RUN) doc/dac_wakeup.png
+
+# Block benches at the crossings, outside CI
+crossings: all
+	bash crossings/run.sh
 
 clean:
 	rm -rf build

@@ -457,6 +457,53 @@ def code_error_lsb(settled):
     return max(abs(current - (last[0] + code * lsb)) / lsb for code, current in settled)
 
 
+def step_settle_time(wave, start, interval, lsb):
+    final = settled_mean(wave, "iout", interval)
+    points, current = window(wave["time"], wave["iout"], start, interval.stop)
+    outside = np.flatnonzero(np.abs(current - final) > lsb)
+    if not outside.size:
+        return 0.0
+    if outside[-1] == current.size - 1:
+        raise FigureError(f"iout is outside {final * 1e6:.4g} uA +/- 1 LSB at the end of "
+                          f"code {interval.code} at {interval.stop * 1e6:.4g} us")
+
+    # Interpolate on the band edge that was crossed last
+    last = outside[-1]
+    edge = final + lsb if current[last] > final else final - lsb
+    fraction = (current[last] - edge) / (current[last] - current[last + 1])
+    return float(points[last] + fraction * (points[last + 1] - points[last]) - start)
+
+
+def step_settling(wave, line):
+    # Time each step from its first switch edge, where the previous code's interval ended
+    lsb = final_fs(wave, line) / FULL_SCALE
+    steps = []
+    previous = line.fullscale
+    for interval in line.later:
+        start = previous.stop + EDGE_GUARD_S
+        steps.append((previous.code, interval.code,
+                      step_settle_time(wave, start, interval, lsb) * 1e6))
+        previous = interval
+    return steps
+
+
+def step_figures(steps):
+    if not steps:
+        raise FigureError("no code step after the first full-scale interval")
+    figures = {f"settle_step{number}_us": settle for number, (_, _, settle) in enumerate(steps, 1)}
+    worst = max(range(len(steps)), key=lambda index: steps[index][2])
+    figures["step_settle_us"] = steps[worst][2]
+    figures["worst_step_from"] = steps[worst][0]
+    figures["worst_step_to"] = steps[worst][1]
+    return figures
+
+
+def iout_extremes(wave, line):
+    final = final_fs(wave, line)
+    _, current = window(wave["time"], wave["iout"], line.pd_fall, line.run_end)
+    return {"peak_ratio": float(current.max() / final), "iout_lowest_ua": float(current.min() * 1e6)}
+
+
 def iq_ua(wave, line):
     active = wave["isupply"] - wave["iout"]
     stop = line.fullscale.stop
@@ -485,6 +532,8 @@ def dac_figures(wave):
         "code_error_lsb": code_error_lsb(settled_codes(wave, line)),
         "iq_ua": iq_ua(wave, line),
         "ipd_na": ipd_na(wave, line),
+        **iout_extremes(wave, line),
+        **step_figures(step_settling(wave, line)),
     }
 
 

@@ -324,6 +324,8 @@ class Run:
         self.first_code = 255
         self.dead = False
         self.late_ramp = False
+        self.ramps = {}
+        self.spike = None
         for name, value in changes.items():
             setattr(self, name, value)
 
@@ -361,12 +363,15 @@ class Run:
                      (self.fullscale_end - 0.01 * US, final + 3 * band)]
         previous = iout[-1][1]
         when = self.fullscale_end
-        for code, length, error in self.sequence:
+        for index, (code, length, error) in enumerate(self.sequence):
             settled = self.code_current(code, error)
-            iout += [(when + 30 * NS, previous), (when + 0.5 * US, settled)]
+            ramp = self.ramps.get(index, 0.5) * US
+            iout += [(when + 30 * NS, previous), (when + ramp, settled)]
             previous = settled
             when += length * US
         iout.append((end, previous))
+        if self.spike:
+            iout = sorted(iout + [self.spike])
         if self.dead:
             iout = [(0, 0.0), (end, 0.0)]
 
@@ -420,10 +425,78 @@ def test_dac_figures_known_answers(tmp_path):
         "code_error_lsb": 0.7,
         "iq_ua": 6.0,
         "ipd_na": 25.0,
+        "peak_ratio": 1.8,
+        "iout_lowest_ua": 0.0,
     }
+    settles = step_settles(Run())
+    expected.update({f"settle_step{number}_us": settle for number, settle in enumerate(settles, 1)})
+    expected.update({"step_settle_us": max(settles), "worst_step_from": 255, "worst_step_to": 0})
     assert list(result) == list(expected)
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+def step_settles(run):
+    # Each step ramps linearly from 30 ns to its ramp length, so it enters the 1 LSB band
+    # one band's share of the ramp before the ramp ends. It is timed from its first bit
+    # edge, 3 ns later for each unchanged bit below it.
+    band = run.final / 255
+    previous, previous_code, settles = run.final, run.first_code, []
+    for index, (code, _, error) in enumerate(run.sequence):
+        settled = run.code_current(code, error)
+        ramp = run.ramps.get(index, 0.5) * US
+        jump = abs(settled - previous)
+        changed = previous_code ^ code
+        first_edge = 3 * NS * ((changed & -changed).bit_length() - 1)
+        settles.append((ramp - band / jump * (ramp - 30 * NS) - first_edge) / US
+                       if jump > band else 0.0)
+        previous, previous_code = settled, code
+    return settles
+
+
+def test_step_settling_known_answers():
+    # Code 255 to 0 is the largest jump, 0 to 37 the smallest that leaves the band
+    settles = step_settles(Run())
+    assert settles[0] == pytest.approx(0.5 - 0.47 * (31.6e-6 / 255) / (31.6e-6 - 50e-9 - 0.3 * 123e-9),
+                                       rel=1e-9)
+    assert settles[0] > settles[1] > 0.0
+
+
+@pytest.mark.parametrize("ramps, worst", [({1: 1.5, 3: 1.0}, (0, 37)), ({1: 1.0, 3: 1.5}, (255, 200))])
+def test_step_settling_worst_in_both_orders(tmp_path, ramps, worst):
+    run = Run(ramps=ramps)
+    result = figures.dac_figures(run.wave(tmp_path))
+    settles = step_settles(run)
+    assert result["step_settle_us"] == pytest.approx(max(settles), rel=1e-6)
+    assert (result["worst_step_from"], result["worst_step_to"]) == worst
+    for number, settle in enumerate(settles, 1):
+        assert result[f"settle_step{number}_us"] == pytest.approx(settle, rel=1e-6, abs=1e-9)
+
+
+def test_step_inside_band_settles_at_once(tmp_path):
+    # Code 0 to 1 moves iout by less than the band
+    sequence = [(0, 3, 0.3), (1, 3, 0.0), (255, 3, 0.0), (0, 3, 0.0)]
+    wave = Run(sequence=sequence).wave(tmp_path)
+    steps = figures.step_settling(wave, figures.timeline(wave))
+    assert [step[:2] for step in steps] == [(255, 0), (0, 1), (1, 255), (255, 0)]
+    assert steps[1][2] == 0.0
+    assert steps[2][2] > 0.4
+
+
+@pytest.mark.parametrize("spike, ratio, lowest", [
+    ((20.2 * US, 2.5 * 31.6e-6), 2.5, 0.0),
+    ((20.2 * US, -3e-6), 1.8, -3.0),
+    ((7.01 * US, -0.4e-6), 1.8, -0.4),
+])
+def test_iout_extremes(tmp_path, spike, ratio, lowest):
+    result = figures.dac_figures(Run(spike=spike).wave(tmp_path))
+    assert result["peak_ratio"] == pytest.approx(ratio, rel=1e-6)
+    assert result["iout_lowest_ua"] == pytest.approx(lowest, rel=1e-6, abs=1e-9)
+
+
+def test_step_not_settled_fails(tmp_path):
+    with pytest.raises(FigureError, match="end of code 37"):
+        figures.dac_figures(Run(ramps={1: 3.99}).wave(tmp_path))
 
 
 def test_wakeup_is_not_first_crossing(tmp_path):
