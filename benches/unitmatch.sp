@@ -1,6 +1,7 @@
 Khaviq unit current matching
 .param vdd=1.8
 .param gate=0.82
+.param vout=0.84
 
 * Supply and shared gate
 vdda vdda 0 {vdd}
@@ -9,8 +10,8 @@ vgbus gbus 0 {gate}
 * Two units with their switches on, into the full-scale output voltage
 xunit1 vdda 0 gbus 0 out1 khaviq_unit
 xunit2 vdda 0 gbus 0 out2 khaviq_unit
-vout1 out1 0 0.84
-vout2 out2 0 0.84
+vout1 out1 0 {vout}
+vout2 out2 0 {vout}
 
 .control
 set wr_vecnames
