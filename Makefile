@@ -8,7 +8,7 @@ SEQUENCER := build/rtl/khaviq_seq_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/khaviq.sim.dac/spec/dac/tt
 
-.PHONY: all netlists rtl test signoff check dac pending crossings clean
+.PHONY: all netlists rtl test signoff check dac pending crossings hold-sweep clean
 
 all: netlists rtl
 
@@ -46,6 +46,10 @@ dac: all
 # Block benches at the crossings, outside CI
 crossings: all
 	bash crossings/run.sh
+
+# Wake-up at ss_cold for several HOLD counts, outside CI
+hold-sweep: all
+	bash crossings/hold_sweep.sh
 
 clean:
 	rm -rf build
