@@ -29,15 +29,15 @@ C {devices/iopin.sym} 500 -160 1 0 {name=p1 lab=vssa}
 C {devices/iopin.sym} 320 -420 3 0 {name=p2 lab=rep}
 C {devices/iopin.sym} 680 -420 3 0 {name=p3 lab=ref}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=xdr
-W=2
-L=16
+W=2.5
+L=20
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 1 {name=xdref
-W=2
-L=16
+W=2.5
+L=20
 nf=1
 mult=1
 model=nfet_01v8

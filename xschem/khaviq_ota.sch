@@ -90,40 +90,40 @@ C {devices/ipin.sym} 1150 -400 2 0 {name=p4 lab=inn}
 C {devices/opin.sym} 1210 -480 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} 0 -400 0 0 {name=p6 lab=ref}
 C {devices/ipin.sym} 800 -170 0 0 {name=p7 lab=en}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 750 -680 2 1 {name=xrm1
-L=6.7
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 750 -680 2 1 {name=xrm1
+L=68.66
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 770 -550 0 1 {name=xm3
-W=64
-L=0.5
+W=96
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1050 -680 2 0 {name=xrm2
-L=6.7
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1050 -680 2 0 {name=xrm2
+L=68.66
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1030 -550 0 0 {name=xm4
-W=64
-L=0.5
+W=96
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 730 -400 0 0 {name=xm1
-W=8
-L=2
+W=20
+L=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1070 -400 0 1 {name=xm2
-W=8
-L=2
+W=20
+L=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
