@@ -19,8 +19,6 @@ T {Copies half of Dref's current} -180 -420 0 0 0.2 0.2 {}
 T {Cuts the bias branch in power-down} -240 -240 0 0 0.2 0.2 {}
 T {1:1 mirror of the bias current} -230 -600 0 0 0.2 0.2 {}
 T {Same as xmp1} 420 -610 0 0 0.2 0.2 {}
-T {3 pF on gbus: keeps phase margin at ff_hot,} 1340 -620 0 0 0.2 0.2 {}
-T {code 255, where the rep pole sits lowest} 1340 -600 0 0 0.2 0.2 {}
 T {Wide, low-density diode} 150 -240 0 0 0.2 0.2 {}
 T {that sets the tail's gate} 150 -220 0 0 0.2 0.2 {}
 N 40 -740 100 -740 {lab=vdda}
@@ -85,8 +83,6 @@ N 750 -400 840 -400 {lab=vssa}
 N 960 -400 1050 -400 {lab=vssa}
 N 900 -280 990 -280 {lab=vssa}
 N 900 -170 990 -170 {lab=vssa}
-N 1300 -640 1300 -670 {lab=out}
-N 1300 -580 1300 -550 {lab=vdda}
 C {devices/iopin.sym} 40 -740 2 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} 40 -100 2 0 {name=p2 lab=vssa}
 C {devices/ipin.sym} 650 -400 0 0 {name=p3 lab=inp}
@@ -119,15 +115,15 @@ mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 730 -400 0 0 {name=xm1
-W=64
-L=2
+W=24
+L=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1070 -400 0 1 {name=xm2
-W=64
-L=2
+W=24
+L=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -203,11 +199,3 @@ C {devices/lab_wire.sym} 1050 -630 1 0 {name=l19 lab=sm2}
 C {devices/lab_wire.sym} 910 -550 0 0 {name=l20 lab=dm}
 C {devices/lab_wire.sym} 830 -340 0 0 {name=l21 lab=tail}
 C {devices/lab_wire.sym} 900 -225 1 0 {name=l22 lab=ts}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -610 0 0 {name=xcc
-model=cap_mim_m3_1
-W=44.5
-L=44.5
-MF=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 1300 -670 3 0 {name=l23 lab=out}
-C {devices/lab_pin.sym} 1300 -550 1 0 {name=l24 lab=vdda}
