@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Khaviq replica and reference diodes} -60 -560 0 0 0.5 0.5 {}
-T {W/L 2/16 is 8/255 of the driver's 4/1} -60 -320 0 0 0.25 0.25 {}
-T {32 um2 for matching} -60 -295 0 0 0.25 0.25 {}
+T {W/L 2.5/20 is 8/255 of the driver's 4/1} -60 -320 0 0 0.25 0.25 {}
+T {50 um2 for matching, at the longest L the models bin} -60 -295 0 0 0.25 0.25 {}
 T {Matched to xdr to set the replica current to iref} 780 -320 0 0 0.25 0.25 {}
 N 320 -420 320 -360 {lab=rep}
 N 320 -360 320 -330 {lab=rep}

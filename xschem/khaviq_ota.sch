@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {Khaviq loop amplifier} -230 -880 0 0 0.5 0.5 {}
-T {Unit's I*R at 16 units' current} 480 -700 0 0 0.2 0.2 {}
-T {Unit-like diode, its voltage} 540 -510 0 0 0.2 0.2 {}
-T {tracks gbus at every corner} 540 -490 0 0 0.2 0.2 {}
+T {Unit's I*R at 16 units' current,} 480 -720 0 0 0.2 0.2 {}
+T {2.85 um wide for matching} 480 -700 0 0 0.2 0.2 {}
+T {Unit-like diode, 72 um2 for matching,} 540 -510 0 0 0.2 0.2 {}
+T {its voltage tracks gbus at every corner} 540 -490 0 0 0.2 0.2 {}
 T {Same as xrm1} 1180 -690 0 0 0.2 0.2 {}
 T {Same as xm3 to cancel the systematic offset} 1160 -515 0 0 0.2 0.2 {}
-T {W/L 4: gm/I near 20 while} 560 -360 0 0 0.2 0.2 {}
-T {the output floor stays low} 560 -340 0 0 0.2 0.2 {}
+T {96 um2 for offset; W/L 6 keeps} 560 -360 0 0 0.2 0.2 {}
+T {the output floor low at ss_cold} 560 -340 0 0 0.2 0.2 {}
 T {Matched to xm1} 1100 -440 0 0 0.2 0.2 {}
 T {8x the bias diode, low overdrive} 1000 -260 0 0 0.2 0.2 {}
 T {Tail switch, W/L 8 for a small drop} 1000 -150 0 0 0.2 0.2 {}
