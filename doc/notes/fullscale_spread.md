@@ -1,6 +1,6 @@
 # Full-scale spread
 
-With the first sizes the full-scale error had σ = 1.85% over the 30-sample mismatch run at tt, so mean ± 3σ reached −6.1% and +4.9% against the ±3% limit. The error is the OTA's input-referred offset times Dr's gm/I (7.4 per volt at tt, so 1 mV moves full scale by 0.74%), plus the replica's eight units against the array's 255, which adds σ(unit)·√(1/8 + 1/255) = 0.36% at σ(unit) = 1.01%. The kit draws only threshold mismatch for these devices (σ_VT = 5.456 mV·µm for nfet_01v8_lvt, 3.356 mV·µm for nfet_01v8, 5.856 mV·µm for pfet_01v8) and 4.64%·µm for the body of res_xhigh_po, each over √(W·L). The first sizes gave these offset terms, as σ of the difference of the two sides:
+With the first sizes the full-scale error had σ = 1.85% over the 30-sample mismatch run at tt, so mean ± 3σ reached −6.1% and +4.9% against the ±3% limit. The error is the OTA's input-referred offset times Dr's gm/I (7.4 per volt at tt, so 1 mV moves full scale by 0.74%), plus the replica's eight units against the array's 255, which adds σ(unit)·√(1/8 + 1/255) = 0.36% at σ(unit) = 1.01%. The kit draws only threshold mismatch for these devices (σ_VT = 5.456 mV·µm for nfet_01v8_lvt, 3.356 mV·µm for nfet_01v8, 5.856 mV·µm for pfet_01v8) and 4.64%·µm for the body of res_xhigh_po, each over √(W·L). The table gives each offset term, as σ of the difference of the two sides, for the first sizes and the new ones.
 
 | Source | First size | Offset | New size | Offset |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ Every attempt below has the new Dr and the 2.85 µm mirror resistor unless it sa
 
 | # | Pair | Mirror pfet | Other | σ(fs), mean | Lowest phase margin | Crossover at ss_cold, code 0 | Outcome |
 |---|---|---|---|---|---|---|---|
-| 1 | 32/4 | 64/0.5 | resistor 1.41 × 33.28 µm | 0.79%, −0.50% | 54.96° (ff_hot) | 159 kHz | pm missed |
+| 1 | 32/4 | 64/0.5 | resistor 1.41 × 33.28 µm | 0.79%, −0.50% | 54.96° (ff_hot) | 159 kHz | phase margin below 55° |
 | 2 | 24/4 | 128/1 | | 0.73%, −0.27% | 56.3° (ff_hot) | 154 kHz | pm held by 1.3° |
 | 3 | 20/4 | 96/0.75 | | 0.77%, −0.34% | 60.7° (ff_hot) | 151 kHz | crossover missed |
 | 4 | 40/2 | 96/0.75 | | 0.76%, −0.35% | 59.4° (ff_hot) | 173 kHz | crossover missed |
@@ -51,6 +51,6 @@ Attempt 8 with 2 and 3 pF gave 59.0° at 142 kHz and 60.9° at 136 kHz. A wider 
 
 The matching and the loop compete for the capacitance on rep. For a given offset, the pair and Dr need a gate area, and their gate capacitance (440 fF and 280 fF at tt) sits on rep, whose pole is Dr's gm (7.4 µS) over that capacitance. The cheapest split between the two is close to the one built. At ff_hot, code 255, each 100 fF on rep costs about 2.3° of phase margin. A hand run of the loop deck at ff_hot with the pair's copied capacitance removed and Dr shrunk to 0.5/4 still gives only 73° there, because the mirror and the replica's own nodes take the rest.
 
-The crossover at ss_cold, code 0, is set by the pair's gm over the array's gate capacitance on gbus (about 31 pF with every switch off). The tail and its bias branch are already at the 4 µA budget, and the pair's gm/I is held near 22 by the headroom of the OTA's output at ss_cold. The crossover at ff_hot, code 255, is 3.1 times that at ss_cold, code 0, because the array presents less capacitance while conducting and because gm/I of the pair rises in the cold. A crossover of 250 kHz at ss_cold therefore means about 780 kHz at ff_hot, and 55° there needs a rep pole near 3 MHz, which allows about 0.36 pF on rep, the capacitance of the first sizes with their 1.85% spread. A MIM capacitor on gbus buys phase margin only by lowering every crossover, and it slows the slew of gbus at wake-up by C·ΔV/I_tail (about 1 µs for 4 pF) while ready rises at a fixed count, so the kept design has none.
+The crossover at ss_cold, code 0, is set by the pair's gm over the array's gate capacitance on gbus (about 31 pF with every switch off). The tail and its bias branch are already at the 4 µA budget, and the pair's gm/I is held near 22 by the headroom of the OTA's output at ss_cold. The crossover at ff_hot, code 255, is 3.1 times that at ss_cold, code 0. The array presents less capacitance while conducting (a factor of 2.2 between the codes at tt), and the fast, hot corner adds a factor of 1.7 at code 0. A crossover of 250 kHz at ss_cold therefore means about 780 kHz at ff_hot. By a rough estimate, 55° there needs a rep pole near 3 MHz, which allows about 0.36 pF on rep, the capacitance of the first sizes with their 1.85% spread. A MIM capacitor on gbus buys phase margin only by lowering every crossover, and it slows the slew of gbus at wake-up by C·ΔV/I_tail (an estimated 1 µs for 4 pF) while ready rises at a fixed count, so the kept design has none. No dac run was made with a capacitor on gbus.
 
 The 250 kHz budget needs less gate capacitance per unit on gbus, more tail current than the budget allows, or more current in Dr. None of these is in the OTA or the diodes.
