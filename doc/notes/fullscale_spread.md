@@ -25,9 +25,9 @@ All runs are `signoff sim signoff/khaviq.toml BENCH --corner CORNER` on the sche
 | Phase margin, code 0 and 255 (loop) | 81.4°, 62.9° | 85.3°, 67.1° | 76.3°, 58.1° |
 | Crossover, code 0 and 255 (loop) | 201, 438 kHz | 154, 390 kHz | 258, 485 kHz |
 | DNL and INL, nominal sample (linearity) | 0.003, 0.002 LSB | 0.030, 0.020 LSB | 0.026, 0.014 LSB |
-| Wake-up, ready error, iq (dac) | | 12.7 µs, 0.001 LSB, 4.92 µA | |
+| Wake-up, ready error, iq (dac) | 13.0 µs, 0.001 LSB, 5.14 µA | 12.7 µs, 0.001 LSB, 4.92 µA | not run |
 
-The 30 fixed seeds give σ = 0.74%, below the 0.90% that the table above predicts. Forty further seeds (the deck of the run's first sample with `.option seed` set to 1001 to 1040), run by hand in ngspice at tt, give σ = 0.82% about a mean of +0.02%. Note that a σ from 30 samples is itself uncertain by about 13%. The tail and its bias branch keep their sizes. An operating point of the fullscale deck at tt, run by hand, gives a tail current of 3.29 µA against 3.36 µA with the first sizes.
+The 30 fixed seeds give σ = 0.74%, below the 0.90% that the table above predicts. Forty further seeds (the deck of the run's first sample with `.option seed` set to 1001 to 1040), run by hand in ngspice at tt, give σ = 0.82% about a mean of +0.02%. Note that a σ from 30 samples is itself uncertain by about 13%. The tail and its bias branch keep their sizes. An operating point of the fullscale deck at tt, run by hand, gives a tail current of 3.29 µA against 3.36 µA with the first sizes, and iq at tt is 5.14 µA against the 6 µA budget.
 
 ## Attempts
 
