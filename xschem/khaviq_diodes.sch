@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Khaviq replica and reference diodes} -60 -560 0 0 0.5 0.5 {}
-T {W/L 2/16 is 8/255 of the driver's 4/1} -60 -320 0 0 0.25 0.25 {}
-T {32 um2 for matching} -60 -295 0 0 0.25 0.25 {}
+T {W/L 2.5/20 is 8/255 of the driver's 4/1} -60 -320 0 0 0.25 0.25 {}
+T {50 um2 for matching, at the longest L the models bin} -60 -295 0 0 0.25 0.25 {}
 T {Matched to xdr to set the replica current to iref} 780 -320 0 0 0.25 0.25 {}
 N 320 -420 320 -360 {lab=rep}
 N 320 -360 320 -330 {lab=rep}
@@ -29,15 +29,15 @@ C {devices/iopin.sym} 500 -160 1 0 {name=p1 lab=vssa}
 C {devices/iopin.sym} 320 -420 3 0 {name=p2 lab=rep}
 C {devices/iopin.sym} 680 -420 3 0 {name=p3 lab=ref}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=xdr
-W=2
-L=16
+W=2.5
+L=20
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 1 {name=xdref
-W=2
-L=16
+W=2.5
+L=20
 nf=1
 mult=1
 model=nfet_01v8

@@ -5,13 +5,14 @@ V {}
 S {}
 E {}
 T {Khaviq loop amplifier} -230 -880 0 0 0.5 0.5 {}
-T {Unit's I*R at 16 units' current} 480 -700 0 0 0.2 0.2 {}
-T {Unit-like diode, its voltage} 540 -510 0 0 0.2 0.2 {}
-T {tracks gbus at every corner} 540 -490 0 0 0.2 0.2 {}
+T {Unit's I*R at 16 units' current,} 480 -720 0 0 0.2 0.2 {}
+T {2.85 um wide for matching} 480 -700 0 0 0.2 0.2 {}
+T {Unit-like diode, 72 um2 for matching,} 540 -510 0 0 0.2 0.2 {}
+T {its voltage tracks gbus at every corner} 540 -490 0 0 0.2 0.2 {}
 T {Same as xrm1} 1180 -690 0 0 0.2 0.2 {}
 T {Same as xm3 to cancel the systematic offset} 1160 -515 0 0 0.2 0.2 {}
-T {W/L 4: gm/I near 20 while} 560 -360 0 0 0.2 0.2 {}
-T {the output floor stays low} 560 -340 0 0 0.2 0.2 {}
+T {96 um2 for offset; W/L 6 keeps} 560 -360 0 0 0.2 0.2 {}
+T {the output floor low at ss_cold} 560 -340 0 0 0.2 0.2 {}
 T {Matched to xm1} 1100 -440 0 0 0.2 0.2 {}
 T {8x the bias diode, low overdrive} 1000 -260 0 0 0.2 0.2 {}
 T {Tail switch, W/L 8 for a small drop} 1000 -150 0 0 0.2 0.2 {}
@@ -90,40 +91,40 @@ C {devices/ipin.sym} 1150 -400 2 0 {name=p4 lab=inn}
 C {devices/opin.sym} 1210 -480 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} 0 -400 0 0 {name=p6 lab=ref}
 C {devices/ipin.sym} 800 -170 0 0 {name=p7 lab=en}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 750 -680 2 1 {name=xrm1
-L=6.7
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 750 -680 2 1 {name=xrm1
+L=68.66
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 770 -550 0 1 {name=xm3
-W=64
-L=0.5
+W=96
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1050 -680 2 0 {name=xrm2
-L=6.7
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1050 -680 2 0 {name=xrm2
+L=68.66
+model=res_xhigh_po_2p85
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1030 -550 0 0 {name=xm4
-W=64
-L=0.5
+W=96
+L=0.75
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 730 -400 0 0 {name=xm1
-W=8
-L=2
+W=24
+L=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1070 -400 0 1 {name=xm2
-W=8
-L=2
+W=24
+L=4
 nf=1
 mult=1
 model=nfet_01v8_lvt
