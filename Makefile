@@ -8,7 +8,7 @@ SEQUENCER := build/rtl/khaviq_seq_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/khaviq.sim.dac/spec/dac/tt
 
-.PHONY: all netlists rtl test signoff check dac pending clean
+.PHONY: all netlists rtl layout test signoff check dac pending clean
 
 all: netlists rtl
 
@@ -45,3 +45,13 @@ dac: all
 
 clean:
 	rm -rf build
+
+# Source array layout, drawn by Magic with the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/khaviq_array.gds
+
+build/layout/khaviq_array.gds: layout/khaviq_array.tcl
+	mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@grep "^khaviq_array:" build/layout/magic.log

@@ -51,11 +51,8 @@ xbit7 vdda vssa gbus swb7 iout khaviq_units128
 * Replica, switches held on
 xreplica vdda vssa gbus vssa rep khaviq_units8
 
-* Dummies, off, with every terminal at vdda
-xdummy vdda vssa vdda vdda vdda khaviq_units8
-
-* Wire loads, estimated until the array is drawn
-cwire_gbus gbus vssa 0.5p
-cwire_iout iout vssa 0.3p
-cwire_rep rep vssa 0.05p
+* Dummies, off, with every terminal at vdda: the outer ring of 72 and 10 inside
+xdummy1 vdda vssa vdda vdda vdda khaviq_units64
+xdummy2 vdda vssa vdda vdda vdda khaviq_units16
+xdummy3 vdda vssa vdda vdda vdda khaviq_units2
 .ends khaviq_array

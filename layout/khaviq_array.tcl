@@ -1,0 +1,261 @@
+# Khaviq source array
+
+# Device sizes
+set res_w 0.35
+set res_l 108
+set res_fingers 6
+set ms_w 16
+set ms_l 1
+set sw_w 1
+set sw_l 8
+
+# Inner grid, odd both ways so that bit 0 takes the centre; a ring of dummies surrounds it
+set columns 21
+set rows 13
+set output build/layout/khaviq_array.gds
+
+# Routing pitches
+set track_pitch 0.8
+set trunk_pitch 1.2
+set bus_width 12.0
+set nets {vssa iout rep gbus swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc round2 {value} {
+    return [expr {round($value * 100.0) / 100.0}]
+}
+
+# Draw a kit device into a cell of its own
+proc device {name kind params} {
+    load $name -silent
+    box values 0 0 0 0
+    units internal
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $params]
+    units microns
+    select top cell
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+# Fit the snake's finger length so that the extracted length, bends included, equals res_l
+set finger_l [expr {($res_l - 1.07) / $res_fingers - 0.13}]
+set res_box [device khaviq_res sky130_fd_pr__res_xhigh_po_0p35 \
+    [list w $res_w l $finger_l nx $res_fingers snake 1 guard 1 viagt 100 m 1]]
+set ms_box [device khaviq_ms sky130_fd_pr__pfet_01v8 [list w $ms_w l $ms_l nf 1 m 1 guard 1]]
+device khaviq_sw sky130_fd_pr__pfet_01v8 [list w $sw_w l $sw_l nf 1 m 1 guard 0 topc 0 botc 1]
+puts "khaviq_array: devices drawn, resistor fingers of $finger_l um"
+
+set res_width [expr {[lindex $res_box 2] - [lindex $res_box 0]}]
+set res_height [expr {[lindex $res_box 3] - [lindex $res_box 1]}]
+set pitch_y [round2 [expr {$res_height + 0.9}]]
+
+# Resistor at the left, its ends at the bottom and its guard ring under the vssa rail
+set xr [round2 [expr {0.1 + $res_width / 2.0}]]
+set yr [round2 [expr {0.3 + $res_height / 2.0}]]
+set end_x [expr {($res_fingers - 1) / 2.0 * ($res_w + 0.48)}]
+set pad_y0 [expr {$yr - $res_height / 2.0 + 0.775}]
+set pad_y1 [expr {$pad_y0 + 2.16}]
+
+# Ms with its guard ring just above the vdda rail
+set xm [round2 [expr {0.1 + $res_width + 1.0 + 0.98 + $ms_l / 2.0}]]
+set ym [round2 [expr {1.5 + $ms_w / 2.0 + 0.83}]]
+set ms_top [expr {$ym + $ms_w / 2.0}]
+set ms_bottom [expr {$ym - $ms_w / 2.0}]
+
+# Msw turned upright beside Ms, gate contact on its right
+set xw [round2 [expr {$xm + $ms_l / 2.0 + 0.8 + 0.6 + 0.18 + $sw_w / 2.0 + 0.13}]]
+set yw [round2 [expr {$ms_top - 1.0 - $sw_l / 2.0 - 0.26}]]
+set sw_pad_x0 [expr {$xw - 0.18 - $sw_w / 2.0}]
+set sw_pad_x1 [expr {$xw - 0.18 + $sw_w / 2.0}]
+set sw_gate_x0 [expr {$xw + $sw_w / 2.0 + 0.025}]
+set well_x0 [expr {$xm - $ms_l / 2.0 - 0.98}]
+set well_x1 [round2 [expr {$xw - 0.18 + $sw_w / 2.0 + 0.85}]]
+
+# Vertical strips for out, swb and gbus, crossed by the row's tracks
+set strip_x [round2 [expr {$well_x1 + 0.6}]]
+set pitch_x [round2 [expr {$strip_x + 2.2 + 0.6}]]
+set band_y0 1.8
+set band_y1 [expr {$band_y0 + [llength $nets] * $track_pitch}]
+set strip_y0 1.6
+set out_route_y [expr {$yw - $sw_l / 2.0 - 0.26 - 1.0}]
+set gate_y [expr {$ms_top + 0.205}]
+
+# Build the unit cell
+load khaviq_array_unit -silent
+box values 0 0 0 0
+getcell khaviq_res child 0 0 parent ${xr}um ${yr}um
+getcell khaviq_ms child 0 0 parent ${xm}um ${ym}um
+getcell khaviq_sw 270 child 0 0 parent ${xw}um ${yw}um
+
+# Paint one well for Ms and Msw, over the full height so that rows merge
+rect nwell $well_x0 0 $well_x1 $pitch_y
+
+# Paint the supply rails
+rect m1 0 0.2 $pitch_x 1.2
+rect m1 0 [expr {$pitch_y - 1.2}] $pitch_x [expr {$pitch_y - 0.2}]
+
+# Connect the resistor to vdda and to the source of Ms
+set t1 [expr {$xr - $end_x}]
+set t2 [expr {$xr + $end_x}]
+rect m1 [expr {$t1 - 0.175}] 0.7 [expr {$t1 + 0.175}] [expr {$pad_y0 + 0.6}]
+rect mcon [expr {$t1 - 0.085}] [expr {$pad_y0 + 0.3}] [expr {$t1 + 0.085}] [expr {$pad_y0 + 0.47}]
+rect m1 [expr {$t2 - 0.175}] [expr {$pad_y1 - 0.6}] [expr {$xm - $ms_l / 2.0 - 0.03}] [expr {$pad_y1 - 0.2}]
+rect mcon [expr {$t2 - 0.085}] [expr {$pad_y1 - 0.485}] [expr {$t2 + 0.085}] [expr {$pad_y1 - 0.315}]
+
+# Tie the well through the guard ring of Ms
+set ring_y [expr {$ms_bottom - 0.83}]
+rect m1 [expr {$xm - 0.3}] 0.7 [expr {$xm + 0.3}] [expr {$ring_y + 0.115}]
+rect mcon [expr {$xm - 0.245}] [expr {$ring_y - 0.085}] [expr {$xm - 0.075}] [expr {$ring_y + 0.085}]
+rect mcon [expr {$xm + 0.075}] [expr {$ring_y - 0.085}] [expr {$xm + 0.245}] [expr {$ring_y + 0.085}]
+
+# Join the drain of Ms to the upper end of Msw
+set join_y [expr {$yw + $sw_l / 2.0 + 0.03}]
+rect m1 [expr {$xm + $ms_l / 2.0 + 0.03}] $join_y $sw_pad_x1 [expr {$join_y + 0.23}]
+
+# Route out, swb and gbus to their strips
+set pad_bottom [expr {$yw - $sw_l / 2.0 - 0.26}]
+rect m1 $sw_pad_x0 $out_route_y $sw_pad_x1 [expr {$pad_bottom + 0.23}]
+rect m1 $sw_pad_x0 $out_route_y [expr {$strip_x + 0.4}] [expr {$out_route_y + 0.3}]
+rect m1 $sw_gate_x0 [expr {$yw - 0.15}] [expr {$strip_x + 1.3}] [expr {$yw + 0.15}]
+rect m1 [expr {$xm - $ms_l / 2.0 + 0.02}] $gate_y [expr {$strip_x + 2.2}] [expr {$gate_y + 0.23}]
+rect m1 $strip_x $strip_y0 [expr {$strip_x + 0.4}] [expr {$band_y1 + 0.1}]
+rect m1 [expr {$strip_x + 0.9}] $strip_y0 [expr {$strip_x + 1.3}] [expr {$yw + 0.15}]
+rect m1 [expr {$strip_x + 1.8}] $strip_y0 [expr {$strip_x + 2.2}] [expr {$gate_y + 0.23}]
+
+# Stack vdda from the rail up to the column strap
+rect m2 0.5 0.2 3.3 1.2
+rect via1 0.6 0.3 3.2 1.1
+rect via2 0.6 0.3 3.2 1.1
+puts "khaviq_array: unit cell $pitch_x x $pitch_y um"
+
+# Place the bits and the replica about the centre
+set total_columns [expr {$columns + 2}]
+set total_rows [expr {$rows + 2}]
+set centre_i [expr {$columns / 2}]
+set centre_j [expr {$rows / 2}]
+set role [dict create]
+for {set i 0} {$i < $total_columns} {incr i} {
+    for {set j 0} {$j < $total_rows} {incr j} {
+        dict set role $i,$j dummy
+    }
+}
+dict set role [expr {$centre_i + 1}],[expr {$centre_j + 1}] bit0
+
+# List the point-symmetric pairs of the inner grid by distance from the centre
+set pairs {}
+for {set j 0} {$j < $rows} {incr j} {
+    for {set i 0} {$i < $columns} {incr i} {
+        if {$j * $columns + $i >= $centre_j * $columns + $centre_i} continue
+        set dx [expr {($i - $centre_i) * $pitch_x}]
+        set dy [expr {($j - $centre_j) * $pitch_y}]
+        lappend pairs [list [expr {$dx * $dx + $dy * $dy}] $i $j]
+    }
+}
+set pairs [lsort -real -index 0 $pairs]
+
+# Give the outermost pairs to the inner dummies, the rest by largest deficit
+set groups {bit1 bit2 bit3 bit4 bit5 bit6 bit7 replica}
+set targets {1 2 4 8 16 32 64 4}
+set active [expr {[::tcl::mathop::+ {*}$targets]}]
+set inner_dummies [expr {[llength $pairs] - $active}]
+if {$inner_dummies < 0} {error "khaviq_array: grid too small for the units"}
+set taken [lrepeat [llength $groups] 0]
+for {set slot 0} {$slot < $active} {incr slot} {
+    set best -1
+    set best_deficit -1e9
+    foreach target $targets count $taken index [lsearch -all $groups *] {
+        if {$count >= $target} continue
+        set deficit [expr {double($target) * ($slot + 1) / $active - $count}]
+        if {$deficit > $best_deficit + 1e-9} {
+            set best $index
+            set best_deficit $deficit
+        }
+    }
+    lset taken $best [expr {[lindex $taken $best] + 1}]
+    lassign [lindex $pairs $slot] distance i j
+    set group [lindex $groups $best]
+    dict set role [expr {$i + 1}],[expr {$j + 1}] $group
+    dict set role [expr {$columns - $i}],[expr {$rows - $j}] $group
+}
+
+# Place the units and pick their tracks
+load khaviq_array -silent
+box values 0 0 0 0
+set width [expr {$total_columns * $pitch_x}]
+set height [expr {$total_rows * $pitch_y}]
+set channel [expr {[llength $nets] * $trunk_pitch + 1.0}]
+for {set j 0} {$j < $total_rows} {incr j} {
+    set y [expr {$j * $pitch_y}]
+    for {set i 0} {$i < $total_columns} {incr i} {
+        set x [expr {$i * $pitch_x}]
+        box values ${x}um ${y}um ${x}um ${y}um
+        getcell khaviq_array_unit child 0 0 parent ${x}um ${y}um
+        set group [dict get $role $i,$j]
+        set sx [expr {$x + $strip_x}]
+        if {$group eq "dummy"} {
+            rect m1 $sx [expr {$y + 1.0}] [expr {$sx + 2.2}] [expr {$y + $band_y0}]
+            continue
+        }
+        if {$group eq "replica"} {
+            set picks [list 0 rep 1 vssa 2 gbus]
+        } else {
+            set picks [list 0 iout 1 swb[string range $group 3 end] 2 gbus]
+        }
+        foreach {strip net} $picks {
+            set ty [expr {$y + $band_y0 + [lsearch $nets $net] * $track_pitch}]
+            set vx [expr {$sx + $strip * 0.9}]
+            rect via1 [expr {$vx + 0.07}] [expr {$ty + 0.07}] [expr {$vx + 0.33}] [expr {$ty + 0.33}]
+        }
+    }
+
+    # Run the row's tracks and rails out to the trunks
+    foreach net $nets {
+        set index [lsearch $nets $net]
+        set ty [expr {$y + $band_y0 + $index * $track_pitch}]
+        set tx [expr {-$channel + $index * $trunk_pitch}]
+        rect m2 $tx $ty $width [expr {$ty + 0.4}]
+        rect via2 [expr {$tx + 0.1}] [expr {$ty + 0.04}] [expr {$tx + 0.5}] [expr {$ty + 0.36}]
+    }
+    set tx [expr {-$channel}]
+    set ry [expr {$y + $pitch_y - 1.2}]
+    rect m1 $tx $ry 0 [expr {$ry + 1.0}]
+    rect m2 $tx [expr {$ry + 0.1}] [expr {$tx + 0.6}] [expr {$ry + 0.9}]
+    rect via1 [expr {$tx + 0.07}] [expr {$ry + 0.17}] [expr {$tx + 0.53}] [expr {$ry + 0.83}]
+    rect via2 [expr {$tx + 0.1}] [expr {$ry + 0.2}] [expr {$tx + 0.5}] [expr {$ry + 0.8}]
+}
+puts "khaviq_array: [expr {$total_columns * $total_rows}] units placed"
+
+# Draw the signal trunks with their pins at the bottom
+foreach net $nets {
+    set tx [expr {-$channel + [lsearch $nets $net] * $trunk_pitch}]
+    rect m3 $tx -4.0 [expr {$tx + 0.6}] $height
+    box values ${tx}um -4.0um [expr {$tx + 0.6}]um -3.4um
+    label $net c metal3
+    port make
+}
+
+# Strap vdda down every column from a bus along the top
+set bus_y [expr {$height + 1.0}]
+for {set i 0} {$i < $total_columns} {incr i} {
+    set x [expr {$i * $pitch_x}]
+    rect m3 [expr {$x + 0.5}] 0 [expr {$x + $pitch_x - 0.5}] [expr {$bus_y + $bus_width}]
+    rect via3 [expr {$x + 0.7}] [expr {$bus_y + 0.2}] [expr {$x + $pitch_x - 0.7}] [expr {$bus_y + $bus_width - 0.2}]
+}
+rect m4 0 $bus_y $width [expr {$bus_y + $bus_width}]
+set pin_x [expr {$width / 2.0}]
+box values [expr {$pin_x - 1.0}]um ${bus_y}um [expr {$pin_x + 1.0}]um [expr {$bus_y + 2.0}]um
+label vdda c metal4
+port make
+
+# Write the layout
+select top cell
+puts "khaviq_array: [box values] um"
+file mkdir [file dirname $output]
+gds write $output
+puts "khaviq_array: wrote $output"
+quit -noprompt
