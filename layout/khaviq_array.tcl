@@ -109,9 +109,9 @@ rect mcon [expr {$t2 - 0.085}] [expr {$pad_y1 - 0.485}] [expr {$t2 + 0.085}] [ex
 
 # Tie the well through the guard ring of Ms
 set ring_y [expr {$ms_bottom - 0.83}]
-rect m1 [expr {$xm - 0.3}] 0.7 [expr {$xm + 0.3}] [expr {$ring_y + 0.115}]
-rect mcon [expr {$xm - 0.245}] [expr {$ring_y - 0.085}] [expr {$xm - 0.075}] [expr {$ring_y + 0.085}]
-rect mcon [expr {$xm + 0.075}] [expr {$ring_y - 0.085}] [expr {$xm + 0.245}] [expr {$ring_y + 0.085}]
+rect m1 [expr {$xm - 0.4}] 0.7 [expr {$xm + 0.4}] [expr {$ring_y + 0.145}]
+rect mcon [expr {$xm - 0.28}] [expr {$ring_y - 0.085}] [expr {$xm - 0.11}] [expr {$ring_y + 0.085}]
+rect mcon [expr {$xm + 0.11}] [expr {$ring_y - 0.085}] [expr {$xm + 0.28}] [expr {$ring_y + 0.085}]
 
 # Join the drain of Ms to the upper end of Msw
 set join_y [expr {$yw + $sw_l / 2.0 + 0.03}]

@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+# Khaviq array placement and strap check
+
+import argparse
+import math
+import sys
+
+UNIT_CELL = "khaviq_array_unit"
+BITS = 8
+REPLICA_UNITS = 8
+GRADIENT = 0.01
+
+# Sheet and cut resistances (ohm), high-end corner of sky130A.tech's extract section
+SHEET = {"metal1": 0.145, "metal3": 0.056, "metal4": 0.056}
+CUT = {"via1": 15.0, "via2": 8.0, "via3": 8.0}
+
+LAYERS = {
+    "metal1": (68, 20), "via1": (68, 44), "metal2": (69, 20), "via2": (69, 44),
+    "metal3": (70, 20), "via3": (70, 44), "metal4": (71, 20),
+}
+TEXTS = {"metal3": (70, 5), "metal4": (71, 5)}
+
+
+class GeometryError(Exception):
+    pass
+
+
+def classify(switch, output):
+    """Name the group of a unit from the nets of its switch gate and its output."""
+    if switch == "vdda" and output == "vdda":
+        return "dummy"
+    if switch == "vssa" and output == "rep":
+        return "replica"
+    if output == "iout" and switch.startswith("swb") and switch[3:].isdigit():
+        bit = int(switch[3:])
+        if bit < BITS:
+            return f"bit{bit}"
+    raise GeometryError(f"unit with switch on {switch!r} and output on {output!r}")
+
+
+def check_counts(units):
+    counts = {}
+    for group, _, _ in units:
+        counts[group] = counts.get(group, 0) + 1
+    for bit in range(BITS):
+        if counts.get(f"bit{bit}", 0) != 2 ** bit:
+            raise GeometryError(f"bit{bit} has {counts.get(f'bit{bit}', 0)} units, not {2 ** bit}")
+    if counts.get("replica", 0) != REPLICA_UNITS:
+        raise GeometryError(f"replica has {counts.get('replica', 0)} units, not {REPLICA_UNITS}")
+    return counts
+
+
+def centroids(units):
+    """Offset (x, y) in um of each group's centroid from the centre of all units."""
+    if not units:
+        raise GeometryError("no units")
+    centre_x = sum(x for _, x, _ in units) / len(units)
+    centre_y = sum(y for _, _, y in units) / len(units)
+    sums = {}
+    for group, x, y in units:
+        total = sums.setdefault(group, [0.0, 0.0, 0])
+        total[0] += x - centre_x
+        total[1] += y - centre_y
+        total[2] += 1
+    return {group: (sx / n, sy / n) for group, (sx, sy, n) in sums.items()}
+
+
+def gradient_errors(units, axis, gradient=GRADIENT):
+    """Bit weight errors (LSB) and the full-scale ratio error (%) under a linear gradient.
+
+    The unit current is scaled by 1 + gradient * (position - centre) / span, where span is the
+    extent of all units along the axis, so gradient is the change across the array."""
+    index = 1 if axis == "x" else 2
+    positions = [unit[index] for unit in units]
+    centre = sum(positions) / len(positions)
+    span = max(positions) - min(positions)
+    if span <= 0:
+        raise GeometryError(f"units do not spread along {axis}")
+    current = {}
+    for unit in units:
+        scale = 1.0 + gradient * (unit[index] - centre) / span
+        current[unit[0]] = current.get(unit[0], 0.0) + scale
+    lsb = current["replica"] / REPLICA_UNITS
+    weights = [current[f"bit{bit}"] / lsb - 2 ** bit for bit in range(BITS)]
+    full_scale = sum(current[f"bit{bit}"] for bit in range(BITS))
+    ratio = 100.0 * (full_scale / current["replica"] / (255.0 / REPLICA_UNITS) - 1.0)
+    return weights, ratio
+
+
+def read_units(path):
+    """Units of the built GDS, each named by what its switch gate and output connect to."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    unit = layout.cell(UNIT_CELL)
+    if unit is None:
+        raise GeometryError(f"{path}: no cell {UNIT_CELL}")
+    dbu = layout.dbu
+
+    # Find the unit's strips: the three rightmost tall metal1 bars, out, swb and gbus
+    metal1 = layout.find_layer(*LAYERS["metal1"])
+    bars = [shape.bbox() for shape in unit.shapes(metal1).each()
+            if shape.bbox().height() > 5 * shape.bbox().width() and shape.bbox().width() * dbu < 1.0]
+    bars.sort(key=lambda box: box.left)
+    if len(bars) < 3:
+        raise GeometryError(f"{path}: unit strips not found")
+    out_bar, switch_bar = bars[-3], bars[-2]
+
+    # Connect the metal stack and name nets by the top cell's labels
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    regions = {name: extractor.make_layer(layout.find_layer(*spec), name) for name, spec in LAYERS.items()}
+    stack = ["metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4"]
+    for name in stack:
+        extractor.connect(regions[name])
+    for lower, upper in zip(stack, stack[1:]):
+        extractor.connect(regions[lower], regions[upper])
+    for name, spec in TEXTS.items():
+        texts = extractor.make_text_layer(layout.find_layer(*spec), name + "_text")
+        extractor.connect(regions[name], texts)
+    extractor.extract_netlist()
+
+    def net_at(bar, origin):
+        point = db.Point(origin.x + bar.center().x, origin.y + bar.bottom + 50)
+        net = extractor.probe_net(regions["metal1"], point)
+        return net.name if net is not None and net.name else "unnamed"
+
+    cell_w = unit.bbox().width()
+    cell_h = unit.bbox().height()
+    units = []
+    for instance in top.each_inst():
+        if instance.cell_index != unit.cell_index():
+            continue
+        origin = instance.trans.disp
+        group = classify(net_at(switch_bar, origin), net_at(out_bar, origin))
+        units.append((group, (origin.x + cell_w / 2) * dbu, (origin.y + cell_h / 2) * dbu))
+    return layout, top, units
+
+
+def strap_resistance(layout, top, units):
+    """Resistance (ohm) of vdda from its pin to the unit farthest from it, with its parts."""
+    import klayout.db as db
+
+    dbu = layout.dbu
+
+    def boxes(name):
+        index = layout.find_layer(*LAYERS[name])
+        return [shape.bbox() for shape in top.shapes(index).each() if not shape.is_text()]
+
+    def count_cuts(name, area):
+        index = layout.find_layer(*LAYERS[name])
+        return sum(1 for _ in top.begin_shapes_rec_touching(index, area).each())
+
+    label_index = layout.find_layer(*TEXTS["metal4"])
+    pins = [shape.text for shape in top.shapes(label_index).each() if shape.is_text() and shape.text.string == "vdda"]
+    if not pins:
+        raise GeometryError("no vdda label on metal4")
+    pin = pins[0].trans.disp
+    bus = next((box for box in boxes("metal4") if box.contains(pin)), None)
+    if bus is None:
+        raise GeometryError("vdda label is not on a metal4 shape")
+
+    # Farthest unit from the pin, and the strap above it
+    _, unit_x, unit_y = max(units, key=lambda unit: math.hypot(unit[1] - pin.x * dbu, unit[2] - pin.y * dbu))
+    straps = [box for box in boxes("metal3") if box.overlaps(bus) and box.left * dbu <= unit_x <= box.right * dbu]
+    if len(straps) != 1:
+        raise GeometryError(f"{len(straps)} straps above the farthest unit at x = {unit_x:.2f} um")
+    strap = straps[0]
+
+    # Cut arrays along the path: onto the strap, and the unit's stack onto its rail
+    unit_cell = layout.cell(UNIT_CELL)
+    origin_y = unit_y / dbu - unit_cell.bbox().height() / 2
+    unit_via2 = [shape.bbox() for shape in unit_cell.shapes(layout.find_layer(*LAYERS["via2"])).each()]
+    unit_via1 = [shape.bbox() for shape in unit_cell.shapes(layout.find_layer(*LAYERS["via1"])).each()]
+    if not unit_via2 or not unit_via1:
+        raise GeometryError("unit has no vdda stack")
+    stack_top = max(box.top for box in unit_via2) + origin_y
+    stack_width = (max(box.right for box in unit_via1) - min(box.left for box in unit_via1)) * dbu
+
+    parts = {
+        "bus": SHEET["metal4"] * abs(unit_x - pin.x * dbu) / (bus.height() * dbu),
+        "via3": CUT["via3"] / max(1, count_cuts("via3", strap & bus)),
+        "strap": SHEET["metal3"] * (bus.bottom - stack_top) * dbu / (strap.width() * dbu),
+        "via2": CUT["via2"] / len(unit_via2),
+        "via1": CUT["via1"] / len(unit_via1),
+        "rail": SHEET["metal1"] * (stack_width / 2.0) / 1.0,
+    }
+    return sum(parts.values()), parts
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Print centroid, gradient and strap figures of the drawn array.")
+    parser.add_argument("gds", nargs="?", default="build/layout/khaviq_array.gds")
+    args = parser.parse_args()
+    try:
+        print(f"array_geometry: reading {args.gds}", file=sys.stderr)
+        layout, top, units = read_units(args.gds)
+        counts = check_counts(units)
+        print(f"array_geometry: {len(units)} units, {counts.get('dummy', 0)} dummies", file=sys.stderr)
+
+        offsets = centroids(units)
+        worst_bit = 0.0
+        for bit in range(BITS):
+            dx, dy = offsets[f"bit{bit}"]
+            print(f"bit{bit}_offset_x_um = {dx:.6f}")
+            print(f"bit{bit}_offset_y_um = {dy:.6f}")
+            worst_bit = max(worst_bit, math.hypot(dx, dy))
+        replica = math.hypot(*offsets["replica"])
+        print(f"bit_offset_um = {worst_bit:.6f}")
+        print(f"replica_offset_um = {replica:.6f}")
+
+        for axis in ("x", "y"):
+            weights, ratio = gradient_errors(units, axis)
+            print(f"gradient_{axis}_bit_error_lsb = {max(abs(w) for w in weights):.3e}")
+            print(f"gradient_{axis}_ratio_error_pct = {ratio:.3e}")
+        worst_weight = max(max(abs(w) for w in gradient_errors(units, axis)[0]) for axis in ("x", "y"))
+        worst_ratio = max(abs(gradient_errors(units, axis)[1]) for axis in ("x", "y"))
+        print(f"gradient_bit_error_lsb = {worst_weight:.3e}")
+        print(f"gradient_ratio_error_pct = {worst_ratio:.3e}")
+
+        total, parts = strap_resistance(layout, top, units)
+        for name, value in parts.items():
+            print(f"strap_{name}_ohm = {value:.4f}")
+        print(f"strap_ohm = {total:.4f}")
+    except (GeometryError, OSError, RuntimeError) as error:
+        print(f"array_geometry: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
