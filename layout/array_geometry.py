@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import sys
 
 UNIT_CELL = "khaviq_array_unit"
@@ -48,6 +49,23 @@ def check_counts(units):
     if counts.get("replica", 0) != REPLICA_UNITS:
         raise GeometryError(f"replica has {counts.get('replica', 0)} units, not {REPLICA_UNITS}")
     return counts
+
+
+def check_netlist(path, counts):
+    """Compare the switch count on each bit line in the extracted netlist with the drawn units."""
+    switches = {}
+    with open(path) as netlist:
+        for line in netlist:
+            fields = line.split()
+            if len(fields) < 6 or not fields[0].upper().startswith("X") or "pfet" not in line:
+                continue
+            gate = fields[2]
+            if gate.startswith("swb") or (gate == "vssa" and "rep" in fields[1:4]):
+                key = "replica" if gate == "vssa" else "bit" + gate[3:]
+                switches[key] = switches.get(key, 0) + 1
+    for group, count in counts.items():
+        if group != "dummy" and switches.get(group, 0) != count:
+            raise GeometryError(f"{path}: {switches.get(group, 0)} switches in {group}, {count} drawn")
 
 
 def centroids(units):
@@ -197,6 +215,10 @@ def main():
         print(f"array_geometry: reading {args.gds}", file=sys.stderr)
         layout, top, units = read_units(args.gds)
         counts = check_counts(units)
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if netlist:
+            check_netlist(netlist, counts)
+            print(f"array_geometry: switch counts agree with {netlist}", file=sys.stderr)
         print(f"array_geometry: {len(units)} units, {counts.get('dummy', 0)} dummies", file=sys.stderr)
 
         offsets = centroids(units)
