@@ -8,9 +8,9 @@ SEQUENCER := build/rtl/khaviq_seq_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/khaviq.sim.dac/spec/dac/tt
 
-.PHONY: all netlists rtl layout test signoff check dac pending clean
+.PHONY: all netlists rtl layout picture test signoff check dac pending clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Leaf netlists from the schematics
 netlists: $(NETLISTS)
@@ -55,3 +55,7 @@ build/layout/khaviq_array.gds: layout/khaviq_array.tcl
 	mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@grep "^khaviq_array:" build/layout/magic.log
+
+# Picture of the array from the built layout
+picture: build/layout/khaviq_array.gds
+	$(PYTHON_EXE) layout/plot_array.py $< doc/khaviq_array.png

@@ -245,7 +245,7 @@ def main():
         for name, value in parts.items():
             print(f"strap_{name}_ohm = {value:.4f}")
         print(f"strap_ohm = {total:.4f}")
-    except (GeometryError, OSError, RuntimeError) as error:
+    except (GeometryError, OSError, RuntimeError, ImportError) as error:
         print(f"array_geometry: {error}", file=sys.stderr)
         return 1
     return 0
