@@ -47,6 +47,8 @@ foreach bit 0 1 2 3 4 5 6 7
 end
 op
 let vsupply = v(vdda)
+let source = v(xarray.xbit0.s)
+echo "bit0_source_v = $&source"
 wrdata op.txt all
 let unit = i(vrep)/8*1e9
 let ratio = 100*((i(viout)/i(vrep))/(255/8) - 1)

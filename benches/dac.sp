@@ -61,7 +61,7 @@ let reference = v(iref)
 let output = v(iout)
 let tail = v(xdut.xcore.xloop.xota.tail)
 let mirror = v(xdut.xcore.xloop.xota.dm)
-let source = v(xdut.xcore.xloop.xarray.xreplica.x1.x1.x1.s)
+let source = v(xdut.xcore.xloop.xarray.xbit0.s)
 wrdata op.txt vsupply gbus rep reference output tail mirror source
 let iout = i(viout)
 let isupply = -i(vdda) - i(vccd)

@@ -17,6 +17,12 @@ rsw5 vdda sw5 1k
 rsw6 vdda sw6 1k
 rsw7 vdda sw7 1k
 
+* Unit copy at the array's bias, for the margins of Ms and Msw
+* Its gate and output follow gbus and iout through buffers, because the extracted array's own devices can't be probed.
+egate probegate 0 xcore.xloop.gbus 0 1
+eout probeout 0 iout 0 1
+xprobe vdda 0 probegate 0 probeout khaviq_unit
+
 * Thermal voltage for the saturation margins
 bkt kt4 0 v=4*1.380649e-23*(temper+273.15)/1.602176634e-19
 rkt kt4 0 1meg
@@ -40,8 +46,8 @@ set fsvalue = "$&fs"
 
 * Headroom margins, V_DS above the larger of vdsat and 4kT/q
 let floor = v(kt4)
-let ms = abs(@m.xcore.xloop.xarray.xbit7.x1.x1.x1.x1.x1.x1.x1.xxms.msky130_fd_pr__pfet_01v8[vds]) - max(@m.xcore.xloop.xarray.xbit7.x1.x1.x1.x1.x1.x1.x1.xxms.msky130_fd_pr__pfet_01v8[vdsat], floor)
-let msw = abs(@m.xcore.xloop.xarray.xbit7.x1.x1.x1.x1.x1.x1.x1.xxmsw.msky130_fd_pr__pfet_01v8[vds]) - max(@m.xcore.xloop.xarray.xbit7.x1.x1.x1.x1.x1.x1.x1.xxmsw.msky130_fd_pr__pfet_01v8[vdsat], floor)
+let ms = abs(@m.xprobe.xxms.msky130_fd_pr__pfet_01v8[vds]) - max(@m.xprobe.xxms.msky130_fd_pr__pfet_01v8[vdsat], floor)
+let msw = abs(@m.xprobe.xxmsw.msky130_fd_pr__pfet_01v8[vds]) - max(@m.xprobe.xxmsw.msky130_fd_pr__pfet_01v8[vdsat], floor)
 let pair = @m.xcore.xloop.xota.xxm1.msky130_fd_pr__nfet_01v8_lvt[vds] - max(@m.xcore.xloop.xota.xxm1.msky130_fd_pr__nfet_01v8_lvt[vdsat], floor)
 let gbus = @m.xcore.xloop.xota.xxm2.msky130_fd_pr__nfet_01v8_lvt[vds] - max(@m.xcore.xloop.xota.xxm2.msky130_fd_pr__nfet_01v8_lvt[vdsat], floor)
 let tail = @m.xcore.xloop.xota.xxm5.msky130_fd_pr__nfet_01v8[vds] - max(@m.xcore.xloop.xota.xxm5.msky130_fd_pr__nfet_01v8[vdsat], floor)
