@@ -123,7 +123,9 @@ rect m1 $sw_pad_x0 $out_route_y $sw_pad_x1 [expr {$pad_bottom + 0.23}]
 rect m1 $sw_pad_x0 $out_route_y [expr {$strip_x + 0.4}] [expr {$out_route_y + 0.3}]
 rect m1 $sw_gate_x0 [expr {$yw - 0.15}] [expr {$strip_x + 1.3}] [expr {$yw + 0.15}]
 rect m1 [expr {$xm - $ms_l / 2.0 + 0.02}] $gate_y [expr {$strip_x + 2.2}] [expr {$gate_y + 0.23}]
-rect m1 $strip_x $strip_y0 [expr {$strip_x + 0.4}] [expr {$band_y1 + 0.1}]
+set out_top [expr {max($band_y1 + 0.1, $out_route_y + 0.3)}]
+if {$yw - 0.15 < $out_top + 0.3} {error "khaviq_array: Msw too short for the out strip below its gate route"}
+rect m1 $strip_x $strip_y0 [expr {$strip_x + 0.4}] $out_top
 rect m1 [expr {$strip_x + 0.9}] $strip_y0 [expr {$strip_x + 1.3}] [expr {$yw + 0.15}]
 rect m1 [expr {$strip_x + 1.8}] $strip_y0 [expr {$strip_x + 2.2}] [expr {$gate_y + 0.23}]
 
