@@ -195,6 +195,11 @@ def strap_resistance(layout, top, units):
         raise GeometryError("unit has no vdda stack")
     stack_top = max(box.top for box in unit_via2) + origin_y
     stack_width = (max(box.right for box in unit_via1) - min(box.left for box in unit_via1)) * dbu
+    metal1 = layout.find_layer(*LAYERS["metal1"])
+    rails = [shape.bbox() for shape in unit_cell.shapes(metal1).each() if shape.bbox().contains(unit_via1[0].center())]
+    if not rails:
+        raise GeometryError("unit's vdda stack does not land on metal1")
+    rail_width = min(box.height() for box in rails) * dbu
 
     parts = {
         "bus": SHEET["metal4"] * abs(unit_x - pin.x * dbu) / (bus.height() * dbu),
@@ -202,7 +207,7 @@ def strap_resistance(layout, top, units):
         "strap": SHEET["metal3"] * (bus.bottom - stack_top) * dbu / (strap.width() * dbu),
         "via2": CUT["via2"] / len(unit_via2),
         "via1": CUT["via1"] / len(unit_via1),
-        "rail": SHEET["metal1"] * (stack_width / 2.0) / 1.0,
+        "rail": SHEET["metal1"] * (stack_width / 2.0) / rail_width,
     }
     return sum(parts.values()), parts
 
