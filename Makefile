@@ -53,8 +53,10 @@ layout: build/layout/khaviq_array.gds
 
 build/layout/khaviq_array.gds: layout/khaviq_array.tcl
 	mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
-	@grep "^khaviq_array:" build/layout/magic.log
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/magic.log 2>&1 || true
+	@grep "^khaviq_array:" build/layout/magic.log || true
+	@test -f $@ || (tail -5 build/layout/magic.log; exit 1)
 
 # Picture of the array from the built layout
 picture: build/layout/khaviq_array.gds

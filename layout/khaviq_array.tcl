@@ -18,7 +18,8 @@ set output build/layout/khaviq_array.gds
 set track_pitch 0.8
 set trunk_pitch 1.2
 set bus_width 12.0
-set nets {vssa iout rep gbus swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7}
+# rep sits at the edge of the band beside vssa, away from gbus and iout
+set nets {rep vssa gbus iout swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7}
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -191,8 +192,10 @@ box values 0 0 0 0
 set width [expr {$total_columns * $pitch_x}]
 set height [expr {$total_rows * $pitch_y}]
 set channel [expr {[llength $nets] * $trunk_pitch + 1.0}]
+set trunk_top [dict create]
 for {set j 0} {$j < $total_rows} {incr j} {
     set y [expr {$j * $pitch_y}]
+    set reach [dict create]
     for {set i 0} {$i < $total_columns} {incr i} {
         set x [expr {$i * $pitch_x}]
         box values ${x}um ${y}um ${x}um ${y}um
@@ -212,30 +215,35 @@ for {set j 0} {$j < $total_rows} {incr j} {
             set ty [expr {$y + $band_y0 + [lsearch $nets $net] * $track_pitch}]
             set vx [expr {$sx + $strip * 0.9}]
             rect via1 [expr {$vx + 0.07}] [expr {$ty + 0.07}] [expr {$vx + 0.33}] [expr {$ty + 0.33}]
+            dict set reach $net [expr {$vx + 0.5}]
         }
     }
 
-    # Run the row's tracks and rails out to the trunks
-    foreach net $nets {
+    # Run each track only as far as its last unit, to keep its load small
+    dict for {net end} $reach {
         set index [lsearch $nets $net]
         set ty [expr {$y + $band_y0 + $index * $track_pitch}]
         set tx [expr {-$channel + $index * $trunk_pitch}]
-        rect m2 $tx $ty $width [expr {$ty + 0.4}]
+        rect m2 $tx $ty $end [expr {$ty + 0.4}]
         rect via2 [expr {$tx + 0.1}] [expr {$ty + 0.04}] [expr {$tx + 0.5}] [expr {$ty + 0.36}]
+        if {$net ne "vssa"} {dict set trunk_top $net [expr {$ty + 0.4}]}
     }
-    set tx [expr {-$channel}]
+
+    # Join the vssa rail to its trunk
+    set tx [expr {-$channel + [lsearch $nets vssa] * $trunk_pitch}]
     set ry [expr {$y + $pitch_y - 1.2}]
     rect m1 $tx $ry 0 [expr {$ry + 1.0}]
     rect m2 $tx [expr {$ry + 0.1}] [expr {$tx + 0.6}] [expr {$ry + 0.9}]
     rect via1 [expr {$tx + 0.07}] [expr {$ry + 0.17}] [expr {$tx + 0.53}] [expr {$ry + 0.83}]
     rect via2 [expr {$tx + 0.1}] [expr {$ry + 0.2}] [expr {$tx + 0.5}] [expr {$ry + 0.8}]
+    dict set trunk_top vssa [expr {$ry + 0.9}]
 }
 puts "khaviq_array: [expr {$total_columns * $total_rows}] units placed"
 
 # Draw the signal trunks with their pins at the bottom
 foreach net $nets {
     set tx [expr {-$channel + [lsearch $nets $net] * $trunk_pitch}]
-    rect m3 $tx -4.0 [expr {$tx + 0.6}] $height
+    rect m3 $tx -4.0 [expr {$tx + 0.6}] [dict get $trunk_top $net]
     box values ${tx}um -4.0um [expr {$tx + 0.6}]um -3.4um
     label $net c metal3
     port make
