@@ -99,7 +99,7 @@ Every group is point-symmetric about the centre cell, which holds bit 0, so a li
 . . . . . . . . . . . . . . . . . . . . . . .
 ```
 
-Each row of cells is crossed by twelve metal2 tracks (vssa, iout, rep, gbus, swb0 to swb7), and a via1 on each unit's out, swb and gbus strips picks its nets. A dummy instead shorts its three strips to the vdda rail. The tracks end on metal3 trunks at the left edge, which carry the pins. vdda runs on a metal4 bus along the top into one metal3 strap per column, 15 µm wide, and down to each unit's rail through via2 and via1 arrays.
+Each row of cells is crossed by up to twelve metal2 tracks (rep, vssa, gbus, iout, swb0 to swb7), and a via1 on each unit's out, swb and gbus strips picks its nets. A track runs only as far as the last unit that uses it, and rep lies at the edge of the band beside vssa, so the extracted wiring on rep is 0.34 pF and on gbus 2.9 pF, each counted with its coupling. A dummy instead shorts its three strips to the vdda rail. The tracks end on metal3 trunks at the left edge, which carry the pins. vdda runs on a metal4 bus along the top into one metal3 strap per column, 15 µm wide, and down to each unit's rail through via2 and via1 arrays.
 
 `layout/array_geometry.py` reads the built GDS, names each unit by the nets that its switch gate and output reach through the drawn metal, and prints each group's centroid offset, the bit weight and ratio errors under a gradient of 1% of the unit current across the array, and the vdda resistance from the pin to the farthest unit. It uses the high-end corner values of the PDK's Magic tech file (extract section): 0.145 Ω/sq for metal1, 0.056 Ω/sq for metal3 and metal4, and 15, 8 and 8 Ω per via1, via2 and via3 cut. `signoff/khaviq_array.toml` holds these figures, the array bench and the layout checks.
 
