@@ -67,3 +67,10 @@ def test_wrong_count_fails():
 def test_missing_layout_fails(tmp_path):
     sys.argv = ["array_geometry.py", str(tmp_path / "missing.gds")]
     assert geometry.main() == 1
+
+
+def test_garbled_layout_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a layout\n")
+    sys.argv = ["array_geometry.py", str(garbled)]
+    assert geometry.main() == 1
