@@ -61,7 +61,8 @@ let reference = v(iref)
 let output = v(iout)
 let tail = v(xdut.xcore.xloop.xota.tail)
 let mirror = v(xdut.xcore.xloop.xota.dm)
-let source = v(xdut.xcore.xloop.xarray.xbit0.s)
+* The array is simulated from its extracted netlist, where bit 0's source node keeps its name as xbit0_s.
+let source = v(xdut.xcore.xloop.xarray.xbit0_s)
 wrdata op.txt vsupply gbus rep reference output tail mirror source
 let iout = i(viout)
 let isupply = -i(vdda) - i(vccd)
