@@ -18,8 +18,8 @@ set output build/layout/khaviq_array.gds
 set track_pitch 0.8
 set trunk_pitch 1.2
 set bus_width 12.0
-# rep sits at the edge of the band beside vssa, away from gbus and iout
-set nets {rep vssa gbus iout swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7}
+# Keep gbus and rep away from the switching nets: an empty slot (-) separates them from iout
+set nets {gbus vssa rep - iout swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7}
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -77,9 +77,11 @@ set sw_gate_x0 [expr {$xw + $sw_w / 2.0 + 0.025}]
 set well_x0 [expr {$xm - $ms_l / 2.0 - 0.98}]
 set well_x1 [round2 [expr {$xw - 0.18 + $sw_w / 2.0 + 0.85}]]
 
-# Vertical strips for out, swb and gbus, crossed by the row's tracks
+# Vertical strips for out, swb and gbus, crossed by the row's tracks; gbus stands off from swb
 set strip_x [round2 [expr {$well_x1 + 0.6}]]
-set pitch_x [round2 [expr {$strip_x + 2.2 + 0.6}]]
+set strip_offsets {0 0.9 2.4}
+set gbus_x [expr {$strip_x + 2.4}]
+set pitch_x [round2 [expr {$gbus_x + 0.4 + 0.6}]]
 set band_y0 1.8
 set band_y1 [expr {$band_y0 + [llength $nets] * $track_pitch}]
 set strip_y0 1.6
@@ -123,12 +125,12 @@ set pad_bottom [expr {$yw - $sw_l / 2.0 - 0.26}]
 rect m1 $sw_pad_x0 $out_route_y $sw_pad_x1 [expr {$pad_bottom + 0.23}]
 rect m1 $sw_pad_x0 $out_route_y [expr {$strip_x + 0.4}] [expr {$out_route_y + 0.3}]
 rect m1 $sw_gate_x0 [expr {$yw - 0.15}] [expr {$strip_x + 1.3}] [expr {$yw + 0.15}]
-rect m1 [expr {$xm - $ms_l / 2.0 + 0.02}] $gate_y [expr {$strip_x + 2.2}] [expr {$gate_y + 0.23}]
+rect m1 [expr {$xm - $ms_l / 2.0 + 0.02}] $gate_y [expr {$gbus_x + 0.4}] [expr {$gate_y + 0.23}]
 set out_top [expr {max($band_y1 + 0.1, $out_route_y + 0.3)}]
 if {$yw - 0.15 < $out_top + 0.3} {error "khaviq_array: Msw too short for the out strip below its gate route"}
 rect m1 $strip_x $strip_y0 [expr {$strip_x + 0.4}] $out_top
 rect m1 [expr {$strip_x + 0.9}] $strip_y0 [expr {$strip_x + 1.3}] [expr {$yw + 0.15}]
-rect m1 [expr {$strip_x + 1.8}] $strip_y0 [expr {$strip_x + 2.2}] [expr {$gate_y + 0.23}]
+rect m1 $gbus_x $strip_y0 [expr {$gbus_x + 0.4}] [expr {$gate_y + 0.23}]
 
 # Stack vdda from the rail up to the column strap
 rect m2 0.5 0.2 3.3 1.2
@@ -203,7 +205,7 @@ for {set j 0} {$j < $total_rows} {incr j} {
         set group [dict get $role $i,$j]
         set sx [expr {$x + $strip_x}]
         if {$group eq "dummy"} {
-            rect m1 $sx [expr {$y + 1.0}] [expr {$sx + 2.2}] [expr {$y + $band_y0}]
+            rect m1 $sx [expr {$y + 1.0}] [expr {$sx + 2.8}] [expr {$y + $band_y0}]
             continue
         }
         if {$group eq "replica"} {
@@ -213,7 +215,7 @@ for {set j 0} {$j < $total_rows} {incr j} {
         }
         foreach {strip net} $picks {
             set ty [expr {$y + $band_y0 + [lsearch $nets $net] * $track_pitch}]
-            set vx [expr {$sx + $strip * 0.9}]
+            set vx [expr {$sx + [lindex $strip_offsets $strip]}]
             rect via1 [expr {$vx + 0.07}] [expr {$ty + 0.07}] [expr {$vx + 0.33}] [expr {$ty + 0.33}]
             dict set reach $net [expr {$vx + 0.5}]
         }
@@ -242,6 +244,7 @@ puts "khaviq_array: [expr {$total_columns * $total_rows}] units placed"
 
 # Draw the signal trunks with their pins at the bottom
 foreach net $nets {
+    if {$net eq "-"} continue
     set tx [expr {-$channel + [lsearch $nets $net] * $trunk_pitch}]
     rect m3 $tx -4.0 [expr {$tx + 0.6}] [dict get $trunk_top $net]
     box values ${tx}um -4.0um [expr {$tx + 0.6}]um -3.4um
