@@ -181,13 +181,15 @@ def strap_resistance(layout, top, units):
 
     # Farthest unit from the pin, and the strap above it
     _, unit_x, unit_y = max(units, key=lambda unit: math.hypot(unit[1] - pin.x * dbu, unit[2] - pin.y * dbu))
-    straps = [box for box in boxes("metal3") if box.overlaps(bus) and box.left * dbu <= unit_x <= box.right * dbu]
+    unit_cell = layout.cell(UNIT_CELL)
+    half_width = unit_cell.bbox().width() * dbu / 2.0
+    straps = [box for box in boxes("metal3") if box.overlaps(bus)
+              and box.left * dbu < unit_x + half_width and box.right * dbu > unit_x - half_width]
     if len(straps) != 1:
         raise GeometryError(f"{len(straps)} straps above the farthest unit at x = {unit_x:.2f} um")
     strap = straps[0]
 
     # Cut arrays along the path: onto the strap, and the unit's stack onto its rail
-    unit_cell = layout.cell(UNIT_CELL)
     origin_y = unit_y / dbu - unit_cell.bbox().height() / 2
     unit_via2 = [shape.bbox() for shape in unit_cell.shapes(layout.find_layer(*LAYERS["via2"])).each()]
     unit_via1 = [shape.bbox() for shape in unit_cell.shapes(layout.find_layer(*LAYERS["via1"])).each()]

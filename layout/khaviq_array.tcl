@@ -18,6 +18,8 @@ set output build/layout/khaviq_array.gds
 set track_pitch 0.8
 set trunk_pitch 1.2
 set bus_width 12.0
+# Straps narrower than the cell, because metal3 over the tracks adds to every signal line's load
+set strap_width 6.0
 # Keep gbus and rep away from the switching nets: an empty slot (-) separates them from iout
 set nets {gbus vssa rep - iout swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7}
 
@@ -256,8 +258,8 @@ foreach net $nets {
 set bus_y [expr {$height + 1.0}]
 for {set i 0} {$i < $total_columns} {incr i} {
     set x [expr {$i * $pitch_x}]
-    rect m3 [expr {$x + 0.5}] 0 [expr {$x + $pitch_x - 0.5}] [expr {$bus_y + $bus_width}]
-    rect via3 [expr {$x + 0.7}] [expr {$bus_y + 0.2}] [expr {$x + $pitch_x - 0.7}] [expr {$bus_y + $bus_width - 0.2}]
+    rect m3 [expr {$x + 0.5}] 0 [expr {$x + 0.5 + $strap_width}] [expr {$bus_y + $bus_width}]
+    rect via3 [expr {$x + 0.7}] [expr {$bus_y + 0.2}] [expr {$x + 0.3 + $strap_width}] [expr {$bus_y + $bus_width - 0.2}]
 }
 rect m4 0 $bus_y $width [expr {$bus_y + $bus_width}]
 set pin_x [expr {$width / 2.0}]
