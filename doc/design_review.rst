@@ -61,7 +61,7 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - IR drop in the vdda strap is absent from capacitance-only extraction.
      - minor
      - At most 10 Ω from the pin to any unit, from drawn widths.
-     - ``geometry`` in ``signoff/khaviq_array.toml``: 3.87 Ω from the vdda pin to the farthest unit at the PDK's high-end sheet and cut resistances (row ``strap``). No simulation holds the metal resistance yet, so the row stays on the pending list as ``strap``.
+     - ``geometry`` in ``signoff/khaviq_array.toml``: 5.86 Ω from the vdda pin to the farthest unit at the PDK's high-end sheet and cut resistances (row ``strap``). No simulation holds the metal resistance yet, so the row stays on the pending list as ``strap``.
    * - R11
      - The crossing list had ff cold at 1.62 V in place of ff hot at 1.62 V.
      - minor
