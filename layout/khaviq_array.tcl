@@ -46,10 +46,11 @@ proc device {name kind params} {
 }
 
 # Fit the snake's finger length so that the extracted length, bends included, equals res_l
+if {$res_fingers % 2} {error "khaviq_array: res_fingers must be even, so that both ends face the rails"}
 set finger_l [expr {($res_l - 1.07) / $res_fingers - 0.13}]
 set res_box [device khaviq_res sky130_fd_pr__res_xhigh_po_0p35 \
     [list w $res_w l $finger_l nx $res_fingers snake 1 guard 1 viagt 100 m 1]]
-set ms_box [device khaviq_ms sky130_fd_pr__pfet_01v8 [list w $ms_w l $ms_l nf 1 m 1 guard 1]]
+device khaviq_ms sky130_fd_pr__pfet_01v8 [list w $ms_w l $ms_l nf 1 m 1 guard 1]]
 device khaviq_sw sky130_fd_pr__pfet_01v8 [list w $sw_w l $sw_l nf 1 m 1 guard 0 topc 0 botc 1]
 puts "khaviq_array: devices drawn, resistor fingers of $finger_l um"
 
