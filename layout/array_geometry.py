@@ -117,14 +117,14 @@ def read_units(path):
         raise GeometryError(f"{path}: no cell {UNIT_CELL}")
     dbu = layout.dbu
 
-    # Find the unit's strips: the three rightmost tall metal1 bars, out, swb and gbus
+    # Find the unit's strips: the two rightmost tall metal1 bars, out and swb
     metal1 = layout.find_layer(*LAYERS["metal1"])
     bars = [shape.bbox() for shape in unit.shapes(metal1).each()
             if shape.bbox().height() > 5 * shape.bbox().width() and shape.bbox().width() * dbu < 1.0]
     bars.sort(key=lambda box: box.left)
-    if len(bars) < 3:
+    if len(bars) < 2:
         raise GeometryError(f"{path}: unit strips not found")
-    out_bar, switch_bar = bars[-3], bars[-2]
+    out_bar, switch_bar = bars[-2], bars[-1]
 
     # Connect the metal stack and name nets by the top cell's labels
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))

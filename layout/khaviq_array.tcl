@@ -20,8 +20,10 @@ set trunk_pitch 1.2
 set bus_width 12.0
 # Straps narrower than the cell, because metal3 over the tracks adds to every signal line's load
 set strap_width 6.0
-# Keep gbus and rep away from the switching nets: an empty slot (-) separates them from iout
-set nets {gbus vssa rep - iout swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7}
+# Band of tracks over the cells; empty slots (-) keep rep and iout off the switch lines
+set nets {rep - iout - vssa swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7}
+# gbus runs alone over each cell's gate route, clear of the band, so it crosses no switch line
+set trunks [concat $nets gbus]
 
 proc rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
@@ -82,8 +84,8 @@ set well_x1 [round2 [expr {$xw - 0.18 + $sw_w / 2.0 + 0.85}]]
 
 # Vertical strips for out, swb and gbus, crossed by the row's tracks; gbus stands off from swb
 set strip_x [round2 [expr {$well_x1 + 0.6}]]
-set strip_offsets {0 0.9 2.4}
-set gbus_x [expr {$strip_x + 2.4}]
+set strip_offsets {0 1.5 3.0}
+set gbus_x [expr {$strip_x + 3.0}]
 set pitch_x [round2 [expr {$gbus_x + 0.4 + 0.6}]]
 set band_y0 1.8
 set band_y1 [expr {$band_y0 + [llength $nets] * $track_pitch}]
@@ -127,13 +129,18 @@ rect m1 [expr {$xm + $ms_l / 2.0 + 0.03}] $join_y $sw_pad_x1 [expr {$join_y + 0.
 set pad_bottom [expr {$yw - $sw_l / 2.0 - 0.26}]
 rect m1 $sw_pad_x0 $out_route_y $sw_pad_x1 [expr {$pad_bottom + 0.23}]
 rect m1 $sw_pad_x0 $out_route_y [expr {$strip_x + 0.4}] [expr {$out_route_y + 0.3}]
-rect m1 $sw_gate_x0 [expr {$yw - 0.15}] [expr {$strip_x + 1.3}] [expr {$yw + 0.15}]
+rect m1 $sw_gate_x0 [expr {$yw - 0.15}] [expr {$strip_x + 1.9}] [expr {$yw + 0.15}]
 rect m1 [expr {$xm - $ms_l / 2.0 + 0.02}] $gate_y [expr {$gbus_x + 0.4}] [expr {$gate_y + 0.23}]
-set out_top [expr {max($band_y1 + 0.1, $out_route_y + 0.3)}]
-if {$yw - 0.15 < $out_top + 0.3} {error "khaviq_array: Msw too short for the out strip below its gate route"}
-rect m1 $strip_x $strip_y0 [expr {$strip_x + 0.4}] $out_top
-rect m1 [expr {$strip_x + 0.9}] $strip_y0 [expr {$strip_x + 1.3}] [expr {$yw + 0.15}]
-rect m1 $gbus_x $strip_y0 [expr {$gbus_x + 0.4}] [expr {$gate_y + 0.23}]
+# Span each strip only over the tracks it can take, to keep crossings few
+set rep_y [expr {$band_y0 + [lsearch $nets rep] * $track_pitch}]
+set iout_y [expr {$band_y0 + [lsearch $nets iout] * $track_pitch}]
+set out_bottom [expr {min($rep_y, $iout_y) - 0.1}]
+set out_top [expr {max(max($rep_y, $iout_y) + 0.5, $out_route_y + 0.3)}]
+set swb_bottom [expr {$band_y0 + [lsearch $nets vssa] * $track_pitch - 0.1}]
+if {$yw - 0.15 < max($out_top, $band_y1) + 0.3} {error "khaviq_array: Msw too short for the strips below its gate route"}
+rect m1 $strip_x $out_bottom [expr {$strip_x + 0.4}] $out_top
+rect m1 [expr {$strip_x + 1.5}] $swb_bottom [expr {$strip_x + 1.9}] [expr {$yw + 0.15}]
+set gbus_track [expr {$gate_y - 0.085}]
 
 # Stack vdda from the rail up to the column strap
 rect m2 0.5 0.2 3.3 1.2
@@ -196,7 +203,7 @@ load khaviq_array -silent
 box values 0 0 0 0
 set width [expr {$total_columns * $pitch_x}]
 set height [expr {$total_rows * $pitch_y}]
-set channel [expr {[llength $nets] * $trunk_pitch + 1.0}]
+set channel [expr {[llength $trunks] * $trunk_pitch + 1.0}]
 set trunk_top [dict create]
 for {set j 0} {$j < $total_rows} {incr j} {
     set y [expr {$j * $pitch_y}]
@@ -208,7 +215,10 @@ for {set j 0} {$j < $total_rows} {incr j} {
         set group [dict get $role $i,$j]
         set sx [expr {$x + $strip_x}]
         if {$group eq "dummy"} {
-            rect m1 $sx [expr {$y + 1.0}] [expr {$sx + 2.8}] [expr {$y + $band_y0}]
+            rect m1 $sx [expr {$y + 1.0}] [expr {$sx + 3.4}] [expr {$y + 1.4}]
+            rect m1 $sx [expr {$y + 1.0}] [expr {$sx + 0.4}] [expr {$y + $out_bottom + 0.1}]
+            rect m1 [expr {$sx + 1.5}] [expr {$y + 1.0}] [expr {$sx + 1.9}] [expr {$y + $swb_bottom + 0.1}]
+            rect m1 [expr {$sx + 3.0}] [expr {$y + 1.0}] [expr {$sx + 3.4}] [expr {$y + $gate_y + 0.23}]
             continue
         }
         if {$group eq "replica"} {
@@ -217,8 +227,13 @@ for {set j 0} {$j < $total_rows} {incr j} {
             set picks [list 0 iout 1 swb[string range $group 3 end] 2 gbus]
         }
         foreach {strip net} $picks {
-            set ty [expr {$y + $band_y0 + [lsearch $nets $net] * $track_pitch}]
             set vx [expr {$sx + [lindex $strip_offsets $strip]}]
+            if {$net eq "gbus"} {
+                set ty [expr {$y + $gbus_track}]
+                rect m1 $vx $ty [expr {$vx + 0.4}] [expr {$ty + 0.4}]
+            } else {
+                set ty [expr {$y + $band_y0 + [lsearch $nets $net] * $track_pitch}]
+            }
             rect via1 [expr {$vx + 0.07}] [expr {$ty + 0.07}] [expr {$vx + 0.33}] [expr {$ty + 0.33}]
             dict set reach $net [expr {$vx + 0.5}]
         }
@@ -226,16 +241,19 @@ for {set j 0} {$j < $total_rows} {incr j} {
 
     # Run each track only as far as its last unit, to keep its load small
     dict for {net end} $reach {
-        set index [lsearch $nets $net]
-        set ty [expr {$y + $band_y0 + $index * $track_pitch}]
-        set tx [expr {-$channel + $index * $trunk_pitch}]
+        if {$net eq "gbus"} {
+            set ty [expr {$y + $gbus_track}]
+        } else {
+            set ty [expr {$y + $band_y0 + [lsearch $nets $net] * $track_pitch}]
+        }
+        set tx [expr {-$channel + [lsearch $trunks $net] * $trunk_pitch}]
         rect m2 $tx $ty $end [expr {$ty + 0.4}]
         rect via2 [expr {$tx + 0.1}] [expr {$ty + 0.04}] [expr {$tx + 0.5}] [expr {$ty + 0.36}]
         if {$net ne "vssa"} {dict set trunk_top $net [expr {$ty + 0.4}]}
     }
 
     # Join the vssa rail to its trunk
-    set tx [expr {-$channel + [lsearch $nets vssa] * $trunk_pitch}]
+    set tx [expr {-$channel + [lsearch $trunks vssa] * $trunk_pitch}]
     set ry [expr {$y + $pitch_y - 1.2}]
     rect m1 $tx $ry 0 [expr {$ry + 1.0}]
     rect m2 $tx [expr {$ry + 0.1}] [expr {$tx + 0.6}] [expr {$ry + 0.9}]
@@ -246,9 +264,9 @@ for {set j 0} {$j < $total_rows} {incr j} {
 puts "khaviq_array: [expr {$total_columns * $total_rows}] units placed"
 
 # Draw the signal trunks with their pins at the bottom
-foreach net $nets {
+foreach net $trunks {
     if {$net eq "-"} continue
-    set tx [expr {-$channel + [lsearch $nets $net] * $trunk_pitch}]
+    set tx [expr {-$channel + [lsearch $trunks $net] * $trunk_pitch}]
     rect m3 $tx -4.0 [expr {$tx + 0.6}] [dict get $trunk_top $net]
     box values ${tx}um -4.0um [expr {$tx + 0.6}]um -3.4um
     label $net c metal3
