@@ -77,7 +77,7 @@ The loop holds the replica's drain voltage, loaded by Dr, equal to the reference
 
 ### Array layout
 
-`layout/khaviq_array.tcl` draws the array in Magic with the PDK's own device generators and writes `build/layout/khaviq_array.gds` (`make layout`). One unit cell, 16.62 × 22.93 µm, holds the resistor as a six-finger snake, Ms, and Msw turned upright beside it in the same n-well. The cell is placed on a grid of 23 columns by 15 rows, 399 × 361 µm with the trunk channel and the vdda bus. The inner 21 × 13 cells hold the 263 active units and 10 dummies, and a ring of 72 dummies surrounds them. Every device size is a variable at the top of the script.
+`layout/khaviq_array.tcl` draws the array in Magic with the PDK's own device generators and writes `build/layout/khaviq_array.gds` (`make layout`). One unit cell, 17.22 × 22.93 µm, holds the resistor as a six-finger snake, Ms, and Msw turned upright beside it in the same n-well. The cell is placed on a grid of 23 columns by 15 rows, 414 × 361 µm with the trunk channel and the vdda bus. The inner 21 × 13 cells hold the 263 active units and 10 dummies, and a ring of 72 dummies surrounds them. Every device size is a variable at the top of the script.
 
 Every group is point-symmetric about the centre cell, which holds bit 0, so a linear gradient in x or y changes no bit's weight and not the replica's ratio to the array. The pairs are handed out from the centre outwards by largest deficit, so each group spreads over every radius. The outermost inner pairs are the dummies. In the map below, digits are bits, R is a replica unit and a dot is a dummy.
 
@@ -99,7 +99,11 @@ Every group is point-symmetric about the centre cell, which holds bit 0, so a li
 . . . . . . . . . . . . . . . . . . . . . . .
 ```
 
-Each row of cells is crossed by up to twelve metal2 tracks (gbus, vssa, rep, an empty slot, iout, swb0 to swb7), and a via1 on each unit's out, swb and gbus strips picks its nets. A track runs only as far as the last unit that uses it. The order keeps gbus and rep away from the switching nets, and the gbus strip of each cell stands 1.1 µm off its swb strip. The extracted wiring is 2.38 pF on gbus, of which 118 fF couples to iout and 264 fF to the switch lines, 1.34 pF on iout, 0.33 pF on rep and 1.51 pF on swb7. A dummy instead shorts its three strips to the vdda rail. The tracks end on metal3 trunks at the left edge, which carry the pins. vdda runs on a metal4 bus along the top into one metal3 strap per column, and down to each unit's rail through via2 and via1 arrays. The straps are 6 µm wide, well under the cell's width, because metal3 over the tracks adds to the load of every signal line.
+Each row of cells is crossed by a band of metal2 tracks (rep, an empty slot, iout, an empty slot, vssa, swb0 to swb7), and a via1 on each unit's out or swb strip picks its net. gbus has a track of its own above the band, over each cell's gate route, so that it crosses no switch line. A track runs only as far as the last unit that uses it, and each strip spans only the tracks it can take. A dummy shorts its out, swb and gate strips to the vdda rail. The tracks end on metal3 trunks at the left edge, which carry the pins.
+
+The extracted wiring is 1.57 pF on gbus, 1.08 pF on iout, 0.29 pF on rep and 1.40 pF on swb7. gbus couples to iout by 32 fF and to the switch lines by 114 fF, and iout to the switch lines by 155 fF.
+
+vdda runs on a metal4 bus along the top into one metal3 strap per column, and down to each unit's rail through via2 and via1 arrays. The straps are 6 µm wide, well under the cell's width, because metal3 over the tracks adds to the load of every signal line.
 
 `layout/array_geometry.py` reads the built GDS, names each unit by the nets that its switch gate and output reach through the drawn metal, and prints each group's centroid offset, the bit weight and ratio errors under a gradient of 1% of the unit current across the array, and the vdda resistance from the pin to the farthest unit. It uses the high-end corner values of the PDK's Magic tech file (extract section): 0.145 Ω/sq for metal1, 0.056 Ω/sq for metal3 and metal4, and 15, 8 and 8 Ω per via1, via2 and via3 cut. `signoff/khaviq_array.toml` holds these figures, the array bench and the layout checks.
 
@@ -109,7 +113,7 @@ Each row of cells is crossed by up to twelve metal2 tracks (gbus, vssa, rep, an 
 | Replica centroid offset | 0 µm | 0.01 µm |
 | Bit weight error under the gradient, x or y | 6e-14 LSB | 1e-6 LSB |
 | Ratio error under the gradient, x or y | 2e-14 % | 1e-6 % |
-| vdda, pin to farthest unit | 5.86 Ω | 10 Ω |
+| vdda, pin to farthest unit | 5.89 Ω | 10 Ω |
 
 `make picture` draws `doc/khaviq_array.png` from the GDS.
 
