@@ -151,7 +151,7 @@ When pd falls, en rises after two clock edges and closes the loop with the switc
 
 The DNL, INL and wake-up figures are computed by `benches/khaviq_figures.py`, which `tests/test_figures.py` checks on signals with known answers. Every bench fails when a node leaves the rails by more than 0.1 V.
 
-Single-thread ngspice times at tt, measured with `/usr/bin/time` on the decks that signoff wrote: fullscale 3.1 s, linearity 5.5 s, loop 3.9 s, powerdown 5.6 s, unitmatch 0.2 s, dac 281 s (4.7 min), under the 8 minutes that a whole-circuit transient may take.
+Single-thread ngspice times at tt, measured with `/usr/bin/time` on the decks that signoff wrote: fullscale 3.1 s, linearity 5.5 s, loop 3.9 s, powerdown 5.6 s, unitmatch 0.2 s, dac 281 s (4.7 min), under the 8 minutes that a whole-circuit transient may take. These were made on the schematic array. With the extracted array, `signoff sim` spends about 30 s on Magic's extraction before each run, and the dac bench at tt took 392 s of CPU in all (`signoff sim signoff/khaviq.toml dac --corner tt --samples 0`).
 
 ## Layout of the project
 
