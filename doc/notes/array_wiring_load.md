@@ -5,3 +5,5 @@ The first dac run on the extracted array at tt missed the function row: codes 12
 The loads of the first layout caused it. gbus ran in the same band of metal2 tracks as iout and the switch lines, and every cell's gbus, swb and out strips crossed the whole band, so gbus coupled to iout by 410 fF and iout to the switch lines by 484 fF. Metal3 straps 15 µm wide covered every track and loaded gbus, iout and the switch lines against vdda. Each switch driver's slow pull-down then had more to discharge, and each switching step kicked gbus and iout harder.
 
 gbus now has a track of its own over each cell's gate route, the band holds rep, iout, vssa and the switch lines with empty slots beside iout, each strip spans only the tracks it can take, and the straps are 6 µm wide. gbus carries 1.57 pF of wiring, 32 fF of it to iout and 114 fF to the switch lines, and iout couples to the switch lines by 155 fF. The dac bench at tt gives code_error_lsb = 1.05 LSB and a rail excursion of 13 mV, and at ff_hot a rail excursion of 35 mV. The strap resistance rose from 3.87 to 5.89 Ω, within its 10 Ω budget.
+
+At ff_hot the extracted array still settles more slowly than the schematic one. The dac bench there gives code_error_lsb = 5.09 LSB and ready_error_lsb = 1.15 LSB, against 2.68 and 0.015 LSB for the same bench with the schematic array in the same tree, so the function row already fails at ff_hot without the layout and the ready_settled row fails because of it. The switch lines still carry up to 1.40 pF of wiring (swb7), which each driver's slow pull-down must discharge before its units turn on. Narrower tracks at the same pitch, or a switch driver that turns on faster at ff_hot, are the next steps. The active current at ff_hot (17.3 µA) is the same on both views, so it does not come from the array.
