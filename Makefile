@@ -8,9 +8,9 @@ SEQUENCER := build/rtl/khaviq_seq_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/khaviq.sim.dac/spec/dac/tt
 
-.PHONY: all netlists rtl test signoff check dac pending crossings hold-sweep clean
+.PHONY: all netlists rtl layout picture test signoff check dac pending crossings hold-sweep clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Leaf netlists from the schematics
 netlists: $(NETLISTS)
@@ -53,3 +53,19 @@ hold-sweep: all
 
 clean:
 	rm -rf build
+
+# Source array layout, drawn by Magic with the kit's device generators
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/khaviq_array.gds
+
+build/layout/khaviq_array.gds: layout/khaviq_array.tcl
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > build/layout/magic.log 2>&1 || true
+	@grep "^khaviq_array:" build/layout/magic.log || true
+	@test -f $@ || (tail -5 build/layout/magic.log; exit 1)
+
+# Picture of the array from the built layout
+picture: build/layout/khaviq_array.gds
+	$(PYTHON_EXE) layout/plot_array.py $< doc/khaviq_array.png

@@ -61,7 +61,8 @@ let reference = v(iref)
 let output = v(iout)
 let tail = v(xdut.xcore.xloop.xota.tail)
 let mirror = v(xdut.xcore.xloop.xota.dm)
-let source = v(xdut.xcore.xloop.xarray.xreplica.x1.x1.x1.s)
+* The OTA mirror's resistor node stands for the array's, whose extracted names differ from the schematic's
+let source = v(xdut.xcore.xloop.xota.sm1)
 wrdata op.txt vsupply gbus rep reference output tail mirror source
 let iout = i(viout)
 let isupply = -i(vdda) - i(vccd)
