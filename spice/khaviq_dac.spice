@@ -13,16 +13,19 @@ aseq [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dpd dclk] [dsw7 ds
 aseq_out [dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0 den dready] [seqsw7 seqsw6 seqsw5 seqsw4 seqsw3 seqsw2 seqsw1 seqsw0 seqen seqready] khaviq_seq_out
 
 * Output cells of the sequencer
-xbuf_en seqen vssd vssd vccd vccd en sky130_fd_sc_hd__buf_1
+xbuf_en seqen vssd vssd vccd vccd bufen sky130_fd_sc_hd__buf_1
 xbuf_ready seqready vssd vssd vccd vccd ready sky130_fd_sc_hd__buf_1
-xbuf_sw0 seqsw0 vssd vssd vccd vccd sw0 sky130_fd_sc_hd__buf_1
-xbuf_sw1 seqsw1 vssd vssd vccd vccd sw1 sky130_fd_sc_hd__buf_1
-xbuf_sw2 seqsw2 vssd vssd vccd vccd sw2 sky130_fd_sc_hd__buf_1
-xbuf_sw3 seqsw3 vssd vssd vccd vccd sw3 sky130_fd_sc_hd__buf_1
-xbuf_sw4 seqsw4 vssd vssd vccd vccd sw4 sky130_fd_sc_hd__buf_1
-xbuf_sw5 seqsw5 vssd vssd vccd vccd sw5 sky130_fd_sc_hd__buf_1
-xbuf_sw6 seqsw6 vssd vssd vccd vccd sw6 sky130_fd_sc_hd__buf_1
-xbuf_sw7 seqsw7 vssd vssd vccd vccd sw7 sky130_fd_sc_hd__buf_1
+xbuf_sw0 seqsw0 vssd vssd vccd vccd bufsw0 sky130_fd_sc_hd__buf_1
+xbuf_sw1 seqsw1 vssd vssd vccd vccd bufsw1 sky130_fd_sc_hd__buf_1
+xbuf_sw2 seqsw2 vssd vssd vccd vccd bufsw2 sky130_fd_sc_hd__buf_1
+xbuf_sw3 seqsw3 vssd vssd vccd vccd bufsw3 sky130_fd_sc_hd__buf_1
+xbuf_sw4 seqsw4 vssd vssd vccd vccd bufsw4 sky130_fd_sc_hd__buf_1
+xbuf_sw5 seqsw5 vssd vssd vccd vccd bufsw5 sky130_fd_sc_hd__buf_1
+xbuf_sw6 seqsw6 vssd vssd vccd vccd bufsw6 sky130_fd_sc_hd__buf_1
+xbuf_sw7 seqsw7 vssd vssd vccd vccd bufsw7 sky130_fd_sc_hd__buf_1
+
+* Level shifters to vdda, low while vccd is absent
+xshift vdda vssa vccd vssd bufsw0 bufsw1 bufsw2 bufsw3 bufsw4 bufsw5 bufsw6 bufsw7 bufen sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 en khaviq_levelshift
 
 * Analog core
 xcore vdda vssa iref iout en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 khaviq_core
