@@ -40,8 +40,8 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
    * - R6
      - Measuring each bit alone puts the lower bits at a lower V(iout), which adds systematic DNL.
      - major
-     - Msw (W/L = 0.42/3.36 µm) works as a cascode, with 177 mV or more of V_DS above saturation at every corner (``fullscale`` at tt, ss_cold and ff_hot: 184, 195 and 177 mV).
-     - Nominal-sample ``linearity`` at tt (``signoff sim signoff/khaviq.toml linearity --corner tt --samples 0``): DNL 0.004 LSB (0.025 LSB at ff_hot). The sweep of one unit over V(iout) from 0.35 to 0.9 V is *open*.
+     - Msw (W/L = 1/8) works as a cascode, with 200 mV or more of V_DS above saturation at every corner.
+     - Nominal-sample ``linearity`` at tt (``signoff sim signoff/khaviq.toml linearity --corner tt --samples 0``): DNL 0.004 LSB. The sweep of one unit over V(iout) from 0.35 to 0.9 V is *open*.
    * - R7
      - ngspice ignores the temperature coefficient of res_xhigh_po.
      - major

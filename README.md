@@ -7,7 +7,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
                R            R               R        res_xhigh_po, I·R ≈ 0.1 V
         gbus ─┤ Ms (x8)  ──┤ Ms (bit k,   ─┤ Ms      pfet_01v8 W/L = 16/1
    pull-up    │ replica     │  2^k units)   │ dummies
-   (en low) ─►├┤ Msw on     ├┤ Msw ◄─ swb[k]            pfet_01v8 0.42/3.36, cascode
+   (en low) ─►├┤ Msw on     ├┤ Msw ◄─ swb[k]            pfet_01v8 W/L = 1/8, cascode
               │             └──────┬────────┘
               rep ──┬──► OTA in+   └──────────────► iout ──► driver mirror (outside)
                     Dr                 OTA (5T, lvt pair) drives gbus
@@ -63,7 +63,7 @@ While you work on one block, `signoff sim signoff/khaviq.toml BENCH --corner tt`
 
 | Block | View | Contents |
 |---|---|---|
-| khaviq_unit | xschem | res_xhigh_po 0.35 × 108 µm, Ms pfet_01v8 16/1, Msw pfet_01v8 0.42/3.36 |
+| khaviq_unit | xschem | res_xhigh_po 0.35 × 108 µm, Ms pfet_01v8 16/1, Msw pfet_01v8 1/8 |
 | khaviq_ota | xschem | nfet_01v8_lvt pair 8/2, unit-like pfet_01v8 mirror 64/0.5 with 6.7 µm degeneration, 4 µA tail, bias branch from Dref, tail and bias cut when en is low |
 | khaviq_diodes | xschem | Dr and Dref, nfet_01v8 2/16, at 8/255 of the driver's 4/1 density |
 | khaviq_pdswitch | xschem | pfet_01v8 1/0.5 pull-up of gbus, gate on en |
