@@ -4,279 +4,358 @@ K {}
 V {}
 S {}
 E {}
-T {Khaviq switch drivers} 60 -700 0 0 0.5 0.5 {}
-T {Pull-ups at the minimum L of 0.15, pull-downs long so that each switch turns on slowly} 60 -620 0 0 0.25 0.25 {}
-T {W 0.42 (minimum) for 1 switch gate} 210 -480 0 0 0.2 0.2 {}
-T {L 2: slow turn-on} 210 -200 0 0 0.2 0.2 {}
-T {W 0.42 (minimum) for 2 switch gates} 510 -480 0 0 0.2 0.2 {}
-T {L 2: slow turn-on} 510 -200 0 0 0.2 0.2 {}
-T {W 0.42 (minimum) for 4 switch gates} 810 -480 0 0 0.2 0.2 {}
-T {L 2: slow turn-on} 810 -200 0 0 0.2 0.2 {}
-T {W 0.42 (minimum) for 8 switch gates} 1110 -480 0 0 0.2 0.2 {}
-T {L 2: slow turn-on} 1110 -200 0 0 0.2 0.2 {}
-T {W 0.84 for 16 switch gates} 1410 -480 0 0 0.2 0.2 {}
-T {L 2: slow turn-on} 1410 -200 0 0 0.2 0.2 {}
-T {W 1 for 32 switch gates} 1710 -480 0 0 0.2 0.2 {}
-T {L 4: slow fall limits the turn-on kick on iout} 1710 -200 0 0 0.2 0.2 {}
-T {W 2 for 64 switch gates} 2010 -480 0 0 0.2 0.2 {}
-T {L 8: slow fall limits the turn-on kick on iout} 2010 -200 0 0 0.2 0.2 {}
-T {W 4 for 128 switch gates} 2310 -480 0 0 0.2 0.2 {}
-T {L 16: slow fall limits the turn-on kick on iout} 2310 -200 0 0 0.2 0.2 {}
-N 100 -520 200 -520 {lab=vdda}
-N 200 -520 500 -520 {lab=vdda}
-N 500 -520 800 -520 {lab=vdda}
-N 800 -520 1100 -520 {lab=vdda}
-N 1100 -520 1400 -520 {lab=vdda}
-N 1400 -520 1700 -520 {lab=vdda}
-N 1700 -520 2000 -520 {lab=vdda}
-N 2000 -520 2300 -520 {lab=vdda}
-N 100 -140 200 -140 {lab=vssa}
-N 200 -140 500 -140 {lab=vssa}
-N 500 -140 800 -140 {lab=vssa}
-N 800 -140 1100 -140 {lab=vssa}
-N 1100 -140 1400 -140 {lab=vssa}
-N 1400 -140 1700 -140 {lab=vssa}
-N 1700 -140 2000 -140 {lab=vssa}
-N 2000 -140 2300 -140 {lab=vssa}
-N 200 -520 200 -430 {lab=vdda}
-N 200 -370 200 -330 {lab=swb0}
-N 200 -330 200 -290 {lab=swb0}
-N 200 -330 260 -330 {lab=swb0}
-N 200 -230 200 -140 {lab=vssa}
-N 140 -400 160 -400 {lab=sw0}
-N 140 -260 160 -260 {lab=sw0}
-N 140 -400 140 -330 {lab=sw0}
-N 140 -330 140 -260 {lab=sw0}
-N 100 -330 140 -330 {lab=sw0}
-N 200 -400 290 -400 {lab=vdda}
-N 200 -260 290 -260 {lab=vssa}
-N 500 -520 500 -430 {lab=vdda}
-N 500 -370 500 -330 {lab=swb1}
-N 500 -330 500 -290 {lab=swb1}
-N 500 -330 560 -330 {lab=swb1}
-N 500 -230 500 -140 {lab=vssa}
-N 440 -400 460 -400 {lab=sw1}
-N 440 -260 460 -260 {lab=sw1}
-N 440 -400 440 -330 {lab=sw1}
-N 440 -330 440 -260 {lab=sw1}
-N 400 -330 440 -330 {lab=sw1}
-N 500 -400 590 -400 {lab=vdda}
-N 500 -260 590 -260 {lab=vssa}
-N 800 -520 800 -430 {lab=vdda}
-N 800 -370 800 -330 {lab=swb2}
-N 800 -330 800 -290 {lab=swb2}
-N 800 -330 860 -330 {lab=swb2}
-N 800 -230 800 -140 {lab=vssa}
-N 740 -400 760 -400 {lab=sw2}
-N 740 -260 760 -260 {lab=sw2}
-N 740 -400 740 -330 {lab=sw2}
-N 740 -330 740 -260 {lab=sw2}
-N 700 -330 740 -330 {lab=sw2}
-N 800 -400 890 -400 {lab=vdda}
-N 800 -260 890 -260 {lab=vssa}
-N 1100 -520 1100 -430 {lab=vdda}
-N 1100 -370 1100 -330 {lab=swb3}
-N 1100 -330 1100 -290 {lab=swb3}
-N 1100 -330 1160 -330 {lab=swb3}
-N 1100 -230 1100 -140 {lab=vssa}
-N 1040 -400 1060 -400 {lab=sw3}
-N 1040 -260 1060 -260 {lab=sw3}
-N 1040 -400 1040 -330 {lab=sw3}
-N 1040 -330 1040 -260 {lab=sw3}
-N 1000 -330 1040 -330 {lab=sw3}
-N 1100 -400 1190 -400 {lab=vdda}
-N 1100 -260 1190 -260 {lab=vssa}
-N 1400 -520 1400 -430 {lab=vdda}
-N 1400 -370 1400 -330 {lab=swb4}
-N 1400 -330 1400 -290 {lab=swb4}
-N 1400 -330 1460 -330 {lab=swb4}
-N 1400 -230 1400 -140 {lab=vssa}
-N 1340 -400 1360 -400 {lab=sw4}
-N 1340 -260 1360 -260 {lab=sw4}
-N 1340 -400 1340 -330 {lab=sw4}
-N 1340 -330 1340 -260 {lab=sw4}
-N 1300 -330 1340 -330 {lab=sw4}
-N 1400 -400 1490 -400 {lab=vdda}
-N 1400 -260 1490 -260 {lab=vssa}
-N 1700 -520 1700 -430 {lab=vdda}
-N 1700 -370 1700 -330 {lab=swb5}
-N 1700 -330 1700 -290 {lab=swb5}
-N 1700 -330 1760 -330 {lab=swb5}
-N 1700 -230 1700 -140 {lab=vssa}
-N 1640 -400 1660 -400 {lab=sw5}
-N 1640 -260 1660 -260 {lab=sw5}
-N 1640 -400 1640 -330 {lab=sw5}
-N 1640 -330 1640 -260 {lab=sw5}
-N 1600 -330 1640 -330 {lab=sw5}
-N 1700 -400 1790 -400 {lab=vdda}
-N 1700 -260 1790 -260 {lab=vssa}
-N 2000 -520 2000 -430 {lab=vdda}
-N 2000 -370 2000 -330 {lab=swb6}
-N 2000 -330 2000 -290 {lab=swb6}
-N 2000 -330 2060 -330 {lab=swb6}
-N 2000 -230 2000 -140 {lab=vssa}
-N 1940 -400 1960 -400 {lab=sw6}
-N 1940 -260 1960 -260 {lab=sw6}
-N 1940 -400 1940 -330 {lab=sw6}
-N 1940 -330 1940 -260 {lab=sw6}
-N 1900 -330 1940 -330 {lab=sw6}
-N 2000 -400 2090 -400 {lab=vdda}
-N 2000 -260 2090 -260 {lab=vssa}
-N 2300 -520 2300 -430 {lab=vdda}
-N 2300 -370 2300 -330 {lab=swb7}
-N 2300 -330 2300 -290 {lab=swb7}
-N 2300 -330 2360 -330 {lab=swb7}
-N 2300 -230 2300 -140 {lab=vssa}
-N 2240 -400 2260 -400 {lab=sw7}
-N 2240 -260 2260 -260 {lab=sw7}
-N 2240 -400 2240 -330 {lab=sw7}
-N 2240 -330 2240 -260 {lab=sw7}
-N 2200 -330 2240 -330 {lab=sw7}
-N 2300 -400 2390 -400 {lab=vdda}
-N 2300 -260 2390 -260 {lab=vssa}
-C {devices/iopin.sym} 100 -520 2 0 {name=p1 lab=vdda}
-C {devices/iopin.sym} 100 -140 2 0 {name=p2 lab=vssa}
-C {devices/ipin.sym} 100 -330 0 0 {name=p3 lab=sw0}
-C {devices/ipin.sym} 400 -330 0 0 {name=p4 lab=sw1}
-C {devices/ipin.sym} 700 -330 0 0 {name=p5 lab=sw2}
-C {devices/ipin.sym} 1000 -330 0 0 {name=p6 lab=sw3}
-C {devices/ipin.sym} 1300 -330 0 0 {name=p7 lab=sw4}
-C {devices/ipin.sym} 1600 -330 0 0 {name=p8 lab=sw5}
-C {devices/ipin.sym} 1900 -330 0 0 {name=p9 lab=sw6}
-C {devices/ipin.sym} 2200 -330 0 0 {name=p10 lab=sw7}
-C {devices/opin.sym} 260 -330 0 0 {name=p11 lab=swb0}
-C {devices/opin.sym} 560 -330 0 0 {name=p12 lab=swb1}
-C {devices/opin.sym} 860 -330 0 0 {name=p13 lab=swb2}
-C {devices/opin.sym} 1160 -330 0 0 {name=p14 lab=swb3}
-C {devices/opin.sym} 1460 -330 0 0 {name=p15 lab=swb4}
-C {devices/opin.sym} 1760 -330 0 0 {name=p16 lab=swb5}
-C {devices/opin.sym} 2060 -330 0 0 {name=p17 lab=swb6}
-C {devices/opin.sym} 2360 -330 0 0 {name=p18 lab=swb7}
-C {sky130_fd_pr/pfet_01v8.sym} 180 -400 0 0 {name=xmp0
+T {Khaviq switch drivers} 0 -900 0 0 0.5 0.5 {}
+T {Every bit sees the same load, its own switch gates padded to 128, so that every edge has the same RC shape.} 0 -850 0 0 0.25 0.25 {}
+T {The series resistor sets the edge both ways: slow enough that the switch channel charge and the release of the units' sources stay small on iout and gbus.} 0 -820 0 0 0.25 0.25 {}
+T {Bit 0, 1 switch gate} 300 -720 0 0 0.3 0.3 {}
+T {L 0.5 for leakage, far stronger than the resistor} 340 -620 0 0 0.2 0.2 {}
+T {260 um, about 1.8 Mohm} 530 -400 0 0 0.2 0.2 {}
+T {pad: 127 switch gates} 540 -220 0 0 0.2 0.2 {}
+T {Bit 1, 2 switch gates} 900 -720 0 0 0.3 0.3 {}
+T {pad: 126 switch gates} 1140 -220 0 0 0.2 0.2 {}
+T {Bit 2, 4 switch gates} 1500 -720 0 0 0.3 0.3 {}
+T {pad: 124 switch gates} 1740 -220 0 0 0.2 0.2 {}
+T {Bit 3, 8 switch gates} 2100 -720 0 0 0.3 0.3 {}
+T {pad: 120 switch gates} 2340 -220 0 0 0.2 0.2 {}
+T {Bit 4, 16 switch gates} 2700 -720 0 0 0.3 0.3 {}
+T {pad: 112 switch gates} 2940 -220 0 0 0.2 0.2 {}
+T {Bit 5, 32 switch gates} 3300 -720 0 0 0.3 0.3 {}
+T {pad: 96 switch gates} 3540 -220 0 0 0.2 0.2 {}
+T {Bit 6, 64 switch gates} 3900 -720 0 0 0.3 0.3 {}
+T {pad: 64 switch gates} 4140 -220 0 0 0.2 0.2 {}
+T {Bit 7, 128 switch gates} 4500 -720 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -700 0 0 {name=p0 lab=vdda}
+C {devices/iopin.sym} -400 -640 0 0 {name=p1 lab=vssa}
+C {devices/ipin.sym} -400 -500 0 0 {name=p2 lab=sw0}
+C {devices/ipin.sym} -400 -460 0 0 {name=p3 lab=sw1}
+C {devices/ipin.sym} -400 -420 0 0 {name=p4 lab=sw2}
+C {devices/ipin.sym} -400 -380 0 0 {name=p5 lab=sw3}
+C {devices/ipin.sym} -400 -340 0 0 {name=p6 lab=sw4}
+C {devices/ipin.sym} -400 -300 0 0 {name=p7 lab=sw5}
+C {devices/ipin.sym} -400 -260 0 0 {name=p8 lab=sw6}
+C {devices/ipin.sym} -400 -220 0 0 {name=p9 lab=sw7}
+C {devices/opin.sym} -300 -500 0 0 {name=p10 lab=swb0}
+C {devices/opin.sym} -300 -460 0 0 {name=p11 lab=swb1}
+C {devices/opin.sym} -300 -420 0 0 {name=p12 lab=swb2}
+C {devices/opin.sym} -300 -380 0 0 {name=p13 lab=swb3}
+C {devices/opin.sym} -300 -340 0 0 {name=p14 lab=swb4}
+C {devices/opin.sym} -300 -300 0 0 {name=p15 lab=swb5}
+C {devices/opin.sym} -300 -260 0 0 {name=p16 lab=swb6}
+C {devices/opin.sym} -300 -220 0 0 {name=p17 lab=swb7}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=xmp0
 W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -260 0 0 {name=xmn0
+C {devices/lab_pin.sym} 320 -630 0 0 {name=l1 lab=vdda}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l2 lab=sw0}
+C {devices/lab_pin.sym} 320 -570 0 0 {name=l3 lab=drive0}
+C {devices/lab_pin.sym} 320 -600 0 0 {name=l4 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -480 0 0 {name=xmn0
 W=0.42
-L=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -400 0 0 {name=xmp1
-W=0.42
-L=0.15
+C {devices/lab_pin.sym} 320 -510 0 0 {name=l5 lab=drive0}
+C {devices/lab_pin.sym} 280 -480 0 0 {name=l6 lab=sw0}
+C {devices/lab_pin.sym} 320 -450 0 0 {name=l7 lab=vssa}
+C {devices/lab_pin.sym} 320 -480 0 0 {name=l8 lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 -380 0 0 {name=xr0
+L=260
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 -410 0 0 {name=l9 lab=drive0}
+C {devices/lab_pin.sym} 500 -350 0 0 {name=l10 lab=swb0}
+C {devices/lab_pin.sym} 480 -380 0 0 {name=l11 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=xmc0
+W=53.34
+L=3.36
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -260 0 0 {name=xmn1
+C {devices/lab_pin.sym} 480 -200 0 0 {name=l12 lab=swb0}
+C {devices/lab_pin.sym} 520 -230 0 0 {name=l13 lab=vdda}
+C {devices/lab_pin.sym} 520 -170 0 0 {name=l14 lab=vdda}
+C {devices/lab_pin.sym} 520 -200 0 0 {name=l15 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=xmp1
 W=0.42
-L=2
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 -400 0 0 {name=xmp2
-W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 780 -260 0 0 {name=xmn2
+C {devices/lab_pin.sym} 920 -630 0 0 {name=l16 lab=vdda}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l17 lab=sw1}
+C {devices/lab_pin.sym} 920 -570 0 0 {name=l18 lab=drive1}
+C {devices/lab_pin.sym} 920 -600 0 0 {name=l19 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -480 0 0 {name=xmn1
 W=0.42
-L=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -400 0 0 {name=xmp3
-W=0.42
-L=0.15
+C {devices/lab_pin.sym} 920 -510 0 0 {name=l20 lab=drive1}
+C {devices/lab_pin.sym} 880 -480 0 0 {name=l21 lab=sw1}
+C {devices/lab_pin.sym} 920 -450 0 0 {name=l22 lab=vssa}
+C {devices/lab_pin.sym} 920 -480 0 0 {name=l23 lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -380 0 0 {name=xr1
+L=260
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 -410 0 0 {name=l24 lab=drive1}
+C {devices/lab_pin.sym} 1100 -350 0 0 {name=l25 lab=swb1}
+C {devices/lab_pin.sym} 1080 -380 0 0 {name=l26 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=xmc1
+W=52.92
+L=3.36
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -260 0 0 {name=xmn3
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=l27 lab=swb1}
+C {devices/lab_pin.sym} 1120 -230 0 0 {name=l28 lab=vdda}
+C {devices/lab_pin.sym} 1120 -170 0 0 {name=l29 lab=vdda}
+C {devices/lab_pin.sym} 1120 -200 0 0 {name=l30 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -600 0 0 {name=xmp2
 W=0.42
-L=2
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 -400 0 0 {name=xmp4
-W=0.84
-L=0.15
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 -260 0 0 {name=xmn4
+C {devices/lab_pin.sym} 1520 -630 0 0 {name=l31 lab=vdda}
+C {devices/lab_pin.sym} 1480 -600 0 0 {name=l32 lab=sw2}
+C {devices/lab_pin.sym} 1520 -570 0 0 {name=l33 lab=drive2}
+C {devices/lab_pin.sym} 1520 -600 0 0 {name=l34 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -480 0 0 {name=xmn2
 W=0.42
-L=2
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -400 0 0 {name=xmp5
-W=1
-L=0.15
+C {devices/lab_pin.sym} 1520 -510 0 0 {name=l35 lab=drive2}
+C {devices/lab_pin.sym} 1480 -480 0 0 {name=l36 lab=sw2}
+C {devices/lab_pin.sym} 1520 -450 0 0 {name=l37 lab=vssa}
+C {devices/lab_pin.sym} 1520 -480 0 0 {name=l38 lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 -380 0 0 {name=xr2
+L=260
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1700 -410 0 0 {name=l39 lab=drive2}
+C {devices/lab_pin.sym} 1700 -350 0 0 {name=l40 lab=swb2}
+C {devices/lab_pin.sym} 1680 -380 0 0 {name=l41 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=xmc2
+W=52.08
+L=3.36
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -260 0 0 {name=xmn5
+C {devices/lab_pin.sym} 1680 -200 0 0 {name=l42 lab=swb2}
+C {devices/lab_pin.sym} 1720 -230 0 0 {name=l43 lab=vdda}
+C {devices/lab_pin.sym} 1720 -170 0 0 {name=l44 lab=vdda}
+C {devices/lab_pin.sym} 1720 -200 0 0 {name=l45 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -600 0 0 {name=xmp3
 W=0.42
-L=4
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -400 0 0 {name=xmp6
-W=2
-L=0.15
+L=0.5
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 -260 0 0 {name=xmn6
+C {devices/lab_pin.sym} 2120 -630 0 0 {name=l46 lab=vdda}
+C {devices/lab_pin.sym} 2080 -600 0 0 {name=l47 lab=sw3}
+C {devices/lab_pin.sym} 2120 -570 0 0 {name=l48 lab=drive3}
+C {devices/lab_pin.sym} 2120 -600 0 0 {name=l49 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -480 0 0 {name=xmn3
 W=0.42
-L=8
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -400 0 0 {name=xmp7
-W=4
-L=0.15
+C {devices/lab_pin.sym} 2120 -510 0 0 {name=l50 lab=drive3}
+C {devices/lab_pin.sym} 2080 -480 0 0 {name=l51 lab=sw3}
+C {devices/lab_pin.sym} 2120 -450 0 0 {name=l52 lab=vssa}
+C {devices/lab_pin.sym} 2120 -480 0 0 {name=l53 lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 -380 0 0 {name=xr3
+L=260
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 -410 0 0 {name=l54 lab=drive3}
+C {devices/lab_pin.sym} 2300 -350 0 0 {name=l55 lab=swb3}
+C {devices/lab_pin.sym} 2280 -380 0 0 {name=l56 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -200 0 0 {name=xmc3
+W=50.4
+L=3.36
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 -260 0 0 {name=xmn7
+C {devices/lab_pin.sym} 2280 -200 0 0 {name=l57 lab=swb3}
+C {devices/lab_pin.sym} 2320 -230 0 0 {name=l58 lab=vdda}
+C {devices/lab_pin.sym} 2320 -170 0 0 {name=l59 lab=vdda}
+C {devices/lab_pin.sym} 2320 -200 0 0 {name=l60 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=xmp4
 W=0.42
-L=16
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -630 0 0 {name=l61 lab=vdda}
+C {devices/lab_pin.sym} 2680 -600 0 0 {name=l62 lab=sw4}
+C {devices/lab_pin.sym} 2720 -570 0 0 {name=l63 lab=drive4}
+C {devices/lab_pin.sym} 2720 -600 0 0 {name=l64 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -480 0 0 {name=xmn4
+W=0.42
+L=0.5
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 290 -400 0 1 {name=l1 lab=vdda}
-C {devices/lab_pin.sym} 290 -260 0 1 {name=l2 lab=vssa}
-C {devices/lab_pin.sym} 590 -400 0 1 {name=l3 lab=vdda}
-C {devices/lab_pin.sym} 590 -260 0 1 {name=l4 lab=vssa}
-C {devices/lab_pin.sym} 890 -400 0 1 {name=l5 lab=vdda}
-C {devices/lab_pin.sym} 890 -260 0 1 {name=l6 lab=vssa}
-C {devices/lab_pin.sym} 1190 -400 0 1 {name=l7 lab=vdda}
-C {devices/lab_pin.sym} 1190 -260 0 1 {name=l8 lab=vssa}
-C {devices/lab_pin.sym} 1490 -400 0 1 {name=l9 lab=vdda}
-C {devices/lab_pin.sym} 1490 -260 0 1 {name=l10 lab=vssa}
-C {devices/lab_pin.sym} 1790 -400 0 1 {name=l11 lab=vdda}
-C {devices/lab_pin.sym} 1790 -260 0 1 {name=l12 lab=vssa}
-C {devices/lab_pin.sym} 2090 -400 0 1 {name=l13 lab=vdda}
-C {devices/lab_pin.sym} 2090 -260 0 1 {name=l14 lab=vssa}
-C {devices/lab_pin.sym} 2390 -400 0 1 {name=l15 lab=vdda}
-C {devices/lab_pin.sym} 2390 -260 0 1 {name=l16 lab=vssa}
+C {devices/lab_pin.sym} 2720 -510 0 0 {name=l65 lab=drive4}
+C {devices/lab_pin.sym} 2680 -480 0 0 {name=l66 lab=sw4}
+C {devices/lab_pin.sym} 2720 -450 0 0 {name=l67 lab=vssa}
+C {devices/lab_pin.sym} 2720 -480 0 0 {name=l68 lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2900 -380 0 0 {name=xr4
+L=260
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2900 -410 0 0 {name=l69 lab=drive4}
+C {devices/lab_pin.sym} 2900 -350 0 0 {name=l70 lab=swb4}
+C {devices/lab_pin.sym} 2880 -380 0 0 {name=l71 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -200 0 0 {name=xmc4
+W=47.04
+L=3.36
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2880 -200 0 0 {name=l72 lab=swb4}
+C {devices/lab_pin.sym} 2920 -230 0 0 {name=l73 lab=vdda}
+C {devices/lab_pin.sym} 2920 -170 0 0 {name=l74 lab=vdda}
+C {devices/lab_pin.sym} 2920 -200 0 0 {name=l75 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -600 0 0 {name=xmp5
+W=0.42
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -630 0 0 {name=l76 lab=vdda}
+C {devices/lab_pin.sym} 3280 -600 0 0 {name=l77 lab=sw5}
+C {devices/lab_pin.sym} 3320 -570 0 0 {name=l78 lab=drive5}
+C {devices/lab_pin.sym} 3320 -600 0 0 {name=l79 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -480 0 0 {name=xmn5
+W=0.42
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -510 0 0 {name=l80 lab=drive5}
+C {devices/lab_pin.sym} 3280 -480 0 0 {name=l81 lab=sw5}
+C {devices/lab_pin.sym} 3320 -450 0 0 {name=l82 lab=vssa}
+C {devices/lab_pin.sym} 3320 -480 0 0 {name=l83 lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3500 -380 0 0 {name=xr5
+L=260
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3500 -410 0 0 {name=l84 lab=drive5}
+C {devices/lab_pin.sym} 3500 -350 0 0 {name=l85 lab=swb5}
+C {devices/lab_pin.sym} 3480 -380 0 0 {name=l86 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -200 0 0 {name=xmc5
+W=40.32
+L=3.36
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3480 -200 0 0 {name=l87 lab=swb5}
+C {devices/lab_pin.sym} 3520 -230 0 0 {name=l88 lab=vdda}
+C {devices/lab_pin.sym} 3520 -170 0 0 {name=l89 lab=vdda}
+C {devices/lab_pin.sym} 3520 -200 0 0 {name=l90 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -600 0 0 {name=xmp6
+W=0.42
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -630 0 0 {name=l91 lab=vdda}
+C {devices/lab_pin.sym} 3880 -600 0 0 {name=l92 lab=sw6}
+C {devices/lab_pin.sym} 3920 -570 0 0 {name=l93 lab=drive6}
+C {devices/lab_pin.sym} 3920 -600 0 0 {name=l94 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 -480 0 0 {name=xmn6
+W=0.42
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -510 0 0 {name=l95 lab=drive6}
+C {devices/lab_pin.sym} 3880 -480 0 0 {name=l96 lab=sw6}
+C {devices/lab_pin.sym} 3920 -450 0 0 {name=l97 lab=vssa}
+C {devices/lab_pin.sym} 3920 -480 0 0 {name=l98 lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4100 -380 0 0 {name=xr6
+L=260
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4100 -410 0 0 {name=l99 lab=drive6}
+C {devices/lab_pin.sym} 4100 -350 0 0 {name=l100 lab=swb6}
+C {devices/lab_pin.sym} 4080 -380 0 0 {name=l101 lab=vssa}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -200 0 0 {name=xmc6
+W=26.88
+L=3.36
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4080 -200 0 0 {name=l102 lab=swb6}
+C {devices/lab_pin.sym} 4120 -230 0 0 {name=l103 lab=vdda}
+C {devices/lab_pin.sym} 4120 -170 0 0 {name=l104 lab=vdda}
+C {devices/lab_pin.sym} 4120 -200 0 0 {name=l105 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -600 0 0 {name=xmp7
+W=0.42
+L=0.5
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4520 -630 0 0 {name=l106 lab=vdda}
+C {devices/lab_pin.sym} 4480 -600 0 0 {name=l107 lab=sw7}
+C {devices/lab_pin.sym} 4520 -570 0 0 {name=l108 lab=drive7}
+C {devices/lab_pin.sym} 4520 -600 0 0 {name=l109 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -480 0 0 {name=xmn7
+W=0.42
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4520 -510 0 0 {name=l110 lab=drive7}
+C {devices/lab_pin.sym} 4480 -480 0 0 {name=l111 lab=sw7}
+C {devices/lab_pin.sym} 4520 -450 0 0 {name=l112 lab=vssa}
+C {devices/lab_pin.sym} 4520 -480 0 0 {name=l113 lab=vssa}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4700 -380 0 0 {name=xr7
+L=260
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4700 -410 0 0 {name=l114 lab=drive7}
+C {devices/lab_pin.sym} 4700 -350 0 0 {name=l115 lab=swb7}
+C {devices/lab_pin.sym} 4680 -380 0 0 {name=l116 lab=vssa}

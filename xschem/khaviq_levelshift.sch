@@ -11,10 +11,10 @@ T {hvt at L 1: off with V_SG up to 0.36 V, pA at ff_hot} -160 180 0 0 0.2 0.2 {}
 T {nok high below vccd of about 0.65 V} -160 300 0 0 0.2 0.2 {}
 T {Channel 0 (sw0)} 400 -720 0 0 0.3 0.3 {}
 T {minimum: vccd inverter} 440 -620 0 0 0.2 0.2 {}
-T {hvt and long: weak for the write, low leakage} 690 -620 0 0 0.2 0.2 {}
+T {hvt at L 1: weak for the write, low leakage (the 0.42/0.5 bin fails at ss)} 690 -620 0 0 0.2 0.2 {}
 T {W 1 to write at vccd 1.62 V, vdda 1.98 V} 690 -260 0 0 0.2 0.2 {}
 T {overpowers the latch while vccd is absent} 690 -20 0 0 0.2 0.2 {}
-T {off in power-down: hvt and long for leakage} 940 -320 0 0 0.2 0.2 {}
+T {off in power-down: hvt at L 1 for leakage} 940 -320 0 0 0.2 0.2 {}
 T {Channel 1 (sw1)} 1100 -720 0 0 0.3 0.3 {}
 T {Channel 2 (sw2)} 1800 -720 0 0 0.3 0.3 {}
 T {Channel 3 (sw3)} 2500 -720 0 0 0.3 0.3 {}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 420 -450 0 0 {name=l15 lab=vssd}
 C {devices/lab_pin.sym} 420 -480 0 0 {name=l16 lab=vssd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 650 -600 0 0 {name=xmlh0
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 670 -570 0 0 {name=l19 lab=held0}
 C {devices/lab_pin.sym} 670 -600 0 0 {name=l20 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 650 -360 0 0 {name=xmlc0
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 670 30 0 0 {name=l35 lab=vssa}
 C {devices/lab_pin.sym} 670 0 0 0 {name=l36 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -300 0 0 {name=xmop0
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 1120 -450 0 0 {name=l51 lab=vssd}
 C {devices/lab_pin.sym} 1120 -480 0 0 {name=l52 lab=vssd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1350 -600 0 0 {name=xmlh1
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 1370 -570 0 0 {name=l55 lab=held1}
 C {devices/lab_pin.sym} 1370 -600 0 0 {name=l56 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1350 -360 0 0 {name=xmlc1
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 1370 30 0 0 {name=l71 lab=vssa}
 C {devices/lab_pin.sym} 1370 0 0 0 {name=l72 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -300 0 0 {name=xmop1
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -289,7 +289,7 @@ C {devices/lab_pin.sym} 1820 -450 0 0 {name=l87 lab=vssd}
 C {devices/lab_pin.sym} 1820 -480 0 0 {name=l88 lab=vssd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2050 -600 0 0 {name=xmlh2
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} 2070 -570 0 0 {name=l91 lab=held2}
 C {devices/lab_pin.sym} 2070 -600 0 0 {name=l92 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2050 -360 0 0 {name=xmlc2
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -344,7 +344,7 @@ C {devices/lab_pin.sym} 2070 30 0 0 {name=l107 lab=vssa}
 C {devices/lab_pin.sym} 2070 0 0 0 {name=l108 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 -300 0 0 {name=xmop2
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -388,7 +388,7 @@ C {devices/lab_pin.sym} 2520 -450 0 0 {name=l123 lab=vssd}
 C {devices/lab_pin.sym} 2520 -480 0 0 {name=l124 lab=vssd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2750 -600 0 0 {name=xmlh3
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} 2770 -570 0 0 {name=l127 lab=held3}
 C {devices/lab_pin.sym} 2770 -600 0 0 {name=l128 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2750 -360 0 0 {name=xmlc3
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -443,7 +443,7 @@ C {devices/lab_pin.sym} 2770 30 0 0 {name=l143 lab=vssa}
 C {devices/lab_pin.sym} 2770 0 0 0 {name=l144 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 -300 0 0 {name=xmop3
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -487,7 +487,7 @@ C {devices/lab_pin.sym} 3220 -450 0 0 {name=l159 lab=vssd}
 C {devices/lab_pin.sym} 3220 -480 0 0 {name=l160 lab=vssd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3450 -600 0 0 {name=xmlh4
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -498,7 +498,7 @@ C {devices/lab_pin.sym} 3470 -570 0 0 {name=l163 lab=held4}
 C {devices/lab_pin.sym} 3470 -600 0 0 {name=l164 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3450 -360 0 0 {name=xmlc4
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -542,7 +542,7 @@ C {devices/lab_pin.sym} 3470 30 0 0 {name=l179 lab=vssa}
 C {devices/lab_pin.sym} 3470 0 0 0 {name=l180 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3700 -300 0 0 {name=xmop4
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -586,7 +586,7 @@ C {devices/lab_pin.sym} 3920 -450 0 0 {name=l195 lab=vssd}
 C {devices/lab_pin.sym} 3920 -480 0 0 {name=l196 lab=vssd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4150 -600 0 0 {name=xmlh5
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -597,7 +597,7 @@ C {devices/lab_pin.sym} 4170 -570 0 0 {name=l199 lab=held5}
 C {devices/lab_pin.sym} 4170 -600 0 0 {name=l200 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4150 -360 0 0 {name=xmlc5
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -641,7 +641,7 @@ C {devices/lab_pin.sym} 4170 30 0 0 {name=l215 lab=vssa}
 C {devices/lab_pin.sym} 4170 0 0 0 {name=l216 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4400 -300 0 0 {name=xmop5
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -685,7 +685,7 @@ C {devices/lab_pin.sym} 4620 -450 0 0 {name=l231 lab=vssd}
 C {devices/lab_pin.sym} 4620 -480 0 0 {name=l232 lab=vssd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4850 -600 0 0 {name=xmlh6
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -696,7 +696,7 @@ C {devices/lab_pin.sym} 4870 -570 0 0 {name=l235 lab=held6}
 C {devices/lab_pin.sym} 4870 -600 0 0 {name=l236 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4850 -360 0 0 {name=xmlc6
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -740,7 +740,7 @@ C {devices/lab_pin.sym} 4870 30 0 0 {name=l251 lab=vssa}
 C {devices/lab_pin.sym} 4870 0 0 0 {name=l252 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 5100 -300 0 0 {name=xmop6
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -784,7 +784,7 @@ C {devices/lab_pin.sym} 5320 -450 0 0 {name=l267 lab=vssd}
 C {devices/lab_pin.sym} 5320 -480 0 0 {name=l268 lab=vssd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 5550 -600 0 0 {name=xmlh7
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -795,7 +795,7 @@ C {devices/lab_pin.sym} 5570 -570 0 0 {name=l271 lab=held7}
 C {devices/lab_pin.sym} 5570 -600 0 0 {name=l272 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 5550 -360 0 0 {name=xmlc7
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -839,7 +839,7 @@ C {devices/lab_pin.sym} 5570 30 0 0 {name=l287 lab=vssa}
 C {devices/lab_pin.sym} 5570 0 0 0 {name=l288 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 5800 -300 0 0 {name=xmop7
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -883,7 +883,7 @@ C {devices/lab_pin.sym} 6020 -450 0 0 {name=l303 lab=vssd}
 C {devices/lab_pin.sym} 6020 -480 0 0 {name=l304 lab=vssd}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 6250 -600 0 0 {name=xmlh8
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -894,7 +894,7 @@ C {devices/lab_pin.sym} 6270 -570 0 0 {name=l307 lab=held8}
 C {devices/lab_pin.sym} 6270 -600 0 0 {name=l308 lab=vdda}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 6250 -360 0 0 {name=xmlc8
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
@@ -938,7 +938,7 @@ C {devices/lab_pin.sym} 6270 30 0 0 {name=l323 lab=vssa}
 C {devices/lab_pin.sym} 6270 0 0 0 {name=l324 lab=vssa}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 6500 -300 0 0 {name=xmop8
 W=0.42
-L=0.5
+L=1
 nf=1
 mult=1
 model=pfet_01v8_hvt
