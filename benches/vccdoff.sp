@@ -1,9 +1,9 @@
 Khaviq power-down with vccd absent, then ramping
 .include ../spice/khaviq_dac.spice
 .param vdd=1.8
-.param toff=5u
+.param toff=8u
 .param tramp=10u
-.param tstop=20u
+.param tstop=23u
 
 * Supplies, reference and driver load
 .include khaviq_fixture.spice
@@ -48,13 +48,16 @@ meas tran cleared when v(xdut.en)=0.1 fall=1
 let clear_ns = cleared*1e9
 echo "wrong_state_clear_ns = $&clear_ns"
 
-* Highest en and switch level at the core, lowest switch gate, once cleared
+* Highest en and switch level at the core, lowest switch gate, from 6 us
+* The forced start turns the core on in the operating point, and the switch
+* gates need about 2 us through their RC to return to vdda, so the levels are
+* taken from 6 us on, still 2 us before vccd starts to rise.
 let en = v(xdut.en)
 let sw = max(max(max(v(xdut.sw0), v(xdut.sw1)), max(v(xdut.sw2), v(xdut.sw3))), max(max(v(xdut.sw4), v(xdut.sw5)), max(v(xdut.sw6), v(xdut.sw7))))
 let gate = min(min(min(v(xdut.xcore.xloop.swb0), v(xdut.xcore.xloop.swb1)), min(v(xdut.xcore.xloop.swb2), v(xdut.xcore.xloop.swb3))), min(min(v(xdut.xcore.xloop.swb4), v(xdut.xcore.xloop.swb5)), min(v(xdut.xcore.xloop.swb6), v(xdut.xcore.xloop.swb7))))
-meas tran en_peak max en from=0.5u
-meas tran sw_peak max sw from=0.5u
-meas tran gate_low min gate from=0.5u
+meas tran en_peak max en from=6u
+meas tran sw_peak max sw from=6u
+meas tran gate_low min gate from=6u
 let en_max_mv = en_peak*1e3
 let sw_max_mv = sw_peak*1e3
 let gate_below_vdda_mv = (v(vdda)[0] - gate_low)*1e3
@@ -62,16 +65,16 @@ echo "en_max_mv = $&en_max_mv"
 echo "sw_max_mv = $&sw_max_mv"
 echo "gate_below_vdda_mv = $&gate_below_vdda_mv"
 
-* Largest iout in LSB, once cleared
+* Largest iout in LSB, from 6 us
 let magnitude = abs(i(viout))
-meas tran iout_peak max magnitude from=0.5u
+meas tran iout_peak max magnitude from=6u
 let iout_max_lsb = iout_peak/125n
 echo "iout_max_lsb = $&iout_max_lsb"
 
 * Supply current with vccd at 0 V and after the ramp
 let isupply = -i(vdda) - i(vccd)
-meas tran absent avg isupply from=3u to=5u
-meas tran present avg isupply from=18u to=20u
+meas tran absent avg isupply from=6u to=8u
+meas tran present avg isupply from=21u to=23u
 let ipd_vccd0_na = absent*1e9
 let ipd_ramped_na = present*1e9
 let ipd_worst_na = max(ipd_vccd0_na, ipd_ramped_na)
@@ -81,8 +84,8 @@ echo "ipd_vccdoff_na = $&ipd_worst_na"
 
 * Shifters' own share
 let ishift = -i(vdda_shift) - i(vccd_shift)
-meas tran shift_absent avg ishift from=3u to=5u
-meas tran shift_present avg ishift from=18u to=20u
+meas tran shift_absent avg ishift from=6u to=8u
+meas tran shift_present avg ishift from=21u to=23u
 let levelshift_ipd_na = max(shift_absent, shift_present)*1e9
 echo "levelshift_ipd_na = $&levelshift_ipd_na"
 .endc
