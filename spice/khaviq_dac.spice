@@ -29,4 +29,9 @@ xshift vdda vssa vccd vssd bufsw0 bufsw1 bufsw2 bufsw3 bufsw4 bufsw5 bufsw6 bufs
 
 * Analog core
 xcore vdda vssa iref iout en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 khaviq_core
+
+* Start the solver from power-down
+* Without this hint the first operating point at ff_hot settled on a false state
+* with the OTA's mirror source far below ground.
+.nodeset v(xcore.xloop.gbus)={vdd}
 .ends khaviq_dac
