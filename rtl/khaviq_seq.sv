@@ -4,7 +4,7 @@
 
 module khaviq_seq #(
     parameter int HOLD   = 40,
-    parameter int SETTLE = 17
+    parameter int SETTLE = 19  // 3.46 us release recovery at ss_cold, plus room for the resistor factor
 ) (
     input  logic       clk,
     input  logic       pd,

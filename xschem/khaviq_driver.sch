@@ -9,7 +9,7 @@ T {Every bit sees the same load, its own switch gates padded to 128, so that eve
 T {The series resistor sets the edge both ways: slow enough that the switch channel charge and the release of the units' sources stay small on iout and gbus.} 0 -820 0 0 0.25 0.25 {}
 T {Bit 0, 1 switch gate} 300 -720 0 0 0.3 0.3 {}
 T {L 0.5 for leakage, far stronger than the resistor} 340 -620 0 0 0.2 0.2 {}
-T {260 um, about 1.8 Mohm} 530 -400 0 0 0.2 0.2 {}
+T {150 um, about 1.0 Mohm} 530 -400 0 0 0.2 0.2 {}
 T {pad: 127 switch gates} 540 -220 0 0 0.2 0.2 {}
 T {Bit 1, 2 switch gates} 900 -720 0 0 0.3 0.3 {}
 T {pad: 126 switch gates} 1140 -220 0 0 0.2 0.2 {}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 280 -480 0 0 {name=l6 lab=sw0}
 C {devices/lab_pin.sym} 320 -450 0 0 {name=l7 lab=vssa}
 C {devices/lab_pin.sym} 320 -480 0 0 {name=l8 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 -380 0 0 {name=xr0
-L=260
+L=150
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 880 -480 0 0 {name=l21 lab=sw1}
 C {devices/lab_pin.sym} 920 -450 0 0 {name=l22 lab=vssa}
 C {devices/lab_pin.sym} 920 -480 0 0 {name=l23 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -380 0 0 {name=xr1
-L=260
+L=150
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 1480 -480 0 0 {name=l36 lab=sw2}
 C {devices/lab_pin.sym} 1520 -450 0 0 {name=l37 lab=vssa}
 C {devices/lab_pin.sym} 1520 -480 0 0 {name=l38 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 -380 0 0 {name=xr2
-L=260
+L=150
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 2080 -480 0 0 {name=l51 lab=sw3}
 C {devices/lab_pin.sym} 2120 -450 0 0 {name=l52 lab=vssa}
 C {devices/lab_pin.sym} 2120 -480 0 0 {name=l53 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 -380 0 0 {name=xr3
-L=260
+L=150
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 2680 -480 0 0 {name=l66 lab=sw4}
 C {devices/lab_pin.sym} 2720 -450 0 0 {name=l67 lab=vssa}
 C {devices/lab_pin.sym} 2720 -480 0 0 {name=l68 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2900 -380 0 0 {name=xr4
-L=260
+L=150
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 3280 -480 0 0 {name=l81 lab=sw5}
 C {devices/lab_pin.sym} 3320 -450 0 0 {name=l82 lab=vssa}
 C {devices/lab_pin.sym} 3320 -480 0 0 {name=l83 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3500 -380 0 0 {name=xr5
-L=260
+L=150
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 3880 -480 0 0 {name=l96 lab=sw6}
 C {devices/lab_pin.sym} 3920 -450 0 0 {name=l97 lab=vssa}
 C {devices/lab_pin.sym} 3920 -480 0 0 {name=l98 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4100 -380 0 0 {name=xr6
-L=260
+L=150
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 4480 -480 0 0 {name=l111 lab=sw7}
 C {devices/lab_pin.sym} 4520 -450 0 0 {name=l112 lab=vssa}
 C {devices/lab_pin.sym} 4520 -480 0 0 {name=l113 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4700 -380 0 0 {name=xr7
-L=260
+L=150
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
