@@ -6,8 +6,8 @@ set res_l 108
 set res_fingers 6
 set ms_w 16
 set ms_l 1
-set sw_w 1
-set sw_l 8
+set sw_w 0.42
+set sw_l 3.36
 
 # Inner grid, odd both ways so that bit 0 takes the centre; a ring of dummies surrounds it
 set columns 21
