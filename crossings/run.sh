@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 config=crossings/khaviq_crossings.toml
-benches=${BENCHES:-fullscale loop powerdown dac}
+benches=${BENCHES:-fullscale loop powerdown vccdoff dac}
 out=build/crossings
 
 # Copy the leaf netlists with res_xhigh_po lengths scaled by rtc
