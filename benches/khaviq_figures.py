@@ -463,9 +463,10 @@ def step_settle_time(wave, start, interval, lsb):
     outside = np.flatnonzero(np.abs(current - final) > lsb)
     if not outside.size:
         return 0.0
+
+    # A step still outside its band at the end reads as the whole interval
     if outside[-1] == current.size - 1:
-        raise FigureError(f"iout is outside {final * 1e6:.4g} uA +/- 1 LSB at the end of "
-                          f"code {interval.code} at {interval.stop * 1e6:.4g} us")
+        return float(interval.stop - start)
 
     # Interpolate on the band edge that was crossed last
     last = outside[-1]

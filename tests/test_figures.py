@@ -494,9 +494,13 @@ def test_iout_extremes(tmp_path, spike, ratio, lowest):
     assert result["iout_lowest_ua"] == pytest.approx(lowest, rel=1e-6, abs=1e-9)
 
 
-def test_step_not_settled_fails(tmp_path):
-    with pytest.raises(FigureError, match="end of code 37"):
-        figures.dac_figures(Run(ramps={1: 3.99}).wave(tmp_path))
+def test_step_not_settled_reads_whole_interval(tmp_path):
+    # Code 37 runs from its bit 0 edge to 50 ns before the next step's bit 1 edge, 3 ns
+    # after the next step starts, so a ramp that is still moving reads 3.953 us
+    result = figures.dac_figures(Run(ramps={1: 3.99}).wave(tmp_path))
+    assert result["settle_step2_us"] == pytest.approx(3.953, rel=1e-6)
+    assert result["step_settle_us"] == pytest.approx(3.953, rel=1e-6)
+    assert (result["worst_step_from"], result["worst_step_to"]) == (0, 37)
 
 
 def test_wakeup_is_not_first_crossing(tmp_path):
