@@ -5,24 +5,24 @@ V {}
 S {}
 E {}
 T {Khaviq switch drivers} 0 -900 0 0 0.5 0.5 {}
-T {Every bit sees the same load, its own switch gates padded to 128, so that every edge has the same RC shape.} 0 -850 0 0 0.25 0.25 {}
-T {The series resistor sets the edge both ways: slow enough that the switch channel charge and the release of the units' sources stay small on iout and gbus.} 0 -820 0 0 0.25 0.25 {}
+T {Every bit sees the same load, its own switch gates and the array's swb wiring padded to bit 7's, so that every edge has the same RC shape.} 0 -850 0 0 0.25 0.25 {}
+T {The series resistor sets the edge both ways: slow enough to spread the switch channel charge and the release kick, fast enough that a code step settles within its hold at ss_cold.} 0 -820 0 0 0.25 0.25 {}
 T {Bit 0, 1 switch gate} 300 -720 0 0 0.3 0.3 {}
 T {L 0.5 for leakage, far stronger than the resistor} 340 -620 0 0 0.2 0.2 {}
-T {150 um, about 1.0 Mohm} 530 -400 0 0 0.2 0.2 {}
-T {pad: 127 switch gates} 540 -220 0 0 0.2 0.2 {}
+T {50 um, about 0.3 Mohm} 530 -400 0 0 0.2 0.2 {}
+T {pad: 127 switch gates and 1125 fF of wiring} 540 -220 0 0 0.2 0.2 {}
 T {Bit 1, 2 switch gates} 900 -720 0 0 0.3 0.3 {}
-T {pad: 126 switch gates} 1140 -220 0 0 0.2 0.2 {}
+T {pad: 126 switch gates and 1074 fF of wiring} 1140 -220 0 0 0.2 0.2 {}
 T {Bit 2, 4 switch gates} 1500 -720 0 0 0.3 0.3 {}
-T {pad: 124 switch gates} 1740 -220 0 0 0.2 0.2 {}
+T {pad: 124 switch gates and 1004 fF of wiring} 1740 -220 0 0 0.2 0.2 {}
 T {Bit 3, 8 switch gates} 2100 -720 0 0 0.3 0.3 {}
-T {pad: 120 switch gates} 2340 -220 0 0 0.2 0.2 {}
+T {pad: 120 switch gates and 876 fF of wiring} 2340 -220 0 0 0.2 0.2 {}
 T {Bit 4, 16 switch gates} 2700 -720 0 0 0.3 0.3 {}
-T {pad: 112 switch gates} 2940 -220 0 0 0.2 0.2 {}
+T {pad: 112 switch gates and 648 fF of wiring} 2940 -220 0 0 0.2 0.2 {}
 T {Bit 5, 32 switch gates} 3300 -720 0 0 0.3 0.3 {}
-T {pad: 96 switch gates} 3540 -220 0 0 0.2 0.2 {}
+T {pad: 96 switch gates and 392 fF of wiring} 3540 -220 0 0 0.2 0.2 {}
 T {Bit 6, 64 switch gates} 3900 -720 0 0 0.3 0.3 {}
-T {pad: 64 switch gates} 4140 -220 0 0 0.2 0.2 {}
+T {pad: 64 switch gates and 156 fF of wiring} 4140 -220 0 0 0.2 0.2 {}
 T {Bit 7, 128 switch gates} 4500 -720 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -700 0 0 {name=p0 lab=vdda}
 C {devices/iopin.sym} -400 -640 0 0 {name=p1 lab=vssa}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 280 -480 0 0 {name=l6 lab=sw0}
 C {devices/lab_pin.sym} 320 -450 0 0 {name=l7 lab=vssa}
 C {devices/lab_pin.sym} 320 -480 0 0 {name=l8 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 500 -380 0 0 {name=xr0
-L=150
+L=50
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 500 -410 0 0 {name=l9 lab=drive0}
 C {devices/lab_pin.sym} 500 -350 0 0 {name=l10 lab=swb0}
 C {devices/lab_pin.sym} 480 -380 0 0 {name=l11 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=xmc0
-W=53.34
+W=94.17
 L=3.36
 nf=1
 mult=1
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 880 -480 0 0 {name=l21 lab=sw1}
 C {devices/lab_pin.sym} 920 -450 0 0 {name=l22 lab=vssa}
 C {devices/lab_pin.sym} 920 -480 0 0 {name=l23 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1100 -380 0 0 {name=xr1
-L=150
+L=50
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 1100 -410 0 0 {name=l24 lab=drive1}
 C {devices/lab_pin.sym} 1100 -350 0 0 {name=l25 lab=swb1}
 C {devices/lab_pin.sym} 1080 -380 0 0 {name=l26 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -200 0 0 {name=xmc1
-W=52.92
+W=91.92
 L=3.36
 nf=1
 mult=1
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 1480 -480 0 0 {name=l36 lab=sw2}
 C {devices/lab_pin.sym} 1520 -450 0 0 {name=l37 lab=vssa}
 C {devices/lab_pin.sym} 1520 -480 0 0 {name=l38 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 -380 0 0 {name=xr2
-L=150
+L=50
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 1700 -410 0 0 {name=l39 lab=drive2}
 C {devices/lab_pin.sym} 1700 -350 0 0 {name=l40 lab=swb2}
 C {devices/lab_pin.sym} 1680 -380 0 0 {name=l41 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=xmc2
-W=52.08
+W=88.50
 L=3.36
 nf=1
 mult=1
@@ -188,7 +188,7 @@ C {devices/lab_pin.sym} 2080 -480 0 0 {name=l51 lab=sw3}
 C {devices/lab_pin.sym} 2120 -450 0 0 {name=l52 lab=vssa}
 C {devices/lab_pin.sym} 2120 -480 0 0 {name=l53 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2300 -380 0 0 {name=xr3
-L=150
+L=50
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 2300 -410 0 0 {name=l54 lab=drive3}
 C {devices/lab_pin.sym} 2300 -350 0 0 {name=l55 lab=swb3}
 C {devices/lab_pin.sym} 2280 -380 0 0 {name=l56 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -200 0 0 {name=xmc3
-W=50.4
+W=82.20
 L=3.36
 nf=1
 mult=1
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 2680 -480 0 0 {name=l66 lab=sw4}
 C {devices/lab_pin.sym} 2720 -450 0 0 {name=l67 lab=vssa}
 C {devices/lab_pin.sym} 2720 -480 0 0 {name=l68 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2900 -380 0 0 {name=xr4
-L=150
+L=50
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -237,7 +237,7 @@ C {devices/lab_pin.sym} 2900 -410 0 0 {name=l69 lab=drive4}
 C {devices/lab_pin.sym} 2900 -350 0 0 {name=l70 lab=swb4}
 C {devices/lab_pin.sym} 2880 -380 0 0 {name=l71 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 -200 0 0 {name=xmc4
-W=47.04
+W=70.55
 L=3.36
 nf=1
 mult=1
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 3280 -480 0 0 {name=l81 lab=sw5}
 C {devices/lab_pin.sym} 3320 -450 0 0 {name=l82 lab=vssa}
 C {devices/lab_pin.sym} 3320 -480 0 0 {name=l83 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3500 -380 0 0 {name=xr5
-L=150
+L=50
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -278,7 +278,7 @@ C {devices/lab_pin.sym} 3500 -410 0 0 {name=l84 lab=drive5}
 C {devices/lab_pin.sym} 3500 -350 0 0 {name=l85 lab=swb5}
 C {devices/lab_pin.sym} 3480 -380 0 0 {name=l86 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -200 0 0 {name=xmc5
-W=40.32
+W=54.55
 L=3.36
 nf=1
 mult=1
@@ -311,7 +311,7 @@ C {devices/lab_pin.sym} 3880 -480 0 0 {name=l96 lab=sw6}
 C {devices/lab_pin.sym} 3920 -450 0 0 {name=l97 lab=vssa}
 C {devices/lab_pin.sym} 3920 -480 0 0 {name=l98 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4100 -380 0 0 {name=xr6
-L=150
+L=50
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -319,7 +319,7 @@ C {devices/lab_pin.sym} 4100 -410 0 0 {name=l99 lab=drive6}
 C {devices/lab_pin.sym} 4100 -350 0 0 {name=l100 lab=swb6}
 C {devices/lab_pin.sym} 4080 -380 0 0 {name=l101 lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 -200 0 0 {name=xmc6
-W=26.88
+W=32.53
 L=3.36
 nf=1
 mult=1
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 4480 -480 0 0 {name=l111 lab=sw7}
 C {devices/lab_pin.sym} 4520 -450 0 0 {name=l112 lab=vssa}
 C {devices/lab_pin.sym} 4520 -480 0 0 {name=l113 lab=vssa}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 4700 -380 0 0 {name=xr7
-L=150
+L=50
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
