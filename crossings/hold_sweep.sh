@@ -15,7 +15,7 @@ for hold in $holds; do
     sed -i -E "s/(parameter int HOLD += )[0-9]+/\1$hold/" "$copy/rtl/khaviq_seq.sv"
     grep -q "HOLD   = $hold" "$copy/rtl/khaviq_seq.sv" || { echo "hold-sweep: HOLD not set"; exit 1; }
     (cd "$copy" && make -s all > build.log 2>&1 \
-        && signoff sim signoff/khaviq.toml dac --corner ss_cold --samples 0 --schematic > sim.log 2>&1) &
+        && signoff sim signoff/khaviq.toml dac --corner ss_cold --samples 0 > sim.log 2>&1) &
 done
 wait
 
