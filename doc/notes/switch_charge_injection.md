@@ -23,3 +23,23 @@ Figures from the dac bench, `signoff sim signoff/khaviq.toml dac --corner CORNER
 The step from 255 to 0 now peaks at 1.01 times full scale at every corner, and 127 to 128 at 1.30 (ff_hot). The worst settling is 3.45 µs, at ss_cold for the release and for 1 to 127. The release peak stays above 1.6 times full scale at tt (1.62) and ff_hot (1.77), because the kick that the units' sources return to gbus at release, and not the switches' own charge, sets it there. The same runs meet every row of the dac bench: wakeup_us 13.35, 13.90 and 13.13, code_error_lsb 0.33, 1.03 and 0.15, ready_error_lsb 0.055, 0.065 and 0.042, iq_ua 5.37, 5.17 and 5.60, ipd_na 0.60, 0.52 and 1.86 (tt, ss_cold, ff_hot).
 
 Other trials were made on a core-only step bench that is not kept. They used nfet pads, which slow the edge where the switches are still off at ss_cold, a diode-connected pfet that speeds the first part of the fall, and a pull-down that takes over below a trip point. None moved the trade, and the last one raised the release peak at ss_cold to 3.2 times full scale.
+
+## On the extracted array
+
+The drawn array adds wiring to every switch line, from 63 fF on swb0 to 1188 fF on swb7 (`signoff extract signoff/khaviq_array.toml khaviq_array`). With the 150 µm resistors, bit 7's edge became about twice as slow as bit 0's, and the dac bench on the extracted array missed the function row: 2.45 LSB at tt and 14.3 LSB at ss_cold, where the step from 127 to 128 and the step from 1 to 127 were still moving at the end of their 4.5 µs holds.
+
+At ss_cold a switch conducts only once its gate is below about 0.3 V (vdda 1.62 V less I·R, Ms's saturation voltage and Msw's V_SG of 1.21 V). A switch whose gate rises through a resistor stops conducting after a fifth of the time constant, and one whose gate falls starts only after about 1.7 time constants, so at 127 to 128 iout drops to a few LSB before bit 7 arrives, and the loop then recovers from both kicks at its ss_cold crossover. Only a shorter time constant closes that gap.
+
+The pads of bits 0 to 6 now also carry the difference between their wiring and swb7's, as pfet gate area at 8.2 fF/µm², so that every bit has the same load on the drawn array. Each variant below was run with `signoff sim signoff/khaviq.toml dac --corner ss_cold,ff_hot --samples 0` on the extracted array. Split variants have separate resistors from the driver's pfet (up) and nfet (down) to the switch gates.
+
+| Resistor | Pads | code_error_lsb at ss_cold | Step settling at ss_cold | Highest iout over full scale at ff_hot |
+|---|---|---|---|---|
+| 150 µm | switch gates only | 14.3 LSB | not settled (1 to 127, 127 to 128) | 1.51 |
+| 150 µm | with wiring | 17.7 LSB | not settled | 1.52 |
+| 100 µm | with wiring | 5.12 LSB | not settled | 1.70 |
+| 75 µm | with wiring | 2.38 LSB | not settled (127 to 128) | 1.84 |
+| 75 µm down, 150 µm up | with wiring | 1.54 LSB | 3.56 µs | 1.83 |
+| 50 µm down, 150 µm up | with wiring | 0.80 LSB | 3.25 µs | 2.02 |
+| 50 µm | with wiring | 0.82 LSB | 3.39 µs | 2.03 |
+
+The kept drivers have 50 µm (about 0.3 MΩ) both ways and the wiring pads. They meet the function row at every corner on the extracted array, and the release peak stays at 1.9 to 2.0 times full scale, so the peak row is listed as pending. A lower peak at release needs a smaller kick from the units' sources or a faster loop at ss_cold, and neither is in the drivers.
