@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn. Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. Figures are from the schematic (leaf cells from xschem, levels above in SPICE), from ``signoff run signoff/khaviq.toml`` unless a row names another run. Rows marked *open* stay on the pending list, ``signoff/pending``.
+The plan was reviewed against the specification before any circuit was drawn. Each finding below gives the failing case, its severity, the fix taken and the test or run that covers it. Unless a row names another run, figures come from ``signoff sim signoff/khaviq.toml BENCH --corner CORNER --samples 0`` with the source array simulated from its extracted layout and every other block from its schematic (leaf cells from xschem, levels above in SPICE). Rows marked *open* stay on the pending list, ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,38 +15,38 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
    * - R1
      - At ss_cold, gbus sat below the OTA's output floor with Ms at W/L = 1/8, so the loop saturated and the units starved.
      - critical
-     - Ms at W/L = 16/1 in weak inversion, I·R = 0.1 V, pair at W/L = 8/2, tail at low overdrive from its own bias diode.
-     - ``fullscale`` prints each margin and ``headroom_mv`` at every corner, held to 100 mV by the row ``headroom``. Smallest margin: 135 mV (Ms, ss_cold). The crossings with the resistor factor are *open*.
+     - Ms at W/L = 16/1 in weak inversion, I·R = 0.1 V, pair at W/L = 24/4, tail at low overdrive from its own bias diode.
+     - ``fullscale`` prints each margin and ``headroom_mv`` at every corner, held to 100 mV by the row ``headroom``. Smallest margin: 129 mV (OTA output, ss_cold). At the crossings (`Crossings`_) Msw has 80 mV at ss, 85 °C, 1.62 V, which is *open* as ``crossing_msw_headroom``.
    * - R2
      - At release the off units return their extra gate charge, gbus dips and iout overshoots, and ready rose before iout was within 1 LSB.
      - major
-     - HOLD = 40 and SETTLE = 17 clock cycles, set from ss_cold with 25% margin. Switch drivers with long pull-downs slow the turn-on.
-     - ``dac`` prints ``gbus_dip_mv``, ``release_peak_pct``, ``settle_after_release_us`` and ``ready_error_lsb``. The row ``ready_settled`` fails any corner where iout leaves 1 LSB of its final value after ready. The HOLD sweep at ss_cold is *open*.
+     - HOLD = 40 and SETTLE = 19 clock cycles, set from ss_cold with 25% margin or more. The switch drivers turn every switch on and off through the same RC edge.
+     - ``dac`` prints ``gbus_dip_mv``, ``release_peak_pct``, ``settle_after_release_us``, ``ready_error_lsb`` and ``peak_ratio``. The row ``ready_settled`` fails any corner where iout leaves 1 LSB of its final value after ready. The HOLD sweep at ss_cold is in `HOLD sweep`_. The release peak is *open* as ``peak_ratio``.
    * - R3
      - A break at gbus removes the gbus capacitance from the OTA output, so the margin would describe another loop.
      - major
      - ``loop`` breaks between rep and the OTA's in+ gate, with that gate's capacitance (from the operating point) copied onto rep.
-     - ``loop`` at every corner. The cross-check against double injection at tt is recorded in `Loop cross-check`_.
+     - ``loop`` at every corner. The cross-check against double injection at tt is in `Loop cross-check`_, and the iref step in `Reference step`_.
    * - R4
      - Crossover and poles budgeted with two thirds of C_ox·W·L per unit and the wrong gm/I.
      - major
      - Crossover measured at codes 0 and 255 with the driver load.
-     - ``loop`` prints ``crossover_khz`` and ``pm_deg`` at both codes. Code 0 crosses over at 152 kHz at ss_cold, below the 250 kHz budget (*open*, see the note on loop crossover). Phase margin is at least 75 degrees.
+     - ``loop`` prints ``crossover_khz`` and ``pm_deg`` at both codes. Code 0 crosses over at 148 kHz at ss_cold, below the 250 kHz budget (*open* as ``crossover_budget``, see the note on the full-scale spread). Phase margin is at least 61.9° (ff_hot, code 255), and 60.8° at the crossings.
    * - R5
      - gm·R ≥ 1 gives σ(I)/I of 2 to 3%.
      - major
      - Unit sized from the full matching expression: 16 µm² of gate, I·R = 0.1 V.
-     - ``unitmatch``, 30 samples at tt: σ(I)/I = 1.01% (stretch row ``unit_sigma``). ``linearity`` on the worst of 30 samples: DNL 0.32 LSB, INL 0.19 LSB.
+     - ``unitmatch``, 30 samples at tt (stretch row ``unit_sigma``). ``linearity`` on the worst of 30 samples (rows ``dnl`` and ``inl``). Figures in the README.
    * - R6
      - Measuring each bit alone puts the lower bits at a lower V(iout), which adds systematic DNL.
      - major
-     - Msw (W/L = 0.42/3.36 µm) works as a cascode, with 177 mV or more of V_DS above saturation at every corner (``fullscale`` at tt, ss_cold and ff_hot: 184, 195 and 177 mV).
-     - Nominal-sample ``linearity`` at tt (``signoff sim signoff/khaviq.toml linearity --corner tt --samples 0``): DNL 0.004 LSB (0.025 LSB at ff_hot). The sweep of one unit over V(iout) from 0.35 to 0.9 V is *open*.
+     - Msw (W/L = 0.42/3.36 µm) works as a cascode, with 158 mV or more of V_DS above saturation at every corner.
+     - ``unitsweep`` (one unit, gate at the corner's gbus from ``fullscale``, V(iout) from 0.35 to 0.9 V, run once with ``--at gate=0.80832``, ``0.49939`` and ``1.13986`` at tt, ss_cold and ff_hot): the unit current changes by 30, 34 and 37 ppm, which puts less than 0.005 LSB of systematic DNL at the 127 to 128 step. Nominal ``linearity``: DNL 0.0033, 0.0027 and 0.0050 LSB.
    * - R7
      - ngspice ignores the temperature coefficient of res_xhigh_po.
      - major
      - Margins must hold with R scaled by 1.12 at −20 °C and 0.87 at 85 °C.
-     - The crossing runs on a netlist with scaled resistor lengths are *open*.
+     - ``make crossings`` runs the block benches on netlist copies whose res_xhigh_po lengths carry the factor (`Crossings`_).
    * - R8
      - A bench that draws iref from vdda counts it in ipd and iq.
      - major
@@ -61,12 +61,12 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - IR drop in the vdda strap is absent from capacitance-only extraction.
      - minor
      - At most 10 Ω from the pin to any unit, from drawn widths.
-     - ``geometry`` in ``signoff/khaviq_array.toml``: 5.86 Ω from the vdda pin to the farthest unit at the PDK's high-end sheet and cut resistances (row ``strap``). No simulation holds the metal resistance yet, so the row stays on the pending list as ``strap``.
+     - ``geometry`` in ``signoff/khaviq_array.toml``: 5.89 Ω from the vdda pin to the farthest unit at the PDK's high-end sheet and cut resistances (row ``strap``). At 37 µA that is at most 0.22 mV, which moves a unit by under 0.07%. No simulation with the metal resistance was run.
    * - R11
      - The crossing list had ff cold at 1.62 V in place of ff hot at 1.62 V.
      - minor
      - The crossings are tt at 1.62 V, ff at 85 °C and 1.62 V, ss at 85 °C, ff at −20 °C and 1.62 V, and each corner with high and low resistance, all with the resistor factor.
-     - *Open*, with the crossing runs.
+     - ``make crossings``, recorded in `Crossings`_.
    * - C1
      - ready rises before iout has settled, and a first-crossing wake-up figure stops on the overshoot.
      - major
@@ -76,7 +76,7 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - In power-down with iref flowing, the OTA bias branch that copies Dref keeps drawing from vdda.
      - major
      - en also opens the bias branch (xmb0 in series with the copy of Dref), and ipd is measured with 1 µA of iref flowing.
-     - ``dac``: ipd = 1.6 nA at ff_hot with iref on. ``powerdown`` prints the core's own power-down current.
+     - ``dac``: ipd = 1.89 nA at ff_hot with iref on. ``powerdown`` prints the core's own power-down current.
 
 Loop cross-check
 ----------------
@@ -107,4 +107,263 @@ The ``loop`` bench breaks the loop with an inductor and a capacitor at the OTA's
      - 440.3
      - 77.2
 
-The two methods agree within 0.5 degrees, inside the 3 degrees that the review asks. The iref step that would show the overshoot predicted by the margin has not been run yet.
+The two methods agree within 0.5 degrees, inside the 3 degrees that the review asks. This cross-check was run on the first OTA and was not repeated after the OTA was resized.
+
+Review of the second-stage changes
+----------------------------------
+
+The changed plan (level shifters from vccd to vdda, the sequencer's supply as a corner parameter, the drawn array, and for the next stage the ready mode and the model) was reviewed before design, and the level shifters were reviewed once more in the form proposed for design, with one channel simulated at the PDK's corners. Findings S2 and S4 belong to the ready mode and the model, which are not built yet, and stay *open* until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - vccd at 0 V with vdda up and pd high: a cross-coupled shifter with both pull-downs off can settle high and turn the loop and switches on in power-down.
+     - major
+     - A detector on vdda (pfet_01v8_hvt 0.42/1 over an nfet, input vccd) drives a pull-down on each channel's cleared node, so every output falls to the power-down state while vccd is absent.
+     - ``vccdoff`` holds the macro with pd high, starts every latch in the wrong state with vccd at 0 V, then ramps vccd. Rows ``vccdoff_en``, ``vccdoff_switch``, ``vccdoff_gate``, ``vccdoff_iout``, ``vccdoff_ipd`` and ``vccdoff_clear`` at every corner.
+   * - S2
+     - The ready mode on code changes is checked by nothing that can fail.
+     - major
+     - Comes with the ready mode.
+     - *Open*, next stage.
+   * - S3
+     - A replica unit moved off the common centroid keeps DRC, LVS and the capacitance-only extraction unchanged.
+     - major
+     - ``layout/array_geometry.py`` reads the built GDS, names each unit by the nets its switch gate and output reach, and prints each group's centroid offset and the weight errors under a linear gradient.
+     - Rows ``bit_centroid``, ``replica_centroid``, ``gradient_bit_weight`` and ``gradient_ratio`` in ``signoff/khaviq_array.toml``. The planted fault ``tests/faults/replica_off_centre.patch`` moves one replica unit by one column and is caught by ``replica_centroid`` (2.15 µm) while LVS still matches.
+   * - S4
+     - The model's agreement cannot fail if it takes its unit current from the core it is compared with.
+     - major
+     - Comes with the model.
+     - *Open*, next stage.
+   * - S5
+     - Minimum-length shifter PMOS leak 33 to 130 nA at ff_hot.
+     - minor
+     - Every vdda-side pfet that is off in power-down is pfet_01v8_hvt 0.42/1.
+     - ``vccdoff`` prints the shifters' own power-down current (row ``levelshift_ipd``, at most 10 nA): 0.61 nA at ff_hot.
+   * - L1
+     - The vccd-absent pull-down on the node that feeds the output inverter drives en and every sw high while vccd is absent.
+     - critical
+     - The pull-down sits beside the pull-down driven by the complement, on the node named ``cleared``, which is low in power-down.
+     - ``vccdoff`` at every corner, from a wrong-state start.
+   * - L2
+     - Minimum-length output pfets of the shifters leak 34 nA (nine channels) at ff_hot.
+     - major
+     - The output pfets are pfet_01v8_hvt 0.42/1.
+     - Row ``levelshift_ipd``.
+   * - L3
+     - An unsized detector pfet at minimum length conducts 28 nA with V_SG = 0.36 V at ff_hot.
+     - major
+     - The detector pfet is pfet_01v8_hvt 0.42/1.
+     - Row ``levelshift_ipd`` at ff_hot, where vccd is 1.62 V and vdda 1.98 V.
+   * - L4
+     - At ss_cold the drivers see vdda (1.62 V) in place of vccd (1.98 V) at their inputs, so their edges and the recovery after release change.
+     - minor
+     - SETTLE was derived again from the dac bench with the shifters in place, and raised from 17 to 19 cycles.
+     - ``dac`` at every corner (row ``ready_settled``) and `HOLD sweep`_.
+
+Repairs of the first stage
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Switches turned off through minimum-length pull-ups, so their channel charge drove iout to 3.4 to 8.6 times full scale for nanoseconds, and iout reversed to −2 to −6 µA.
+     - major
+     - Msw at 0.42/3.36 (a sixth of the channel charge at the same W/L), and every switch gate driven through 50 µm of res_xhigh_po both ways, with pads that give every bit bit 7's load of gates and wiring.
+     - ``dac`` prints ``peak_ratio`` and ``iout_lowest_ua`` over the wake-up and every step (rows ``peak_ratio``, at most 1.6, and ``iout_lowest``, at least −1 µA). The steps now peak below 1.6 times full scale, and the lowest iout is −0.25 µA at ff_hot. The release peak of 1.9 to 2.0 times full scale is *open* (note on switch charge injection).
+   * - T2
+     - Code steps took up to 3.9 µs to settle, and the code figure averaged over their tail.
+     - major
+     - The same edge for every bit both ways, so a step trades units at the same time.
+     - ``dac`` prints each step's settling time and the worst (row ``step_settle``, at most 3.5 µs, the 4.5 µs hold less the 1 µs averaging window). Worst step and corner are in the README.
+   * - T3
+     - Full-scale error σ = 1.85% over 30 samples, so mean ± 3σ spans ±5.5%.
+     - major
+     - OTA pair 24/4, mirror 96/0.75 over 2.85 × 68.66 µm of res_xhigh_po, Dr and Dref 2.5/20.
+     - Row ``fs_3sigma`` (30 samples at tt, mean ± 3σ within ±3%). The attempts are in the note on the full-scale spread.
+   * - T4
+     - With vccd at 1.62 V and vdda at 1.98 V, bit 7's switch gate sat at 0.79 V and the full-scale error reached −2.8%.
+     - major
+     - khaviq_levelshift between the sequencer's buffers and the core. The corners carry vccd at the other end of its range, and every bench with vccd feeds it from ``{vccd}``.
+     - Every row at ff_hot, where vccd is 1.62 V and vdda 1.98 V.
+   * - T5
+     - Trapezoidal integration may ring on iout after units switch off.
+     - minor
+     - The switching benches (``dac``, ``codestep``, ``irefstep``) integrate with gear.
+     - `Integration method`_.
+   * - T6
+     - pd fell exactly on a rising clock edge, so the synchroniser's first edge was a race.
+     - minor
+     - pd now falls a quarter period after a rising edge.
+     - `Release phase of pd`_.
+   * - T7
+     - The unit sweep over V(iout), the HOLD sweep and the iref step were not run.
+     - minor
+     - Run once each.
+     - R6 above, `HOLD sweep`_ and `Reference step`_.
+
+Crossings
+---------
+
+``make crossings`` (``crossings/run.sh``) runs ``fullscale``, ``loop``, ``powerdown``, ``vccdoff`` and ``dac`` at ten crossings, on copies of the leaf netlists whose res_xhigh_po lengths are scaled by ``rtc`` (1.12 at −20 °C, 1.0 at 25 °C, 0.87 at 85 °C). vccd sits at the other end of its range from vdda, and at 1.62 V where vdda is 1.8 V. The array is simulated from its schematic there, because the extracted netlist has fixed resistor lengths, so its wiring loads are missing from these figures. The table gives the worst of codes 0 and 255 for the loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - fs error (%)
+     - Headroom (mV)
+     - PM (°)
+     - Crossover at code 0 (kHz)
+     - code_error (LSB)
+     - Step settling (µs)
+     - Lowest iout (µA)
+     - Peak over full scale
+   * - tt, 1.62 V
+     - −0.035
+     - 156
+     - 66.6
+     - 203
+     - 0.039
+     - 2.30
+     - −0.65
+     - 1.74
+   * - ff, 85 °C, 1.62 V, low R
+     - +0.007
+     - 101 (Msw)
+     - 61.1
+     - 291
+     - 0.005
+     - 1.54
+     - −1.02
+     - 1.83
+   * - ss, 85 °C, 1.62 V, high R
+     - +0.036
+     - 80 (Msw)
+     - 63.8
+     - 222
+     - 0.021
+     - 2.12
+     - −0.70
+     - 1.73
+   * - ff, −20 °C, 1.62 V, low R
+     - −0.105
+     - 179
+     - 68.5
+     - 193
+     - 0.056
+     - 2.40
+     - −0.66
+     - 1.81
+   * - tt, high R
+     - −0.071
+     - 184
+     - 67.8
+     - 180
+     - 0.106
+     - 2.58
+     - −0.68
+     - 1.86
+   * - tt, low R
+     - −0.040
+     - 183
+     - 64.6
+     - 239
+     - 0.010
+     - 1.95
+     - −0.95
+     - 1.92
+   * - ss, −20 °C, 1.62 V, high R
+     - −0.232
+     - 112
+     - 71.3
+     - 141
+     - 0.502
+     - 3.12
+     - −0.44
+     - 1.66
+   * - ss, −20 °C, 1.62 V, low R
+     - −0.135
+     - 154
+     - 68.1
+     - 190
+     - 0.063
+     - 2.45
+     - −0.62
+     - 1.76
+   * - ff, 85 °C, 1.98 V, high R
+     - +0.078
+     - 158
+     - 64.0
+     - 230
+     - 0.023
+     - 2.07
+     - −1.03
+     - 2.00
+   * - ff, 85 °C, 1.98 V, low R
+     - +0.084
+     - 158
+     - 60.8
+     - 297
+     - 0.005
+     - 1.56
+     - −1.44
+     - 2.06
+
+Every block works at every crossing, and every locked row holds there (fs error, phase margin, wake-up from 11.8 to 12.9 µs, function, iq from 4.9 to 5.5 µA, ipd at most 1.9 nA). ``vccdoff`` keeps en and every switch off (en at most 23 nV, iout at most 0.007 LSB, 4.6 nA at most, of which the shifters take 0.61 nA). Two project rows are missed. Msw has 80 mV of V_DS above saturation at ss, 85 °C, where the headroom row asks 100 mV, and the ff crossings at 85 °C read a lowest iout of −1.02 to −1.44 µA on the schematic array. Both are listed as ``crossing_msw_headroom`` and ``crossing_iout_lowest``.
+
+HOLD sweep
+----------
+
+``make hold-sweep`` (``crossings/hold_sweep.sh``) builds the sequencer with other HOLD counts in copies of the tree and runs ``dac`` at ss_cold on the extracted array, with SETTLE = 19 in every copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - HOLD (cycles)
+     - Wake-up (µs)
+     - Recovery after release (µs)
+     - iout error from ready on (LSB)
+     - Release peak over full scale
+   * - 24
+     - 9.33
+     - 2.89
+     - 0.058
+     - 1.65
+   * - 32
+     - 11.34
+     - 2.90
+     - 0.055
+     - 1.67
+   * - 40
+     - 13.33
+     - 2.89
+     - 0.023
+     - 1.68
+
+gbus has finished its slew and the loop has settled well before 24 cycles, so the recovery after release does not depend on HOLD in this range, and HOLD = 40 leaves a wide margin. SETTLE = 19 cycles (4.75 µs) covers the 2.89 µs recovery at ss_cold with 64% to spare.
+
+Release phase of pd
+-------------------
+
+The ``dac`` bench releases pd a quarter period after a rising clock edge. It was run once at tt with pd released on the edge and at three phases within one period (``signoff sim signoff/khaviq.toml dac --corner tt --samples 0 --at twake=3.0u,3.0625u,3.125u,3.1875u``). Released on the edge, the synchroniser took that edge and the code was released at 13.25 µs. At the three other phases it was released at 13.50 µs. The count therefore moves by exactly one clock, and only at the race point. Between the phases, wake-up varied from 12.59 to 12.77 µs, and code_error_lsb (0.146 LSB), the peak (1.89) and the worst step settling (2.89 µs) did not change.
+
+Integration method
+------------------
+
+The switching benches integrate with gear. Trapezoidal integration was compared once, on the ``dac`` deck that signoff wrote at tt before the repairs (first drivers and OTA, schematic array), rerun with ``.option method=gear`` removed. Every figure agreed within 1% except two: the settling of the step from 0 to 1, 0.003 µs with gear against 0.112 µs with trapezoidal integration, and the lowest iout, −27.7 µA against −29.2 µA. The ``codestep`` deck, compared the same way, agreed within 1% (turn-on peak 1.531 against 1.532 times full scale, settling 2.493 against 2.500 µs). The ringing of several microseconds that the review saw with trapezoidal integration did not appear in these two runs.

@@ -11,47 +11,63 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
               │             └──────┬────────┘
               rep ──┬──► OTA in+   └──────────────► iout ──► driver mirror (outside)
                     Dr                 OTA (5T, lvt pair) drives gbus
-      iref ──► ref ─┴──► OTA in−       Dr, Dref: nfet_01v8 2/16, matched
+      iref ──► ref ─┴──► OTA in−       Dr, Dref: nfet_01v8 2.5/20, matched
                Dref
-   clk, pd, code[7:0] ──► sequencer (Icarus via d_cosim) ──► en, sw[7:0] ──► switch drivers
-                                                          └─► ready
+   clk, pd, code[7:0] ──► sequencer (Icarus via d_cosim, vccd) ──► level shifters ──► en, sw[7:0] (vdda)
+                                                                └─► ready          └─► switch drivers ──► swb[7:0]
 ```
 
-You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`, because the parts listed in `signoff/pending` are not built yet.
+You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`, because the parts listed in `signoff/pending` are not built yet.
 
 ## Results
 
-Every figure in the table comes from `signoff run signoff/khaviq.toml` on the schematic, made before the array was drawn: leaf cells netlisted from xschem, the levels above in SPICE, with estimated wire loads and junction areas. There is no model yet. The array is now drawn, and both configurations simulate its extracted layout (see Array layout below). Each value is the worst over the corners tt (1.8 V, 25 °C), ss_cold (1.62 V, −20 °C, high R and C) and ff_hot (1.98 V, 85 °C, low R and C), or over 30 mismatch samples at tt where the row says so.
+Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signoff run signoff/khaviq_array.toml` (the drawn array alone). The source array is simulated from its extracted layout (capacitance only) and every other block from its schematic: leaf cells netlisted from xschem, the levels above in SPICE, with junction areas. signoff's report says "on the schematic" for these rows because the other leaves are not drawn yet. There is no model yet. Each value is the worst over the corners tt (1.8 V, 25 °C), ss_cold (vdda 1.62 V, vccd 1.98 V, −20 °C, high R and C) and ff_hot (vdda 1.98 V, vccd 1.62 V, 85 °C, low R and C), or over 30 mismatch samples at tt where the row says so.
 
-| Row | Limit | Value | Where | View |
-|---|---|---|---|---|
-| Full-scale error, nominal sample | within ±3% | −0.39% | ss_cold | schematic |
-| Full-scale error, sigma over 30 samples | reported | 2.15% | tt | schematic |
-| Full-scale change, 1.62 to 1.98 V (stretch) | 0.5% | 0.17% | ss_cold | schematic |
-| DNL, worst of 30 samples | 0.8 LSB | 0.32 LSB | tt | schematic |
-| INL (endpoint), worst of 30 samples | 1.5 LSB | 0.19 LSB | tt | schematic |
-| Active current, analog blocks | 10 µA | 5.22 µA | tt | schematic |
-| Power-down current, analog blocks, iref on | 100 nA | 1.58 nA | ff_hot | schematic |
-| Wake-up, pd release to 1 LSB of full scale | 20 µs | 13.5 µs | ss_cold | schematic |
-| Bias-loop phase margin, codes 0 and 255 | 55° | 74.2° | ff_hot | schematic |
-| Whole macro, settled codes against their endpoint line | 1.5 LSB | 0.13 LSB | tt | schematic |
-| Whole macro, the same at every corner | 1.5 LSB | 0.92 LSB | ss_cold | schematic |
-| Headroom, smallest V_DS above saturation | 100 mV | 135 mV | ss_cold | schematic |
-| iout error from `ready` on | 1 LSB | 0.026 LSB | ss_cold | schematic |
-| Model against transistors | 1% | not built | | model |
-| Sequencer bench, reset test, flow | 0 failures, no unknowns, no negative slack | not built | | |
+| Row | Limit | Value | Where |
+|---|---|---|---|
+| Full-scale error, nominal sample | within ±3% | −0.11% | ss_cold |
+| Full-scale error, mean ± 3σ over 30 samples | within ±3% | −2.47% to +2.36% | tt |
+| Full-scale error, σ over 30 samples (reported) | | 0.80% | tt |
+| Full-scale change, 1.62 to 1.98 V (stretch) | 0.5% | 0.079% | ff_hot |
+| DNL, worst of 30 samples | 0.8 LSB | 0.47 LSB | tt |
+| INL (endpoint), worst of 30 samples | 1.5 LSB | 0.29 LSB | tt |
+| Active current, analog blocks | 10 µA | 5.18 µA | tt |
+| Power-down current, analog blocks, iref on | 100 nA | 1.89 nA | ff_hot |
+| Wake-up, pd release to 1 LSB of full scale | 20 µs | 13.3 µs | ss_cold |
+| Bias-loop phase margin, codes 0 and 255 | 55° | 61.6° | ff_hot |
+| Whole macro, settled codes against their endpoint line | 1.5 LSB | 0.15 LSB | tt |
+| Whole macro, the same at every corner | 1.5 LSB | 0.82 LSB | ss_cold |
+| Model against transistors | 1% | not built | |
+| Sequencer bench, reset test, flow | 0 failures, no unknowns, no negative slack | not built | |
 
-The sequencer's own current and leakage will be reported from the kit's Liberty by the flow bench, which is not built yet.
+The project's own rows hold the design's internal margins and the repairs of the second stage.
+
+| Row | Limit | Value | Where |
+|---|---|---|---|
+| Headroom, smallest V_DS above saturation | 100 mV | 129 mV | ss_cold |
+| iout error from `ready` on | 1 LSB | 0.023 LSB | ss_cold |
+| Highest iout over settled full scale, wake-up and code steps | 1.6 | 2.03 (open) | ff_hot |
+| Lowest iout, wake-up and code steps | −1 µA | −0.25 µA | ff_hot |
+| Longest code-step settling to 1 LSB | 3.5 µs | 3.39 µs (127 to 128) | ss_cold |
+| vccd at 0 V or ramping with pd high: highest iout | 1 LSB | 0.087 LSB | ff_hot |
+| vccd at 0 V or ramping with pd high: supply current | 100 nA | 11.7 nA | ff_hot |
+| Level shifters' own power-down current | 10 nA | 0.61 nA | ff_hot |
+| Array alone: full scale over replica against 255/8 | ±1% | 6e-9 % | ss_cold |
+| Array alone: worst bit weight | 0.2 LSB | 0.0036 LSB | ss_cold |
+| Array: bit and replica centroid offsets | 0.01 µm | 0 µm | drawn |
+| Array: vdda from pin to farthest unit | 10 Ω | 5.86 Ω | drawn |
+
+The highest iout at release is 1.9 to 2.0 times full scale and stays on the pending list. The sequencer's own current and leakage will be reported from the kit's Liberty by the flow bench, which is not built yet.
 
 ## Running
 
-The main job is the whole macro at tt: power-down, release of `pd`, wake-up at code 255, then the codes 0, 1, 127, 128, 170, 85 and 255. It takes about six minutes of one core and writes `doc/dac_wakeup.png`.
+The main job is the whole macro at tt on the extracted array: power-down, release of `pd` between clock edges, wake-up at code 255, then the codes 0, 1, 127, 128, 170, 85 and 255. It takes about six minutes of one core and writes `doc/dac_wakeup.png`.
 
 ```
 make dac
 ```
 
-The test command builds the leaf netlists and the sequencer, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints the pending list. CI runs exactly this.
+The test command builds the leaf netlists, the sequencer and the array's layout, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints the pending list. CI runs exactly this.
 
 ```
 make check
@@ -59,21 +75,28 @@ make check
 
 While you work on one block, `signoff sim signoff/khaviq.toml BENCH --corner tt` runs one bench at one corner (add `--samples 0` to skip the mismatch run).
 
+Two records are too long for CI and are run by hand. `make crossings` runs the block benches at the ten crossings of process, supply, temperature and resistance, with the resistor temperature factor that ngspice drops, and `make hold-sweep` runs the whole macro at ss_cold for HOLD = 24, 32 and 40. Their results are in the design review (doc/design_review.rst).
+
 ## Design
 
 | Block | View | Contents |
 |---|---|---|
 | khaviq_unit | xschem | res_xhigh_po 0.35 × 108 µm, Ms pfet_01v8 16/1, Msw pfet_01v8 0.42/3.36 |
-| khaviq_ota | xschem | nfet_01v8_lvt pair 8/2, unit-like pfet_01v8 mirror 64/0.5 with 6.7 µm degeneration, 4 µA tail, bias branch from Dref, tail and bias cut when en is low |
-| khaviq_diodes | xschem | Dr and Dref, nfet_01v8 2/16, at 8/255 of the driver's 4/1 density |
+| khaviq_ota | xschem | nfet_01v8_lvt pair 24/4, unit-like pfet_01v8 mirror 96/0.75 degenerated by res_xhigh_po 2.85 × 68.66 µm, 3.3 µA tail, bias branch from Dref, tail and bias cut when en is low |
+| khaviq_diodes | xschem | Dr and Dref, nfet_01v8 2.5/20, at 8/255 of the driver's 4/1 density |
 | khaviq_pdswitch | xschem | pfet_01v8 1/0.5 pull-up of gbus, gate on en |
-| khaviq_driver | xschem | eight inverters with long pull-downs, so each switch turns on over about a microsecond |
+| khaviq_driver | xschem | eight inverters (0.42/0.5), each driving its switch gates through 50 µm of res_xhigh_po, with pfet pads that give every bit the load of bit 7's gates and wiring |
+| khaviq_levelshift | xschem | nine latch shifters from vccd to vdda (en, sw[7:0]) with pfet_01v8_hvt 0.42/1, and a detector of vccd on vdda that clears every output while vccd is absent |
 | khaviq_array | SPICE, drawn | 255 units in binary groups, 8 replica units with switches on, 82 dummies, one instance per unit |
 | khaviq_core | SPICE | array, OTA, diodes, pull-up and drivers; `khaviq_core_open` brings out the OTA's in+ gate for the loop benches |
-| khaviq_dac | SPICE | core, sequencer through d_cosim, and kit output buffers for the sequencer |
-| khaviq_seq | SystemVerilog | synchroniser, HOLD = 40 and SETTLE = 17 cycles, code release, ready |
+| khaviq_dac | SPICE | core, level shifters, sequencer through d_cosim, and kit output buffers for the sequencer |
+| khaviq_seq | SystemVerilog | synchroniser, HOLD = 40 and SETTLE = 19 cycles, code release, ready |
 
 The loop holds the replica's drain voltage, loaded by Dr, equal to the reference diode's voltage, so the replica carries iref and each unit 125 nA. The OTA's output on gbus is the dominant pole. The OTA's mirror load is built like the units, a pfet_01v8 degenerated by res_xhigh_po, sized so that its diode sits near the voltage that gbus needs at every corner. The single-device runs that chose its size are not kept in the project. Both sides of the OTA then see the same drain voltage at balance, and the systematic offset, which Dr's gm/I of about 6 per volt would turn into full-scale error, cancels without a trim. Power-down pulls gbus to vdda, opens the OTA's tail and bias branch, and holds every switch off.
+
+The sequencer runs from vccd and the analog blocks from vdda, and either supply can sit anywhere from 1.62 to 1.98 V. The level shifters give the pull-up and the switch drivers full vdda swings. While vccd is absent, a detector on vdda clears every shifter, so en and every switch stay off and the macro stays in power-down whatever the sequencer's side holds.
+
+Each switch gate is driven through a resistor, so that a switch turns on and off over about a microsecond, with the same edge for every bit. The slow edge spreads the switch's channel charge and the kick of the units' sources on gbus, so iout neither spikes nor reverses when units switch. The edge is fast enough that the switches conduct fully at ss_cold within the hold of a code.
 
 ### Array layout
 
@@ -101,7 +124,7 @@ Every group is point-symmetric about the centre cell, which holds bit 0, so a li
 
 Each row of cells is crossed by a band of metal2 tracks (rep, an empty slot, iout, an empty slot, vssa, swb0 to swb7), and a via1 on each unit's out or swb strip picks its net. gbus has a track of its own above the band, over each cell's gate route, so that it crosses no switch line. A track runs only as far as the last unit that uses it, and each strip spans only the tracks it can take. A dummy shorts its out, swb and gate strips to the vdda rail. The tracks end on metal3 trunks at the left edge, which carry the pins.
 
-The extracted wiring is 1.57 pF on gbus, 1.08 pF on iout, 0.29 pF on rep and 1.40 pF on swb7. gbus couples to iout by 32 fF and to the switch lines by 114 fF, and iout to the switch lines by 155 fF.
+The extracted wiring is 1.55 pF on gbus, 1.18 pF on iout, 0.27 pF on rep, and from 0.06 pF on swb0 to 1.19 pF on swb7 (`signoff extract signoff/khaviq_array.toml khaviq_array`, with Msw at 0.42/3.36). The switch drivers' pads make up the difference between the switch lines.
 
 vdda runs on a metal4 bus along the top into one metal3 strap per column, and down to each unit's rail through via2 and via1 arrays. The straps are 6 µm wide, well under the cell's width, because metal3 over the tracks adds to the load of every signal line.
 
@@ -113,7 +136,7 @@ vdda runs on a metal4 bus along the top into one metal3 strap per column, and do
 | Replica centroid offset | 0 µm | 0.01 µm |
 | Bit weight error under the gradient, x or y | 6e-14 LSB | 1e-6 LSB |
 | Ratio error under the gradient, x or y | 2e-14 % | 1e-6 % |
-| vdda, pin to farthest unit | 5.89 Ω | 10 Ω |
+| vdda, pin to farthest unit | 5.86 Ω | 10 Ω |
 
 `make picture` draws `doc/khaviq_array.png` from the GDS.
 
@@ -122,17 +145,19 @@ vdda runs on a metal4 bus along the top into one metal3 strap per column, and do
 | Port | Direction | Description |
 |---|---|---|
 | vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
-| vccd, vssd | supply | sequencer supply, the same range |
+| vccd, vssd | supply | sequencer supply, the same range, independent of vdda; it may be absent while vdda is up, and the macro then stays in power-down |
 | iref | input | 1 µA reference sunk into the macro from the host's own supply; it may stay on in power-down and must be on before pd falls |
 | iout | output | DAC current, sourced into the driver's mirror input |
 | clk | input | 4 MHz clock |
-| pd | input | power-down, active high, asynchronous |
+| pd | input | power-down, active high, asynchronous; it is the sequencer's only reset, so hold it high while vccd ramps |
 | code0 … code7 | input | DAC code, sampled on the rising edge of clk |
-| ready | output | high once iout is within 1 LSB of the code's current |
+| ready | output | high once the wake-up count has ended and iout is within 1 LSB of the woken code's current; it stays high through later code changes |
 
 ### Wake-up
 
-When pd falls, en rises after two clock edges and closes the loop with the switches off. The sequencer passes the code to the switches after HOLD = 40 cycles and raises ready SETTLE = 17 cycles later. HOLD covers the slew of gbus from vdda and three loop time constants at ss_cold with 25% margin, and SETTLE covers the 3.27 µs that iout takes at ss_cold to recover from the release kick, with 25% margin. Code steps that turn many units on repeat a smaller kick, so iout needs up to 3.3 µs to settle after such a step.
+When pd falls, en rises after two clock edges and closes the loop with the switches off. The sequencer passes the code to the switches after HOLD = 40 cycles and raises ready SETTLE = 19 cycles later. A HOLD sweep at ss_cold shows the loop settled well before 24 cycles, so HOLD leaves a wide margin. SETTLE (4.75 µs) covers the 2.89 µs that iout takes at ss_cold to recover from the release kick. At release, iout overshoots to 1.7 to 2.0 times full scale for about a microsecond before it settles.
+
+A code step settles to 1 LSB in at most 3.39 µs (127 to 128 at ss_cold, on the extracted array), and in at most 2.9 µs at tt. Hold a code for at least that long before you rely on its current. ready reports the wake-up only and does not fall on a code change.
 
 ## Benches
 
@@ -141,17 +166,20 @@ When pd falls, en rises after two clock edges and closes the loop with the switc
 | fullscale | core, driver load | `error_pct`, `supply_change_pct`, headroom margins (Ms and Msw on a unit copy at the array's bias) |
 | linearity | core, driver load | `dnl_lsb`, `inl_lsb` from the eight bit currents, each measured alone |
 | loop | core, loop broken at the OTA's in+ gate | `pm_deg`, `crossover_khz` at codes 0 and 255 |
-| dac | whole macro with the sequencer | `wakeup_us`, `code_error_lsb`, `iq_ua`, `ipd_na`, release dip and overshoot, iout error at ready |
+| dac | whole macro with the sequencer | `wakeup_us`, `code_error_lsb`, `iq_ua`, `ipd_na`, release dip and overshoot, iout error at ready, `peak_ratio`, `iout_lowest_ua`, each step's settling and the worst |
 | unitmatch | two units | `unit_mismatch_pct` (σ(I)/I over 30 samples) |
 | powerdown | core with en low | iref dependence of the power-down current, gbus in power-down, pull-up leakage |
-| loop_crosscheck | as loop | the loop gain by double injection, run by hand |
-| codestep | core | overshoot, settling and the lowest iout voltage for a step from code 0 to 255, run by hand |
+| vccdoff | whole macro with pd high, shifters started in the wrong state, vccd at 0 V and then ramped | en and switch levels, iout, power-down current, the shifters' own current |
 | array | extracted array alone, gbus 1.0 V below vdda, outputs at 0.84 V | `ratio_error_pct`, `bit_error_lsb` and each bit's error against the replica |
 | geometry | the built GDS | centroid offsets, gradient errors, `strap_ohm` |
+| loop_crosscheck | as loop | the loop gain by double injection, run by hand |
+| codestep | core | overshoot, settling and the lowest iout voltage for a step from code 0 to 255, run by hand |
+| irefstep | core at code 0 or 255 | overshoot and settling of gbus and iout after a 2% step of iref, run by hand |
+| unitsweep | one unit at the corner's gbus | change of its current over V(iout) from 0.35 to 0.9 V, run by hand |
 
-The DNL, INL and wake-up figures are computed by `benches/khaviq_figures.py`, which `tests/test_figures.py` checks on signals with known answers. Every bench fails when a node leaves the rails by more than 0.1 V.
+The DNL, INL, wake-up and step figures are computed by `benches/khaviq_figures.py`, which `tests/test_figures.py` checks on signals with known answers. Every bench fails when a node leaves the rails by more than 0.1 V. The switching benches integrate with gear.
 
-Single-thread ngspice times at tt, measured with `/usr/bin/time` on the decks that signoff wrote: fullscale 3.1 s, linearity 5.5 s, loop 3.9 s, powerdown 5.6 s, unitmatch 0.2 s, dac 281 s (4.7 min), under the 8 minutes that a whole-circuit transient may take. These were made on the schematic array. With the extracted array, `signoff sim` spends about 30 s on Magic's extraction before each run, and the dac bench at tt took 392 s of CPU in all (`signoff sim signoff/khaviq.toml dac --corner tt --samples 0`).
+Single-thread ngspice times at tt on the extracted array, measured with `/usr/bin/time` on the decks that `signoff run` wrote: fullscale 17.7 s, linearity 16.4 s, loop 11.8 s, powerdown 15.6 s, vccdoff 59.7 s, unitmatch 0.2 s. The dac bench took 370 s of wall-clock time on one thread (`signoff sim signoff/khaviq.toml dac --corner tt --samples 0`, with other runs on the machine), under the 8 minutes that a whole-circuit transient may take. signoff spends about 30 s on Magic's extraction of the array before the runs.
 
 ## Layout of the project
 
