@@ -36,7 +36,7 @@ def main():
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle("Khaviq wake-up at code 255, then code steps (tt, schematic)")
+    figure.suptitle("Khaviq wake-up at code 255, then code steps (tt, extracted array)")
     figure.tight_layout()
 
     # Write the picture
