@@ -46,19 +46,22 @@ echo "gbus_overshoot_pct = $&overshoot"
 echo "gbus_settle_2pct_us = $&settle"
 
 * Step response of iout, at code 255 only, overshoot as a share of the step
-let signal = i(viout)
-meas tran before avg signal from=18u to=20u
-meas tran after avg signal from=55u to=60u
-meas tran peak max signal from=20u to=55u
-meas tran trough min signal from=20u to=55u
-let step = after - before
-let sign = step/abs(step)
-let overshoot = 100*max((peak - after)*sign, (trough - after)*sign)/abs(step)
-let error = abs(signal - after)
-let band = abs(step)/50
-meas tran settled when error=band fall=last from=20u to=55u
-let settle = (settled - 20u)*1e6
-echo "iout_overshoot_pct = $&overshoot"
-echo "iout_settle_2pct_us = $&settle"
+* iout carries no current at code 0, so its measures would find nothing there
+if v(code)[0] > 0.1
+  let signal = i(viout)
+  meas tran before avg signal from=18u to=20u
+  meas tran after avg signal from=55u to=60u
+  meas tran peak max signal from=20u to=55u
+  meas tran trough min signal from=20u to=55u
+  let step = after - before
+  let sign = step/abs(step)
+  let overshoot = 100*max((peak - after)*sign, (trough - after)*sign)/abs(step)
+  let error = abs(signal - after)
+  let band = abs(step)/50
+  meas tran settled when error=band fall=last from=20u to=55u
+  let settle = (settled - 20u)*1e6
+  echo "iout_overshoot_pct = $&overshoot"
+  echo "iout_settle_2pct_us = $&settle"
+end
 .endc
 .end

@@ -367,3 +367,34 @@ Integration method
 ------------------
 
 The switching benches integrate with gear. Trapezoidal integration was compared once, on the ``dac`` deck that signoff wrote at tt before the repairs (first drivers and OTA, schematic array), rerun with ``.option method=gear`` removed. Every figure agreed within 1% except two: the settling of the step from 0 to 1, 0.003 µs with gear against 0.112 µs with trapezoidal integration, and the lowest iout, −27.7 µA against −29.2 µA. The ``codestep`` deck, compared the same way, agreed within 1% (turn-on peak 1.531 against 1.532 times full scale, settling 2.493 against 2.500 µs). The ringing of several microseconds that the review saw with trapezoidal integration did not appear in these two runs.
+
+Reference step
+--------------
+
+``benches/irefstep.sp`` adds 20 nA (2%) to iref at 20 µs with the loop closed and measures the overshoot of gbus and iout over the step's size. It was run once on the final circuit with the extracted array (``signoff sim signoff/khaviq.toml irefstep --corner tt,ff_hot,ss_cold --samples 0 --at code=0,255``, iout at code 255 only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin at code 0 and 255 (°)
+     - gbus overshoot at code 0
+     - iout overshoot at code 255
+     - iout within 2% at code 255
+   * - tt
+     - 81.0, 66.0
+     - none
+     - 2.4%
+     - 1.27 µs
+   * - ss_cold
+     - 85.0, 69.7
+     - none
+     - 0.7%
+     - 0.98 µs
+   * - ff_hot
+     - 76.0, 61.6
+     - none
+     - 5.7%
+     - 1.34 µs
+
+The overshoot ranks with the margin, the largest where the margin is smallest. A two-pole loop with these margins would overshoot by 4 to 9%, and the measured figures lie at or below that, because the loop's higher poles and zeros are not those of a pure two-pole loop. At code 0, where the margin is 76° or more, gbus settles without overshoot.
