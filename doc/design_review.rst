@@ -81,7 +81,7 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
 Loop cross-check
 ----------------
 
-The ``loop`` bench breaks the loop with an inductor and a capacitor at the OTA's in+ gate and copies that gate's capacitance onto rep. ``benches/loop_crosscheck.sp`` measures the same loop by Middlebrook's double injection at the same point, which needs no copy of the load. Both were run once at tt on the schematic (``signoff sim signoff/khaviq.toml loop`` and ``... loop_crosscheck``, each with ``--corner tt --samples 0``):
+The ``loop`` bench breaks the loop with an inductor and a capacitor at the OTA's in+ gate and copies that gate's capacitance onto rep. ``benches/loop_crosscheck.sp`` measures the same loop by Middlebrook's double injection at the same point, which needs no copy of the load. Both were run once at tt on the final circuit with the extracted array (``signoff sim signoff/khaviq.toml loop_crosscheck loop --corner tt --samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -92,22 +92,22 @@ The ``loop`` bench breaks the loop with an inductor and a capacitor at the OTA's
      - Phase margin (deg)
    * - 0
      - L-C break, gate load copied
-     - 194.9
-     - 88.2
+     - 190.9
+     - 81.0
    * - 0
      - Double injection
-     - 195.0
-     - 88.4
+     - 191.4
+     - 82.2
    * - 255
      - L-C break, gate load copied
-     - 440.0
-     - 76.8
+     - 390.6
+     - 65.7
    * - 255
      - Double injection
-     - 440.3
-     - 77.2
+     - 394.5
+     - 67.9
 
-The two methods agree within 0.5 degrees, inside the 3 degrees that the review asks. This cross-check was run on the first OTA and was not repeated after the OTA was resized.
+The two methods agree within 2.2 degrees, inside the 3 degrees that the review asks. The L-C break reads the lower margin, so the ``pm`` row errs on the safe side.
 
 Review of the second-stage changes
 ----------------------------------
