@@ -17,7 +17,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
                                                                 └─► ready          └─► switch drivers ──► swb[7:0]
 ```
 
-You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`, because the parts listed in `signoff/pending` are not built yet.
+You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the parts and rows listed in `signoff/pending` are not built or not met yet. CI (`.ci/run`) took about 10 minutes on 8 cores.
 
 ## Results
 
