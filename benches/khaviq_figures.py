@@ -372,6 +372,13 @@ def settled_mean(wave, name, interval):
     return window_mean(wave["time"], wave[name], interval.stop - SETTLE_WINDOW_S, interval.stop)
 
 
+def band_exit(points, current, last, final, lsb):
+    # Interpolate on the band edge that was crossed last
+    edge = final + lsb if current[last] > final else final - lsb
+    fraction = (current[last] - edge) / (current[last] - current[last + 1])
+    return float(points[last] + fraction * (points[last + 1] - points[last]))
+
+
 def band_entry_time(wave, start, stop, final, lsb):
     points, current = window(wave["time"], wave["iout"], start, stop)
     outside = np.flatnonzero(np.abs(current - final) > lsb)
@@ -381,11 +388,7 @@ def band_entry_time(wave, start, stop, final, lsb):
     if not outside.size:
         raise FigureError("iout is inside the final band from pd fall on")
 
-    # Interpolate on the band edge that was crossed last
-    last = outside[-1]
-    edge = final + lsb if current[last] > final else final - lsb
-    fraction = (current[last] - edge) / (current[last] - current[last + 1])
-    return float(points[last] + fraction * (points[last + 1] - points[last]))
+    return band_exit(points, current, outside[-1], final, lsb)
 
 
 # DAC figures
@@ -468,11 +471,7 @@ def step_settle_time(wave, start, interval, lsb):
     if outside[-1] == current.size - 1:
         return float(interval.stop - start)
 
-    # Interpolate on the band edge that was crossed last
-    last = outside[-1]
-    edge = final + lsb if current[last] > final else final - lsb
-    fraction = (current[last] - edge) / (current[last] - current[last + 1])
-    return float(points[last] + fraction * (points[last + 1] - points[last]) - start)
+    return band_exit(points, current, outside[-1], final, lsb) - start
 
 
 def step_settling(wave, line):
