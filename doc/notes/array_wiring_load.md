@@ -8,4 +8,4 @@ gbus now has a track of its own over each cell's gate route, the band holds rep,
 
 At ff_hot the extracted array still settles more slowly than the schematic one. The dac bench there gives code_error_lsb = 5.09 LSB and ready_error_lsb = 1.15 LSB, against 2.68 and 0.015 LSB for the same bench with the schematic array in the same tree, so the function row already fails at ff_hot without the layout and the ready_settled row fails because of it. The switch lines still carry up to 1.40 pF of wiring (swb7), which each driver's slow pull-down must discharge before its units turn on. Narrower tracks at the same pitch, or a switch driver that turns on faster at ff_hot, are the next steps. The active current at ff_hot (17.3 µA) is the same on both views, so it does not come from the array.
 
-Both misses at ff_hot were mended later. The active current of 17.3 µA came from the switch drivers' inputs sitting between the rails with vccd at 1.62 V and vdda at 1.98 V, which the level shifters removed. The slow switch lines were mended in the drivers, whose pads now add the difference between each switch line's wiring and swb7's (note on switch charge injection). The dac bench on the extracted array then gives code_error_lsb = 0.17 LSB, ready_error_lsb = 0.007 LSB and iq = 5.6 µA at ff_hot (`signoff run signoff/khaviq.toml`).
+Both misses at ff_hot were mended later. The active current of 17.3 µA came from the switch drivers' inputs sitting between the rails with vccd at 1.62 V and vdda at 1.98 V, which the level shifters removed. The slow switch lines were mended in the drivers, whose pads now add the difference between each switch line's wiring and swb7's (note on switch charge injection). The dac bench on the extracted array then gives code_error_lsb = 0.17 LSB, ready_error_lsb = 0.007 LSB and iq = 5.46 µA at ff_hot (`signoff run signoff/khaviq.toml`).
