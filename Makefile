@@ -8,7 +8,7 @@ SEQUENCER := build/rtl/khaviq_seq_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/khaviq.sim.dac/spec/dac/tt
 
-.PHONY: all netlists rtl layout picture test signoff check dac pending crossings hold-sweep clean
+.PHONY: all netlists rtl layout picture test signoff check dac pending crossings hold-sweep flow clean
 
 all: netlists rtl layout
 
@@ -50,6 +50,10 @@ crossings: all
 # Wake-up at ss_cold for several HOLD counts, outside CI
 hold-sweep: all
 	bash crossings/hold_sweep.sh
+
+# Sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
