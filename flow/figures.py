@@ -2,6 +2,7 @@
 # Sequencer flow figures
 
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -30,6 +31,8 @@ def corner_slack(path):
         if match:
             corner, check, _, value = match.groups()
             found[corner, check] = float(value)
+    if not all(map(math.isfinite, found.values())):
+        raise FlowError(f"{path}: slack is not a number")
     missing = [f"{corner} {check}" for corner in CORNERS for check in CHECKS if (corner, check) not in found]
     if missing:
         raise FlowError(f"{path}: no slack for {', '.join(missing)}")
@@ -78,7 +81,7 @@ def corner_power(path):
                 values = [float(field) for field in fields[1:5]]
             except ValueError as error:
                 raise FlowError(f"{path}: unreadable Total line for {corner}") from error
-            if len(values) != 4 or values[3] <= 0.0:
+            if len(values) != 4 or not all(map(math.isfinite, values)) or values[3] <= 0.0:
                 raise FlowError(f"{path}: unreadable Total line for {corner}")
             found[corner]["power"] = values
     for name in ("typical", "leakage"):

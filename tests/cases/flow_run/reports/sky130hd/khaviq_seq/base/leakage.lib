@@ -1,0 +1,3 @@
+library ("leakage") {
+    nom_voltage : 1.9500000000;
+}

@@ -1,0 +1,3 @@
+library ("typical") {
+    nom_voltage : 1.8000000000;
+}
