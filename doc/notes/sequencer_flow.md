@@ -57,6 +57,6 @@ Run: `signoff sim signoff/khaviq.toml flow --corner tt` (the bench reads no tran
 | slow (ss_n40C_1v60) | 9.43 ns | 0.643 ns |
 | fast (ff_n40C_1v95) | 9.81 ns | 0.176 ns |
 
-The worst setup path is the 10 ns bound on pd, not a clocked path. The same run placed 102 standard cells (17 flops, 19 port buffers, 4 clock buffers and 1 tie cell among them) in a core of 2002 µm², and the router's last iteration ended with no DRC violation and no antenna violation. No DRC of the flow's GDS was run, and the tie cell (conb_1) it placed is not padded against the npc.2 rule.
+The worst setup path is the 10 ns bound on pd, not a clocked path. The same run placed 102 standard cells (17 flops, 19 port buffers, 4 clock buffers and 1 tie cell among them) in a core of 2002 µm², and the router's last iteration ended with no DRC violation and no antenna violation. The stock flow's KLayout check of the GDS, which includes npc.2, found no violation on a run of `bash flow/run.sh` into build/flow (`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=build/flow FLOW_VARIANT=base drc`, with absolute paths). That check is not part of the bench.
 
 Note that the sequencer's leakage at the fast hot corner is five times the 100 nA power-down limit of the analog blocks. In the same run, the flops take 229 nA of it, the combinational cells with the port buffers 262 nA and the clock tree 36 nA. The specification counts the analog blocks' power-down current on transistors and only reports the sequencer's from the library, so the two must be stated separately in the datasheet.
