@@ -33,5 +33,7 @@ export PLACE_DENSITY = 0.55
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
+
+# Hooks
 export POST_CTS_TCL = $(KHAVIQ_FLOW_DIR)/post_cts.tcl
 export POST_FINAL_REPORT_TCL = $(KHAVIQ_FLOW_DIR)/final_report.tcl
