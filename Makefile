@@ -8,7 +8,7 @@ SEQUENCER := build/rtl/khaviq_seq_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/khaviq.sim.dac/spec/dac/tt
 
-.PHONY: all netlists rtl layout picture test signoff check dac pending crossings hold-sweep clean
+.PHONY: all netlists rtl layout picture plots test signoff check dac pending crossings hold-sweep clean
 
 all: netlists rtl layout
 
@@ -69,3 +69,9 @@ build/layout/khaviq_array.gds: layout/khaviq_array.tcl
 # Picture of the array from the built layout
 picture: build/layout/khaviq_array.gds
 	$(PYTHON_EXE) layout/plot_array.py $< doc/khaviq_array.png
+
+# Datasheet plots from the sign-off runs
+PLOT_RUNS ?= build/signoff/khaviq/spec
+
+plots: picture
+	$(PYTHON) benches/plot_datasheet.py --runs $(PLOT_RUNS) --out doc

@@ -43,6 +43,9 @@ echo "error_pct = $&error"
 let fsua = fs*1e6
 echo "iout_fs_ua = $&fsua"
 set fsvalue = "$&fs"
+shell rm -f supply.txt
+echo "vdda iout iref" >> supply.txt
+echo "$&vsupply $&fs $&ref" >> supply.txt
 
 * Headroom margins, V_DS above the larger of vdsat and 4kT/q
 let floor = v(kt4)
@@ -68,9 +71,11 @@ echo "headroom_mv = $&margin"
 alter vdda dc=1.62
 op
 set low = "$&i(viout)"
+echo "$&v(vdda) $&i(viout) $&i(viref)" >> supply.txt
 alter vdda dc=1.98
 op
 let high = i(viout)
+echo "$&v(vdda) $&i(viout) $&i(viref)" >> supply.txt
 let change = 100*abs(high - $low)/$fsvalue
 echo "supply_change_pct = $&change"
 .endc

@@ -60,6 +60,10 @@ foreach code 0 255
   echo "pm_deg = $&pm"
   echo "crossover_khz = $&fc"
   echo "loop_gain_db = $&dc_gain_db"
+
+  * Write the Bode data for the datasheet
+  let gain_db = db(loopgain)
+  wrdata bode_{$code}.txt gain_db phase
 end
 .endc
 .end

@@ -75,6 +75,15 @@ make check
 
 While you work on one block, `signoff sim signoff/khaviq.toml BENCH --corner tt` runs one bench at one corner (add `--samples 0` to skip the mismatch run).
 
+After `make check` (or `signoff run signoff/khaviq.toml`), `make plots` draws the datasheet's plots from the run folders in `build/signoff/khaviq/spec` and redraws the array picture. Set `PLOT_RUNS` to read another folder of `BENCH/CORNER` runs. The script stops with the name of the first missing or unreadable file and then writes no plot.
+
+| Plot | Runs | Contents |
+|---|---|---|
+| `doc/wakeup_corners.png` | dac at tt, ss_cold, ff_hot | iout over time with the fall of pd, the rise of ready and each switch code |
+| `doc/linearity_worst.png` | linearity, tt mismatch samples | DNL and INL at every code of the sample with the largest DNL magnitude |
+| `doc/fullscale_supply.png` | fullscale at tt, ss_cold, ff_hot | full-scale iout at the corner's vdda, 1.62 V and 1.98 V (`supply.txt`) against 255/8 × iref and its limits |
+| `doc/loop_bode.png` | loop at tt, ss_cold, ff_hot | loop gain and phase at codes 0 and 255 (`bode_0.txt`, `bode_255.txt`) with crossover and phase margin |
+
 Two records are too long for CI and are run by hand. `make crossings` runs the block benches at the ten crossings of process, supply, temperature and resistance, with the resistor temperature factor that ngspice drops, and `make hold-sweep` runs the whole macro at ss_cold for HOLD = 24, 32 and 40. Their results are in the design review (doc/design_review.rst).
 
 ## Design
