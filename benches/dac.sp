@@ -3,9 +3,9 @@ Khaviq macro wake-up and code steps
 .param vdd=1.8
 .param tck=250n
 .param twake=3.0625u
-.param tfirst=19.125u
-.param tstep=4.5u
-.param tstop={tfirst + 7*tstep}
+.param tfirst=20.625u
+.param tstep=7u
+.param tstop={tfirst + 5*tstep}
 
 * Supplies, reference and driver load
 .include khaviq_fixture.spice
@@ -17,25 +17,25 @@ rclock clocksrc clk 200
 vpd pdsrc 0 pwl(0 {vccd} {twake} {vccd} {twake + 2n} 0)
 rpd pdsrc pd 200
 
-* Code bits: 255 at wake-up, then 0 1 127 128 170 85 255
-.subckt codebit out b0=1 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=1
+* Code bits: 255 at wake-up, then 0 127 128 63 192
+* Each code is held for the 20 cycles that ready waits, plus the averaging window and 1 us more,
+* so that the settled value is taken after the tail has died out.
+.subckt codebit out b0=1 b1=0 b2=1 b3=0 b4=1 b5=0
 vbit src 0 pwl(0 {b0*vccd} {tfirst} {b0*vccd} {tfirst + 2n} {b1*vccd}
 + {tfirst + tstep} {b1*vccd} {tfirst + tstep + 2n} {b2*vccd}
 + {tfirst + 2*tstep} {b2*vccd} {tfirst + 2*tstep + 2n} {b3*vccd}
 + {tfirst + 3*tstep} {b3*vccd} {tfirst + 3*tstep + 2n} {b4*vccd}
-+ {tfirst + 4*tstep} {b4*vccd} {tfirst + 4*tstep + 2n} {b5*vccd}
-+ {tfirst + 5*tstep} {b5*vccd} {tfirst + 5*tstep + 2n} {b6*vccd}
-+ {tfirst + 6*tstep} {b6*vccd} {tfirst + 6*tstep + 2n} {b7*vccd})
++ {tfirst + 4*tstep} {b4*vccd} {tfirst + 4*tstep + 2n} {b5*vccd})
 rbit src out 1k
 .ends codebit
-xcode0 code0 codebit b2=1 b3=1 b6=1
-xcode1 code1 codebit b3=1 b5=1
-xcode2 code2 codebit b3=1 b6=1
-xcode3 code3 codebit b3=1 b5=1
-xcode4 code4 codebit b3=1 b6=1
-xcode5 code5 codebit b3=1 b5=1
-xcode6 code6 codebit b3=1 b6=1
-xcode7 code7 codebit b4=1 b5=1
+xcode0 code0 codebit
+xcode1 code1 codebit
+xcode2 code2 codebit
+xcode3 code3 codebit
+xcode4 code4 codebit
+xcode5 code5 codebit
+xcode6 code6 codebit b4=0 b5=1
+xcode7 code7 codebit b2=0 b3=1 b4=0 b5=1
 
 * Macro
 xdut vdda 0 vccd 0 iref iout clk pd code0 code1 code2 code3 code4 code5 code6 code7 ready khaviq_dac

@@ -23,6 +23,7 @@ MIN_CODE_INTERVAL_S = 2e-6
 IPD_WINDOW_S = 2e-6
 IPD_GUARD_S = 0.2e-6
 MIN_PD_FALL_S = 2.5e-6
+CLOCK_S = 250e-9
 
 DAC_COLUMNS = ("time", "pd", "ready") + tuple(f"sw{bit}" for bit in range(BITS)) + (
     "iout", "gbus", "isupply", "vsupply")
@@ -421,10 +422,67 @@ def settle_after_release_us(wave, line):
     return (settle_time(wave, line) - line.release) * 1e6
 
 
-def ready_error_lsb(wave, line):
-    final = final_fs(wave, line)
-    _, current = window(wave["time"], wave["iout"], ready_time(wave, line), line.fullscale.stop)
-    return float(np.max(np.abs(current - final)) / (final / FULL_SCALE))
+def ready_segments(wave, line):
+    # Spans of ready high between pd's fall and the end of the run
+    rises = logic_edges(wave, "ready", rising=True)
+    falls = logic_edges(wave, "ready", rising=False)
+    rises = rises[(rises > line.pd_fall) & (rises < line.run_end)]
+    falls = falls[(falls > line.pd_fall) & (falls < line.run_end)]
+    segments = []
+    for rise in rises:
+        later = falls[falls > rise]
+        segments.append((float(rise), float(later[0]) if later.size else line.run_end))
+    return segments
+
+
+def code_spans(line):
+    # Each code from its first switch edge to the next code's first edge
+    intervals = [line.fullscale] + line.later
+    starts = [line.release] + [interval.stop + EDGE_GUARD_S for interval in intervals[:-1]]
+    stops = starts[1:] + [line.run_end]
+    return list(zip(intervals, starts, stops))
+
+
+def ready_figures(wave, line):
+    segments = ready_segments(wave, line)
+    spans = code_spans(line)
+    lsb = final_fs(wave, line) / FULL_SCALE
+
+    # One rise of ready for every code
+    rises = []
+    for interval, start, stop in spans:
+        inside = [rise for rise, _ in segments if start < rise < stop]
+        if not inside:
+            raise FigureError(f"ready never rises after the switches take code {interval.code} "
+                              f"at {start * 1e6:.4g} us")
+        if len(inside) > 1:
+            raise FigureError(f"ready rises {len(inside)} times while code {interval.code} "
+                              f"holds from {start * 1e6:.4g} us")
+        rises.append(inside[0])
+    if len(segments) != len(spans):
+        raise FigureError(f"ready rises {len(segments)} times for {len(spans)} codes")
+    figures = {"ready_rises": len(segments)}
+
+    # Cycles from each change to its rise, and the fall of ready at the change
+    falls = []
+    for number, ((_, start, _), rise) in enumerate(zip(spans[1:], rises[1:]), 1):
+        figures[f"ready_cycles_{number}"] = (rise - start) / CLOCK_S
+        previous = [fall for rise_before, fall in segments if rise_before == rises[number - 1]][0]
+        falls.append(abs(previous - start))
+    if falls:
+        figures["ready_fall_ns"] = max(falls) * 1e9
+
+    # iout against the settled current of the code in force, wherever ready is high
+    error = 0.0
+    for interval, start, stop in spans:
+        final = settled_mean(wave, "iout", interval)
+        for rise, fall in segments:
+            begin, end = max(rise, start + EDGE_GUARD_S), min(fall, stop)
+            if end > begin:
+                _, current = window(wave["time"], wave["iout"], begin, end)
+                error = max(error, float(np.max(np.abs(current - final)) / lsb))
+    figures["ready_error_lsb"] = error
+    return figures
 
 
 def release_peak_pct(wave, line):
@@ -439,7 +497,7 @@ def gbus_dip_mv(wave, line):
 
 
 def settled_codes(wave, line):
-    settled = []
+    settled = [(line.fullscale.code, final_fs(wave, line))]
     for interval in line.later:
         if interval.stop - interval.start < MIN_CODE_INTERVAL_S:
             raise FigureError(f"code {interval.code} at {interval.start * 1e6:.4g} us lasts "
@@ -453,7 +511,7 @@ def code_error_lsb(settled):
     last = dict(settled)
     for code in (0, FULL_SCALE):
         if code not in last:
-            raise FigureError(f"no settled code {code} after the first full-scale interval")
+            raise FigureError(f"no settled code {code}")
     lsb = (last[FULL_SCALE] - last[0]) / FULL_SCALE
     if lsb <= 0:
         raise FigureError(f"line through codes 0 and {FULL_SCALE} has LSB {lsb:.4g} A")
@@ -526,7 +584,6 @@ def dac_figures(wave):
         "release_us": release_us(line),
         "ready_us": ready_us(wave, line),
         "settle_after_release_us": settle_after_release_us(wave, line),
-        "ready_error_lsb": ready_error_lsb(wave, line),
         "release_peak_pct": release_peak_pct(wave, line),
         "gbus_dip_mv": gbus_dip_mv(wave, line),
         "code_error_lsb": code_error_lsb(settled_codes(wave, line)),
@@ -534,6 +591,7 @@ def dac_figures(wave):
         "ipd_na": ipd_na(wave, line),
         **iout_extremes(wave, line),
         **step_figures(step_settling(wave, line)),
+        **ready_figures(wave, line),
     }
 
 

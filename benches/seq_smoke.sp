@@ -3,11 +3,12 @@ Khaviq sequencer smoke test
 .option noinit
 
 * Timing
-* The window from t_wake to t_change holds a wake-up of up to 20 us.
+* The window from t_wake to t_change holds a wake-up of up to 15 us, and the window from
+* t_change to t_stop holds the 20 cycles after a code change that ready waits for.
 .param vdd = 1.8
 .param tck = 250n
 .param t_wake = 1.1u
-.param t_change = 22.1u
+.param t_change = 17.1u
 .param t_stop = 23u
 .param t_sleep = 23.6u
 .param t_end = 24u

@@ -4,7 +4,8 @@
 
 module khaviq_seq #(
     parameter int HOLD   = 40,
-    parameter int SETTLE = 19  // 3.46 us release recovery at ss_cold, plus room for the resistor factor
+    parameter int SETTLE = 19, // 3.46 us release recovery at ss_cold, plus room for the resistor factor
+    parameter int STEP   = 20  // 3.89 us slowest code step at ss_cold, plus 25%
 ) (
     input  logic       clk,
     input  logic       pd,
@@ -14,14 +15,18 @@ module khaviq_seq #(
     output logic       ready
 );
 
-    localparam int LAST  = HOLD + SETTLE;
-    localparam int WIDTH = (LAST > 0) ? $clog2(LAST + 1) : 1;
+    localparam int LAST        = HOLD + SETTLE;
+    localparam int WIDTH       = (LAST > 0) ? $clog2(LAST + 1) : 1;
+    localparam int QUIET_WIDTH = (STEP > 0) ? $clog2(STEP + 1) : 1;
 
     logic             sync;
     logic [WIDTH-1:0] count;
     logic [WIDTH-1:0] count_next;
     logic             hold_done;
     logic             settle_done;
+    logic [7:0]       sw_next;
+    logic [QUIET_WIDTH-1:0] quiet;
+    logic [QUIET_WIDTH-1:0] quiet_next;
 
     // Advance the count while en is high, up to the last cycle
     always_comb begin
@@ -33,6 +38,19 @@ module khaviq_seq #(
     // Decode the state after this edge
     assign hold_done   = sync && count_next >= WIDTH'(HOLD);
     assign settle_done = sync && count_next >= WIDTH'(LAST);
+    assign sw_next     = hold_done ? code : '0;
+
+    // Count the edges since the switches last took a new code
+    // quiet leaves pd at STEP and stays there until a change, so that its D input holds its reset
+    // value for the first edges after pd falls, as the flow's untimed pd release requires.
+    always_comb begin
+        if (sw_next != sw)
+            quiet_next = '0;
+        else if (quiet != QUIET_WIDTH'(STEP))
+            quiet_next = quiet + 1'b1;
+        else
+            quiet_next = quiet;
+    end
 
     // Synchronise the release of pd
     always_ff @(posedge clk or posedge pd) begin
@@ -58,15 +76,23 @@ module khaviq_seq #(
         if (pd)
             sw <= '0;
         else
-            sw <= hold_done ? code : '0;
+            sw <= sw_next;
     end
 
-    // Raise ready after the settle count
+    // Store the quiet count
+    always_ff @(posedge clk or posedge pd) begin
+        if (pd)
+            quiet <= QUIET_WIDTH'(STEP);
+        else
+            quiet <= quiet_next;
+    end
+
+    // Raise ready after the settle count, and STEP edges after each new code
     always_ff @(posedge clk or posedge pd) begin
         if (pd)
             ready <= 1'b0;
-        else if (settle_done)
-            ready <= 1'b1;
+        else
+            ready <= settle_done && quiet_next == QUIET_WIDTH'(STEP);
     end
 
 endmodule

@@ -19,7 +19,7 @@ module khaviq_seq_cosim (
     );
 
     // Report the counts in the simulation log
-    initial $display("khaviq_seq_cosim: HOLD %0d, SETTLE %0d cycles",
-                     seq.HOLD, seq.SETTLE);
+    initial $display("khaviq_seq_cosim: HOLD %0d, SETTLE %0d, STEP %0d cycles",
+                     seq.HOLD, seq.SETTLE, seq.STEP);
 
 endmodule

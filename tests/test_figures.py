@@ -316,12 +316,15 @@ class Run:
     fullscale_end = 17 * US
     final = 31.6e-6
     offset = 50e-9
-    lsb = 123e-9
+    # Code 255 settles where the wake-up's full scale does
+    lsb = (31.6e-6 - 50e-9) / 255
 
     def __init__(self, **changes):
         self.sequence = [(0, 3, 0.3), (37, 4, 0.4), (255, 3, 0.0), (200, 3, -0.7),
                          (0, 3, 0.0)]
         self.first_code = 255
+        self.step_ready = 2.0
+        self.ready_fall = 2 * NS
         self.dead = False
         self.late_ramp = False
         self.ramps = {}
@@ -383,7 +386,10 @@ class Run:
         gbus = [(0, VDD), (self.pd_fall + 0.5 * US, VDD), (self.pd_fall + 2 * US, 0.7),
                 (release, 0.7), (release + 0.3 * US, 0.52), (release + 3 * US, 0.7), (end, 0.7)]
         pd = logic([(self.pd_fall, False)], start_high=True)
-        ready = logic([(self.ready, True)])
+        ready_edges = [(self.ready, True)]
+        for when, _ in changes[1:]:
+            ready_edges += [(when + self.ready_fall, False), (when + self.step_ready * US, True)]
+        ready = logic(sorted(ready_edges))
         en = logic([(self.pd_fall + 0.5 * US, True)])
 
         # Non-uniform grid holding every breakpoint
@@ -431,6 +437,15 @@ def test_dac_figures_known_answers(tmp_path):
     settles = step_settles(Run())
     expected.update({f"settle_step{number}_us": settle for number, settle in enumerate(settles, 1)})
     expected.update({"step_settle_us": max(settles), "worst_step_from": 255, "worst_step_to": 0})
+
+    # ready rises 2 us after each change, timed from the change's first bit edge (3 ns a bit),
+    # and falls 2 ns after the change
+    first_bits = [0, 0, 1, 0, 3]
+    expected["ready_rises"] = 6
+    expected.update({f"ready_cycles_{number}": (2000 - 3 * bit) / 250
+                     for number, bit in enumerate(first_bits, 1)})
+    expected["ready_fall_ns"] = 7.0
+    expected["ready_error_lsb"] = expected.pop("ready_error_lsb")
     assert list(result) == list(expected)
     for name, value in expected.items():
         assert result[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
@@ -457,7 +472,7 @@ def step_settles(run):
 def test_step_settling_known_answers():
     # Code 255 to 0 is the largest jump, 0 to 37 the smallest that leaves the band
     settles = step_settles(Run())
-    assert settles[0] == pytest.approx(0.5 - 0.47 * (31.6e-6 / 255) / (31.6e-6 - 50e-9 - 0.3 * 123e-9),
+    assert settles[0] == pytest.approx(0.5 - 0.47 * (31.6e-6 / 255) / (31.6e-6 - 50e-9 - 0.3 * Run.lsb),
                                        rel=1e-9)
     assert settles[0] > settles[1] > 0.0
 
@@ -542,6 +557,32 @@ def test_code_error_uses_last_repeat():
     assert other == pytest.approx(0.7647, abs=1e-3)
 
 
+def test_code_error_takes_full_scale_from_wake_up(tmp_path):
+    sequence = [(0, 3, 0.0), (37, 4, 0.4), (200, 3, -0.2)]
+    run = Run(sequence=sequence, offset=0.0, lsb=123e-9, final=255 * 123e-9)
+    wave = run.wave(tmp_path)
+    settled = figures.settled_codes(wave, figures.timeline(wave))
+    assert settled[0] == (255, pytest.approx(255 * 123e-9, rel=1e-9))
+    assert figures.code_error_lsb(settled) == pytest.approx(0.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("step_ready, fall, error_above, fall_ns", [
+    (0.3, 2 * NS, 1.0, 7.0),
+    (2.0, 500 * NS, 1.0, 500.0),
+])
+def test_ready_short_step_or_late_fall(tmp_path, step_ready, fall, error_above, fall_ns):
+    # A ready before the 0.5 us ramps end, or one that stays high 500 ns into a new code,
+    # leaves iout more than 1 LSB from the code in force while ready is high
+    result = figures.dac_figures(Run(step_ready=step_ready, ready_fall=fall).wave(tmp_path))
+    assert result["ready_error_lsb"] > error_above
+    assert result["ready_fall_ns"] == pytest.approx(fall_ns, abs=1.0)
+
+
+def test_ready_missing_rise_fails(tmp_path):
+    with pytest.raises(FigureError, match="ready never rises after the switches take code 0"):
+        figures.dac_figures(Run(step_ready=3.5).wave(tmp_path))
+
+
 def test_code_error_needs_rising_line():
     with pytest.raises(FigureError, match="LSB"):
         figures.code_error_lsb([(0, 1e-6), (255, 1e-6)])
@@ -556,7 +597,6 @@ def test_code_error_needs_rising_line():
     ({"first_code": 128}, "first released code is 128"),
     ({"pd_fall": 2 * US}, "before 2.5 us"),
     ({"dead": True}, "not positive"),
-    ({"sequence": [(0, 3, 0.0), (37, 4, 0.4), (200, 3, 0.0)]}, "no settled code 255"),
     ({"sequence": [(37, 4, 0.4), (255, 3, 0.0), (200, 3, 0.0)]}, "no settled code 0"),
     ({"sequence": [(0, 3, 0.0), (37, 1.5, 0.4), (255, 3, 0.0)]}, "less than 2 us"),
     ({"sequence": [(0, 3, 0.0), (37, 4, 0.4), (255, 1.5, 0.0)]}, "less than 2 us"),

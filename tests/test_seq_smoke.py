@@ -20,7 +20,7 @@ RUN_TIMEOUT_S = 120
 BAD_RUN_TIMEOUT_S = 20
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-COUNTS = re.compile(r"khaviq_seq_cosim: HOLD (\d+), SETTLE (\d+) cycles")
+COUNTS = re.compile(r"khaviq_seq_cosim: HOLD (\d+), SETTLE (\d+), STEP (\d+) cycles")
 
 
 def build_vvp(output):
@@ -87,7 +87,7 @@ def smoke(tmp_path_factory):
     figures = parse_figures(log)
     for name, value in figures.items():
         print(f"{name} = {value}")
-    return int(counts.group(1)), int(counts.group(2)), figures
+    return int(counts.group(1)), int(counts.group(2)), int(counts.group(3)), figures
 
 
 def figure(figures, name):
@@ -97,7 +97,7 @@ def figure(figures, name):
 
 
 def test_wakeup_counts(smoke):
-    hold, settle, figures = smoke
+    hold, settle, step, figures = smoke
     en_delay = figure(figures, "en_delay_us")
     release = figure(figures, "release_us")
     ready = figure(figures, "ready_us")
@@ -105,19 +105,19 @@ def test_wakeup_counts(smoke):
     # Check en on the second edge after the asynchronous fall of pd
     assert CLOCK_US < en_delay <= 2 * CLOCK_US + 0.01
 
-    # Check the hold and settle counts, which run edge to edge
+    # Check the hold count, then ready at the later of the settle count and STEP after the release
     assert abs((release - en_delay) / CLOCK_US - hold) < 0.5
-    assert abs((ready - release) / CLOCK_US - settle) < 0.5
+    assert abs((ready - release) / CLOCK_US - max(settle, step)) < 0.5
 
 
 def test_code_passes_in_bit_order(smoke):
-    _, _, figures = smoke
+    _, _, _, figures = smoke
     assert figure(figures, "code_ready") == pytest.approx(CODE_FIRST, abs=0.01)
     assert figure(figures, "code_late") == pytest.approx(CODE_SECOND, abs=0.01)
 
 
 def test_power_down_without_clock(smoke):
-    _, _, figures = smoke
+    _, _, _, figures = smoke
     assert figure(figures, "clk_quiet_us") > 0.1
     for name in ("en_off_ns", "sw_off_ns", "ready_off_ns"):
         assert 0 < figure(figures, name) < 5

@@ -1,0 +1,377 @@
+// Khaviq real-number model
+
+`timescale 1ns / 1ps
+
+module khaviq_dac_model (
+    input  real        vdda,
+    input  real        vssa,
+    input  real        vccd,
+    input  real        vssd,
+    input  real        iref,
+    output real        iout,
+    input  logic       clk,
+    input  logic       pd,
+    input  logic [7:0] code,
+    output logic       ready
+);
+
+    localparam int    BITS     = 8;
+    localparam int    UNITS    = 255;
+    localparam real   STEP_NS  = 10.0;
+    localparam int    MAXPOINT = 2048;
+    localparam int    MAXGRID  = 16;
+
+    // Tables and grids from the block runs
+    localparam int DIODE_REP = 0, DIODE_REF = 1, OTA_OFFSET = 2, DRIVER_DIODE = 3,
+                   GBUS_CAP_ON = 4, GBUS_CAP_OFF = 5, TABLES = 6;
+    localparam int REPLICA = 0, UNIT = 1, GRIDS = 2;
+
+    real table_x [0:TABLES-1][0:MAXPOINT-1];
+    real table_y [0:TABLES-1][0:MAXPOINT-1];
+    int  table_size [0:TABLES-1];
+    real grid_x [0:GRIDS-1][0:MAXPOINT-1];
+    real grid_y [0:GRIDS-1][0:MAXGRID-1];
+    real grid_z [0:GRIDS-1][0:MAXGRID-1][0:MAXPOINT-1];
+    int  grid_nx [0:GRIDS-1];
+    int  grid_ny [0:GRIDS-1];
+
+    real ota_tail, ota_cout, unit_leak;
+    real loop_pm [0:1];
+    real loop_fc [0:1];
+    real on_delay [0:BITS-1];
+    real off_delay [0:BITS-1];
+    real on_charge [0:BITS-1];
+    real off_charge [0:BITS-1];
+    bit  has_switching;
+
+    // Sequencer, the same RTL as in the transistor runs
+    logic       en;
+    logic [7:0] sw;
+
+    khaviq_seq sequencer (
+        .clk   (clk),
+        .pd    (pd),
+        .code  (code),
+        .en    (en),
+        .sw    (sw),
+        .ready (ready)
+    );
+
+    // Analog state
+    real gbus;
+    real gbus_rate;
+    real gbus_static;
+    real vref;
+    real vrep;
+    real vout;
+    bit  on [0:BITS-1];
+    real change_at [0:BITS-1];
+    bit  change_to [0:BITS-1];
+    bit  loaded;
+
+    // Interpolate a table, clamped at its ends
+    function automatic real lookup(input int id, input real x);
+        int low, high, middle;
+        low = 0;
+        high = table_size[id] - 1;
+        if (x <= table_x[id][low]) return table_y[id][low];
+        if (x >= table_x[id][high]) return table_y[id][high];
+        while (high - low > 1) begin
+            middle = (low + high) / 2;
+            if (table_x[id][middle] <= x) low = middle;
+            else high = middle;
+        end
+        return table_y[id][low] + (x - table_x[id][low])
+               * (table_y[id][high] - table_y[id][low]) / (table_x[id][high] - table_x[id][low]);
+    endfunction
+
+    // Invert a rising table
+    function automatic real inverse(input int id, input real y);
+        int low, high, middle;
+        low = 0;
+        high = table_size[id] - 1;
+        if (y <= table_y[id][low] || y >= table_y[id][high]) begin
+            $display("model_error: %0d-th table has no point at %g", id, y);
+            $finish;
+        end
+        while (high - low > 1) begin
+            middle = (low + high) / 2;
+            if (table_y[id][middle] <= y) low = middle;
+            else high = middle;
+        end
+        return table_x[id][low] + (y - table_y[id][low])
+               * (table_x[id][high] - table_x[id][low]) / (table_y[id][high] - table_y[id][low]);
+    endfunction
+
+    // Interpolate a grid on its uniform x and y steps
+    function automatic real grid(input int id, input real x, input real y);
+        real fx, fy, low, high;
+        int  i, j;
+        fx = (x - grid_x[id][0]) / (grid_x[id][1] - grid_x[id][0]);
+        fy = (grid_ny[id] > 1) ? (y - grid_y[id][0]) / (grid_y[id][1] - grid_y[id][0]) : 0.0;
+        fx = (fx < 0.0) ? 0.0 : (fx > grid_nx[id] - 1) ? grid_nx[id] - 1 : fx;
+        fy = (fy < 0.0) ? 0.0 : (fy > grid_ny[id] - 1) ? grid_ny[id] - 1 : fy;
+        i = (fx >= grid_nx[id] - 1) ? grid_nx[id] - 2 : $rtoi(fx);
+        j = (grid_ny[id] < 2) ? 0 : (fy >= grid_ny[id] - 1) ? grid_ny[id] - 2 : $rtoi(fy);
+        fx = fx - i;
+        fy = fy - j;
+        if (grid_ny[id] < 2)
+            return grid_z[id][0][i] + fx * (grid_z[id][0][i + 1] - grid_z[id][0][i]);
+        low  = grid_z[id][j][i] + fx * (grid_z[id][j][i + 1] - grid_z[id][j][i]);
+        high = grid_z[id][j + 1][i] + fx * (grid_z[id][j + 1][i + 1] - grid_z[id][j + 1][i]);
+        return low + fy * (high - low);
+    endfunction
+
+    // Read the parameter file
+    task automatic load(input string path);
+        string kind, name;
+        real   value, x, y;
+        int    fd, count, nx, ny, id, index;
+        fd = $fopen(path, "r");
+        if (fd == 0) begin
+            $display("model_error: parameter file '%s' can't be opened", path);
+            $finish;
+        end
+        for (int t = 0; t < TABLES; t++) table_size[t] = 0;
+        for (int g = 0; g < GRIDS; g++) grid_nx[g] = 0;
+        ota_tail = 0.0;
+        has_switching = 0;
+        forever begin
+            if ($fscanf(fd, "%s", kind) != 1) begin
+                $display("model_error: '%s' ends before 'end'", path);
+                $finish;
+            end
+            if (kind == "end") break;
+            if (kind.substr(0, 0) == "#") begin
+                count = $fgets(name, fd);
+            end else if (kind == "corner") begin
+                count = $fscanf(fd, "%s", name);
+            end else if (kind == "scalar") begin
+                count = $fscanf(fd, "%s %f", name, value);
+                if ($sscanf(name, "on_delay_%d", index) == 1) on_delay[index] = value;
+                else if ($sscanf(name, "off_delay_%d", index) == 1) off_delay[index] = value;
+                else if ($sscanf(name, "on_charge_%d", index) == 1) begin
+                    on_charge[index] = value;
+                    has_switching = 1;
+                end
+                else if ($sscanf(name, "off_charge_%d", index) == 1) off_charge[index] = value;
+                else if (name == "ota_tail_a") ota_tail = value;
+                else if (name == "ota_cout_f") ota_cout = value;
+                else if (name == "unit_leak_a") unit_leak = value;
+                else if (name == "loop_pm0_deg") loop_pm[0] = value;
+                else if (name == "loop_pm255_deg") loop_pm[1] = value;
+                else if (name == "loop_fc0_hz") loop_fc[0] = value;
+                else if (name == "loop_fc255_hz") loop_fc[1] = value;
+            end else if (kind == "table") begin
+                count = $fscanf(fd, "%s %d", name, nx);
+                id = (name == "diode_rep") ? DIODE_REP : (name == "diode_ref") ? DIODE_REF
+                   : (name == "ota_offset") ? OTA_OFFSET : (name == "driver_diode") ? DRIVER_DIODE
+                   : (name == "gbus_cap_on") ? GBUS_CAP_ON : (name == "gbus_cap_off") ? GBUS_CAP_OFF : -1;
+                if (id < 0 || nx < 2 || nx > MAXPOINT) begin
+                    $display("model_error: table '%s' of %0d points not known", name, nx);
+                    $finish;
+                end
+                for (int i = 0; i < nx; i++) begin
+                    count = $fscanf(fd, "%f %f", x, y);
+                    table_x[id][i] = x;
+                    table_y[id][i] = y;
+                end
+                table_size[id] = nx;
+            end else if (kind == "grid") begin
+                count = $fscanf(fd, "%s %d %d", name, nx, ny);
+                id = (name == "replica") ? REPLICA : (name == "unit") ? UNIT : -1;
+                if (id < 0 || nx < 2 || nx > MAXPOINT || ny < 1 || ny > MAXGRID) begin
+                    $display("model_error: grid '%s' of %0d by %0d not known", name, nx, ny);
+                    $finish;
+                end
+                for (int i = 0; i < nx; i++) begin
+                    count = $fscanf(fd, "%f", value);
+                    grid_x[id][i] = value;
+                end
+                for (int j = 0; j < ny; j++) begin
+                    count = $fscanf(fd, "%f", value);
+                    grid_y[id][j] = value;
+                end
+                for (int j = 0; j < ny; j++)
+                    for (int i = 0; i < nx; i++) begin
+                        count = $fscanf(fd, "%f", value);
+                        grid_z[id][j][i] = value;
+                    end
+                grid_nx[id] = nx;
+                grid_ny[id] = ny;
+            end else begin
+                $display("model_error: unknown entry '%s' in '%s'", kind, path);
+                $finish;
+            end
+        end
+        $fclose(fd);
+        for (int t = 0; t < TABLES; t++)
+            if (table_size[t] == 0) begin
+                $display("model_error: table %0d missing from '%s'", t, path);
+                $finish;
+            end
+        for (int g = 0; g < GRIDS; g++)
+            if (grid_nx[g] == 0) begin
+                $display("model_error: grid %0d missing from '%s'", g, path);
+                $finish;
+            end
+        if (ota_tail <= 0.0) begin
+            $display("model_error: no OTA tail current in '%s'", path);
+            $finish;
+        end
+    endtask
+
+    // Replica current that the loop needs against what the replica gives at gbus
+    function automatic real replica_excess(input real level);
+        real rep;
+        rep = vref + lookup(OTA_OFFSET, level);
+        return grid(REPLICA, level, rep) - lookup(DIODE_REP, rep);
+    endfunction
+
+    // Solve the loop: V(rep) = V(ref) + offset, Dr's current = the replica's
+    task automatic solve_loop;
+        real low, high, middle;
+        vref = inverse(DIODE_REF, iref);
+        low  = grid_x[REPLICA][0];
+        high = grid_x[REPLICA][grid_nx[REPLICA] - 1];
+        if (replica_excess(low) <= 0.0 || replica_excess(high) >= 0.0) begin
+            $display("model_error: the replica can't meet iref within its gbus sweep");
+            $finish;
+        end
+        for (int i = 0; i < 60; i++) begin
+            middle = 0.5 * (low + high);
+            if (replica_excess(middle) > 0.0) low = middle;
+            else high = middle;
+        end
+        gbus_static = 0.5 * (low + high);
+        vrep = vref + lookup(OTA_OFFSET, gbus_static);
+    endtask
+
+    // Sum the conducting units at the driver's V(iout)
+    // The driver's voltage found on the last call is left in solved_vout
+    real solved_vout;
+    function automatic real units_current(input int conducting, input real level, input real start);
+        real current, voltage;
+        voltage = start;
+        for (int pass = 0; pass < 4; pass++) begin
+            current = conducting * grid(UNIT, level, voltage) + (UNITS - conducting) * unit_leak;
+            voltage = (current > table_y[DRIVER_DIODE][1]) ? inverse(DRIVER_DIODE, current) : 0.0;
+        end
+        solved_vout = voltage;
+        return current;
+    endfunction
+
+    function automatic real output_current(input real level);
+        real current;
+        current = units_current($rtoi(units_on()), level, vout);
+        vout = solved_vout;
+        return current;
+    endfunction
+
+    // Settled current of a code, at the loop's solution
+    function automatic real settled_current(input logic [7:0] value);
+        return units_current(value, gbus_static, 0.5);
+    endfunction
+
+    // Loop dynamics at the present count of conducting units
+    function automatic real units_on;
+        int conducting;
+        conducting = 0;
+        for (int k = 0; k < BITS; k++) if (on[k]) conducting += 1 << k;
+        return conducting;
+    endfunction
+
+    function automatic real gbus_capacitance(input real level);
+        real share;
+        share = units_on() / UNITS;
+        return lookup(GBUS_CAP_OFF, level) + share * (lookup(GBUS_CAP_ON, level)
+               - lookup(GBUS_CAP_OFF, level)) + ota_cout;
+    endfunction
+
+    // Damping of a two-pole loop from its phase margin
+    function automatic real damping(input real margin_deg);
+        real low, high, middle, ratio, margin;
+        low = 0.01;
+        high = 5.0;
+        for (int i = 0; i < 50; i++) begin
+            middle = 0.5 * (low + high);
+            ratio = $sqrt($sqrt(1.0 + 4.0 * middle ** 4) - 2.0 * middle ** 2);
+            margin = $atan2(2.0 * middle, ratio) * 180.0 / 3.14159265358979;
+            if (margin < margin_deg) low = middle;
+            else high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    function automatic real natural_frequency(input real zeta, input real crossover_hz);
+        return 2.0 * 3.14159265358979 * crossover_hz
+               / $sqrt($sqrt(1.0 + 4.0 * zeta ** 4) - 2.0 * zeta ** 2);
+    endfunction
+
+    // Load and solve at time zero
+    string params_path;
+    initial begin
+        loaded = 0;
+        if (!$value$plusargs("khaviq_params=%s", params_path)) begin
+            $display("model_error: no +khaviq_params=FILE given");
+            $finish;
+        end
+        load(params_path);
+        #0.001;
+        solve_loop();
+        gbus = vdda;
+        gbus_rate = 0.0;
+        vout = 0.0;
+        for (int k = 0; k < BITS; k++) begin
+            on[k] = 0;
+            change_to[k] = 0;
+            change_at[k] = -1.0;
+        end
+        loaded = 1;
+    end
+
+    // Re-solve when the reference or supply moves
+    always @(iref or vdda) if (loaded) solve_loop();
+
+    // Schedule each bit's change after its driver and unit delay
+    always @(sw) begin
+        if (loaded) begin
+            for (int k = 0; k < BITS; k++) begin
+                if (sw[k] !== change_to[k]) begin
+                    change_to[k] = sw[k];
+                    change_at[k] = $realtime + 1e9 * (sw[k] ? on_delay[k] : off_delay[k]);
+                end
+            end
+        end
+    end
+
+    // Advance gbus and iout
+    real zeta, omega, acceleration, slew, share;
+    always #(STEP_NS) begin
+        if (loaded) begin
+            for (int k = 0; k < BITS; k++) begin
+                if (change_at[k] >= 0.0 && $realtime >= change_at[k] && on[k] != change_to[k]) begin
+                    on[k] = change_to[k];
+                    if (en) gbus += (on[k] ? on_charge[k] : off_charge[k]) / gbus_capacitance(gbus);
+                end
+            end
+
+            if (!en) begin
+                gbus = vdda;
+                gbus_rate = 0.0;
+            end else begin
+                share = units_on() / UNITS;
+                zeta = damping(loop_pm[0] + share * (loop_pm[1] - loop_pm[0]));
+                omega = natural_frequency(zeta, loop_fc[0] + share * (loop_fc[1] - loop_fc[0])) * 1e-9;
+                acceleration = -2.0 * zeta * omega * gbus_rate - omega * omega * (gbus - gbus_static);
+                gbus_rate += acceleration * STEP_NS;
+                slew = ota_tail / gbus_capacitance(gbus) * 1e-9;
+                if (gbus_rate > slew) gbus_rate = slew;
+                if (gbus_rate < -slew) gbus_rate = -slew;
+                gbus += gbus_rate * STEP_NS;
+            end
+            iout = output_current(gbus);
+        end
+    end
+
+endmodule

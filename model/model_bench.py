@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+# Khaviq model parameters and agreement
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import khaviq_figures as figures  # noqa: E402
+from khaviq_figures import FigureError  # noqa: E402
+
+BLOCKS = ROOT / "model" / "blocks"
+IREF = 1e-6
+FULL_SCALE = 255
+KICK_LEVELS = np.round(np.arange(0.2, 1.75, 0.1), 3)
+CAP_LEVELS = np.round(np.arange(0.2, 1.75, 0.1), 3)
+NGSPICE_MINUTES = 10
+
+
+# Simulation
+
+def corner_settings():
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except KeyError as missing:
+        raise FigureError(f"environment variable {missing} is not set") from None
+
+
+def core_copy(folder):
+    # Keep the core's own levels and drop its include of the array schematic,
+    # which the sign-off netlist replaces.
+    text = (ROOT / "spice" / "khaviq_core.spice").read_text()
+    kept = [line for line in text.splitlines() if not line.lower().startswith(".include")]
+    path = folder / "khaviq_core_levels.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def render(template, values):
+    text = template
+    for name, value in values.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise FigureError(f"deck placeholders left unset: {sorted(set(left))}")
+    return text
+
+
+def run_deck(settings, name, text, includes=()):
+    folder = settings["folder"]
+    title, _, body = text.partition("\n")
+    lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
+    lines += [f".include {path}" for path in includes]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n" + body)
+    log = folder / f"{name}.log"
+    print(f"model_bench: running {name}", file=sys.stderr)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=NGSPICE_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise FigureError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
+                                           result.stdout + result.stderr, re.M | re.I):
+        raise FigureError(f"{name}: ngspice failed, see {log}")
+    return result.stdout
+
+
+def block(name):
+    return (BLOCKS / f"{name}.sp").read_text()
+
+
+# Readers
+
+def read_pairs(path, scale, value):
+    table = figures.read_table(path, required=(scale, value))
+    return table[scale], table[value]
+
+
+def read_keyed(path):
+    values = {}
+    for number, tokens in figures.read_lines(path):
+        if len(tokens) != 2:
+            raise FigureError(f"{path}:{number}: expected 'name value'")
+        values[tokens[0]] = figures.parse_number(tokens[1], f"{path}:{number}")
+    return values
+
+
+def split_sweep(inner, values, count):
+    # A nested dc sweep writes its inner sweep once for each outer value
+    size = len(inner)
+    if size % count:
+        raise FigureError(f"sweep of {size} points does not split into {count} runs")
+    step = size // count
+    inner = inner.reshape(count, step)
+    if not np.allclose(inner, inner[0]):
+        raise FigureError("inner sweep differs between outer values")
+    return inner[0], values.reshape(count, step)
+
+
+def crossing(x, y, level, where):
+    above = y > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    if len(edges) != 1:
+        raise FigureError(f"{where}: {len(edges)} crossings of {level:.4g}, expected one")
+    k = edges[0]
+    return float(x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def echoed(stdout, name, where):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", stdout, re.M)
+    if len(found) == 0:
+        raise FigureError(f"{where}: '{name}' not printed")
+    return [figures.parse_number(value, where) for value in found]
+
+
+# Block runs
+
+def diodes(settings):
+    run_deck(settings, "diodes", block("diodes"))
+    folder = settings["folder"]
+    vrep, irep = read_pairs(folder / "diode_rep.txt", "v-sweep", "idr")
+    vref, iref = read_pairs(folder / "diode_ref.txt", "v-sweep", "idref")
+    # The outer sweep of the other diode has two points; keep the first
+    vrep, irep = split_sweep(vrep, irep, 2)
+    vref, iref = split_sweep(vref, iref, 2)
+    return {"diode_rep": (vrep, irep[0]), "diode_ref": (vref, iref[0])}
+
+
+def driver(settings):
+    run_deck(settings, "driver", block("driver"))
+    voltage, current = read_pairs(settings["folder"] / "driver_diode.txt", "v-sweep", "idrv")
+    return {"driver_diode": (voltage, current)}
+
+
+def ota(settings, vref):
+    values = {"VREF": f"{vref:.6f}", "INP_START": f"{vref - 0.02:.6f}",
+              "INP_STOP": f"{vref + 0.02:.6f}"}
+    run_deck(settings, "ota", render(block("ota"), values))
+    folder = settings["folder"]
+    inp, current = read_pairs(folder / "ota_offset.txt", "v-sweep", "iota")
+    levels = np.round(np.arange(0.25, 1.7 + 1e-9, 0.05), 3)
+    inp, current = split_sweep(inp, current, len(levels))
+
+    # Keep the output levels where the OTA can balance: below its floor it can't sink enough
+    kept, offsets = [], []
+    for level, row in zip(levels, current):
+        if np.any(row > 0) and np.any(row < 0):
+            kept.append(level)
+            offsets.append(crossing(inp, row, 0.0, f"OTA output held at {level} V") - vref)
+    if len(kept) < 3 or np.any(np.diff(kept) > 0.051):
+        raise FigureError(f"OTA balances at output levels {kept} only")
+    bias = read_keyed(folder / "ota_bias.txt")
+    return {"ota_offset": (np.array(kept), np.array(offsets)), "ota_tail_a": bias["tail_a"],
+            "ota_supply_a": bias["supply_a"], "ota_cout_f": bias["cout_f"]}
+
+
+def replica(settings, vrep):
+    start, stop, step = vrep - 0.03, vrep + 0.03, 0.03
+    values = {"VREP": f"{vrep:.6f}", "VDD": settings["vdd"], "REP_START": f"{start:.6f}",
+              "REP_STOP": f"{stop + 1e-6:.6f}", "REP_STEP": step}
+    run_deck(settings, "replica", render(block("replica"), values))
+    gbus, current = read_pairs(settings["folder"] / "replica.txt", "v-sweep", "irep")
+    gbus, current = split_sweep(gbus, current, 3)
+    return {"replica": (gbus, np.array([start, vrep, stop]), current)}
+
+
+def unit(settings):
+    run_deck(settings, "unit", render(block("unit"), {"VDD": settings["vdd"]}))
+    folder = settings["folder"]
+    gbus, current = read_pairs(folder / "unit.txt", "v-sweep", "iunit")
+    outputs = np.round(np.arange(0.1, 1.3 + 1e-9, 0.1), 3)
+    gbus, current = split_sweep(gbus, current, len(outputs))
+    leak = read_keyed(folder / "unit_leak.txt")["leak_a"]
+    return {"unit": (gbus, outputs, current), "unit_leak_a": leak}
+
+
+def gbus_capacitance(settings, vrep, viout):
+    values = {"VREP": f"{vrep:.6f}", "VIOUT": f"{viout:.6f}", "VDD": settings["vdd"],
+              "GBUS_LEVELS": " ".join(f"{level:g}" for level in CAP_LEVELS)}
+    run_deck(settings, "gbuscap", render(block("gbuscap"), values))
+    table = figures.read_table(settings["folder"] / "gbus_cap.txt",
+                               required=("gbus_v", "switch_on_f", "switch_off_f"))
+    return {"gbus_cap_on": (table["gbus_v"], table["switch_on_f"]),
+            "gbus_cap_off": (table["gbus_v"], table["switch_off_f"])}
+
+
+def switching(settings, gbus, vrep, viout):
+    values = {"GBUS": f"{gbus:.6f}", "VREP": f"{vrep:.6f}", "VIOUT": f"{viout:.6f}"}
+    run_deck(settings, "switching", render(block("switching"), values))
+    table = figures.read_table(settings["folder"] / "switching.txt",
+                               required=("bit", "on_delay_s", "off_delay_s", "on_charge_c", "off_charge_c"))
+    if list(table["bit"]) != list(range(8)):
+        raise FigureError(f"switching: bits {list(table['bit'])}, expected 0 to 7")
+    scalars = {}
+    for bit in range(8):
+        for name in ("on_delay", "off_delay"):
+            delay = table[f"{name}_s"][bit]
+            if not 0 < delay < 1.4e-6:
+                raise FigureError(f"switching: bit {bit} {name} of {delay:.4g} s is outside its slot")
+            scalars[f"{name}_{bit}"] = delay
+        scalars[f"on_charge_{bit}"] = table["on_charge_c"][bit]
+        scalars[f"off_charge_{bit}"] = table["off_charge_c"][bit]
+    return scalars
+
+
+def loop(settings, core):
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    text = text.replace(".include ../spice/khaviq_core.spice", "")
+    text = text.replace(".include khaviq_fixture.spice", f".include {ROOT / 'benches' / 'khaviq_fixture.spice'}")
+    stdout = run_deck(settings, "loop", text, includes=[core])
+    pm = echoed(stdout, "pm_deg", "loop")
+    crossover = echoed(stdout, "crossover_khz", "loop")
+    if len(pm) != 2 or len(crossover) != 2:
+        raise FigureError("loop: expected figures at codes 0 and 255")
+    return {"loop_pm_deg": pm, "loop_crossover_hz": [value * 1e3 for value in crossover]}
+
+
+def whole_core(settings, core):
+    text = (ROOT / "model" / "blocks" / "core.sp").read_text()
+    text = text.replace("@FIXTURE@", str(ROOT / "benches" / "khaviq_fixture.spice"))
+    stdout = run_deck(settings, "core", text, includes=[core])
+    return {name: echoed(stdout, name, "core")[0] for name in ("core_fs_a", "core_gbus_v", "core_iref_a")}
+
+
+# Parameter file
+
+def write_parameters(path, settings, scalars, tables, grids):
+    lines = [f"# Khaviq model parameters at {settings['corner']}, written by model/model_bench.py "
+             "from the block runs", f"corner {settings['corner']}"]
+    for name, value in scalars.items():
+        lines.append(f"scalar {name} {value:.9g}")
+    for name, (x, y) in tables.items():
+        lines.append(f"table {name} {len(x)}")
+        lines += [f"{a:.9g} {b:.9g}" for a, b in zip(x, y)]
+    for name, (x, y, z) in grids.items():
+        # Rows of z follow y, columns follow x
+        lines.append(f"grid {name} {len(x)} {len(y)}")
+        lines.append(" ".join(f"{a:.9g}" for a in x))
+        lines.append(" ".join(f"{b:.9g}" for b in y))
+        lines += [" ".join(f"{c:.9g}" for c in row) for row in z]
+    lines.append("end")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def inverse(x, y, target, where):
+    return crossing(x, y, target, where)
+
+
+def static_parameters(settings, core):
+    tables, grids = {}, {}
+
+    found = diodes(settings)
+    tables.update(found)
+    vref = inverse(*found["diode_ref"], IREF, "Dref at iref")
+
+    found = ota(settings, vref)
+    tables["ota_offset"] = found["ota_offset"]
+    scalars = {"vdda": settings["vdd"], "ota_tail_a": found["ota_tail_a"],
+               "ota_supply_a": found["ota_supply_a"], "ota_cout_f": found["ota_cout_f"]}
+    vrep = vref + float(np.median(found["ota_offset"][1]))
+
+    found = driver(settings)
+    tables.update(found)
+    viout = inverse(*found["driver_diode"], FULL_SCALE * IREF / 8, "driver diode at full scale")
+
+    grids.update(replica(settings, vrep))
+    found = unit(settings)
+    grids["unit"] = found["unit"]
+    scalars["unit_leak_a"] = found["unit_leak_a"]
+    tables.update(gbus_capacitance(settings, vrep, viout))
+
+    found = loop(settings, core)
+    scalars["loop_pm0_deg"], scalars["loop_pm255_deg"] = found["loop_pm_deg"]
+    scalars["loop_fc0_hz"], scalars["loop_fc255_hz"] = found["loop_crossover_hz"]
+    return scalars, tables, grids, vrep, viout
+
+
+# Model run
+
+def run_model(folder, params, iref, name="model_fs"):
+    binary = folder / f"{name}.vvp"
+    sources = [ROOT / "rtl" / "khaviq_seq.sv", ROOT / "model" / "khaviq_dac_model.sv",
+               ROOT / "model" / "khaviq_model_fs_tb.sv"]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "khaviq_model_fs_tb", "-o", str(binary)]
+                                 + [str(source) for source in sources], capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise FigureError(f"iverilog failed: {compile_run.stderr.strip()}")
+    print(f"model_bench: running the model ({name})", file=sys.stderr)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", f"+iref={iref:.9g}"],
+                            capture_output=True, text=True, timeout=600)
+    log = folder / f"{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "model_error" in result.stdout:
+        raise FigureError(f"model run failed, see {log}")
+    values = {}
+    for name in ("model_fs_a", "model_gbus_v", "model_wakeup_us"):
+        values[name] = echoed(result.stdout, name, "model run")[0]
+    return values
+
+
+def agreement(model, core, iref):
+    return {
+        "fs_agree_pct": abs(model["model_fs_a"] / core["core_fs_a"] - 1) * 100,
+        "fs_signed_pct": (model["model_fs_a"] / core["core_fs_a"] - 1) * 100,
+        "fs_error_pct": (model["model_fs_a"] / (FULL_SCALE * iref / 8) - 1) * 100,
+        "fs_model_ua": model["model_fs_a"] * 1e6,
+        "fs_core_ua": core["core_fs_a"] * 1e6,
+        "gbus_model_v": model["model_gbus_v"],
+        "gbus_core_v": core["core_gbus_v"],
+        "model_wakeup_us": model["model_wakeup_us"],
+    }
+
+
+def main():
+    argparse.ArgumentParser(description="Make the model's parameters from block runs at the "
+                                        "sign-off corner and compare its full scale with the core.").parse_args()
+    try:
+        settings = corner_settings()
+        folder = settings["folder"]
+        core = core_copy(folder)
+        scalars, tables, grids, vrep, viout = static_parameters(settings, core)
+
+        # Feed the model the reference current that reaches the core past the source's resistance
+        whole = whole_core(settings, core)
+        iref = whole["core_iref_a"]
+
+        # Switch each bit at the model's own gbus, then run the model with its kicks
+        path = folder / "khaviq_model_static.txt"
+        write_parameters(path, settings, scalars, tables, grids)
+        static = run_model(folder, path, iref, "model_static")
+        scalars.update(switching(settings, static["model_gbus_v"], vrep, viout))
+        path = write_parameters(folder / "khaviq_model_params.txt", settings, scalars, tables, grids)
+        model = run_model(folder, path, iref)
+        text = figures.format_figures(agreement(model, whole, iref))
+    except FigureError as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
