@@ -23,7 +23,8 @@ module khaviq_dac_model (
 
     // Tables and grids from the block runs
     localparam int DIODE_REP = 0, DIODE_REF = 1, OTA_OFFSET = 2, DRIVER_DIODE = 3,
-                   GBUS_CAP_ON = 4, GBUS_CAP_OFF = 5, TABLES = 6;
+                   GBUS_CAP_ON = 4, GBUS_CAP_OFF = 5, ON_SHAPE = 6, OFF_SHAPE = 14,
+                   ON_CHARGE = 22, OFF_CHARGE = 30, TABLES = 38;
     localparam int REPLICA = 0, UNIT = 1, GRIDS = 2;
 
     real table_x [0:TABLES-1][0:MAXPOINT-1];
@@ -38,11 +39,6 @@ module khaviq_dac_model (
     real ota_tail, ota_cout, unit_leak;
     real loop_pm [0:1];
     real loop_fc [0:1];
-    real on_delay [0:BITS-1];
-    real off_delay [0:BITS-1];
-    real on_charge [0:BITS-1];
-    real off_charge [0:BITS-1];
-    bit  has_switching;
 
     // Sequencer, the same RTL as in the transistor runs
     logic       en;
@@ -65,8 +61,9 @@ module khaviq_dac_model (
     real vrep;
     real vout;
     bit  on [0:BITS-1];
-    real change_at [0:BITS-1];
-    bit  change_to [0:BITS-1];
+    real edge_at [0:BITS-1];
+    real share [0:BITS-1];
+    real charge_taken [0:BITS-1];
     bit  loaded;
 
     // Interpolate a table, clamped at its ends
@@ -103,6 +100,12 @@ module khaviq_dac_model (
                * (table_x[id][high] - table_x[id][low]) / (table_y[id][high] - table_y[id][low]);
     endfunction
 
+    // Interpolate between two currents on the logarithm where both are positive
+    function automatic real between(input real low, input real high, input real fraction);
+        if (low > 0.0 && high > 0.0) return low * (high / low) ** fraction;
+        return low + fraction * (high - low);
+    endfunction
+
     // Interpolate a grid on its uniform x and y steps
     function automatic real grid(input int id, input real x, input real y);
         real fx, fy, low, high;
@@ -115,10 +118,9 @@ module khaviq_dac_model (
         j = (grid_ny[id] < 2) ? 0 : (fy >= grid_ny[id] - 1) ? grid_ny[id] - 2 : $rtoi(fy);
         fx = fx - i;
         fy = fy - j;
-        if (grid_ny[id] < 2)
-            return grid_z[id][0][i] + fx * (grid_z[id][0][i + 1] - grid_z[id][0][i]);
-        low  = grid_z[id][j][i] + fx * (grid_z[id][j][i + 1] - grid_z[id][j][i]);
-        high = grid_z[id][j + 1][i] + fx * (grid_z[id][j + 1][i + 1] - grid_z[id][j + 1][i]);
+        low = between(grid_z[id][j][i], grid_z[id][j][i + 1], fx);
+        if (grid_ny[id] < 2) return low;
+        high = between(grid_z[id][j + 1][i], grid_z[id][j + 1][i + 1], fx);
         return low + fy * (high - low);
     endfunction
 
@@ -135,7 +137,6 @@ module khaviq_dac_model (
         for (int t = 0; t < TABLES; t++) table_size[t] = 0;
         for (int g = 0; g < GRIDS; g++) grid_nx[g] = 0;
         ota_tail = 0.0;
-        has_switching = 0;
         forever begin
             if ($fscanf(fd, "%s", kind) != 1) begin
                 $display("model_error: '%s' ends before 'end'", path);
@@ -148,14 +149,7 @@ module khaviq_dac_model (
                 count = $fscanf(fd, "%s", name);
             end else if (kind == "scalar") begin
                 count = $fscanf(fd, "%s %f", name, value);
-                if ($sscanf(name, "on_delay_%d", index) == 1) on_delay[index] = value;
-                else if ($sscanf(name, "off_delay_%d", index) == 1) off_delay[index] = value;
-                else if ($sscanf(name, "on_charge_%d", index) == 1) begin
-                    on_charge[index] = value;
-                    has_switching = 1;
-                end
-                else if ($sscanf(name, "off_charge_%d", index) == 1) off_charge[index] = value;
-                else if (name == "ota_tail_a") ota_tail = value;
+                if (name == "ota_tail_a") ota_tail = value;
                 else if (name == "ota_cout_f") ota_cout = value;
                 else if (name == "unit_leak_a") unit_leak = value;
                 else if (name == "loop_pm0_deg") loop_pm[0] = value;
@@ -167,6 +161,10 @@ module khaviq_dac_model (
                 id = (name == "diode_rep") ? DIODE_REP : (name == "diode_ref") ? DIODE_REF
                    : (name == "ota_offset") ? OTA_OFFSET : (name == "driver_diode") ? DRIVER_DIODE
                    : (name == "gbus_cap_on") ? GBUS_CAP_ON : (name == "gbus_cap_off") ? GBUS_CAP_OFF : -1;
+                if ($sscanf(name, "on_shape_%d", index) == 1) id = ON_SHAPE + index;
+                else if ($sscanf(name, "off_shape_%d", index) == 1) id = OFF_SHAPE + index;
+                else if ($sscanf(name, "on_charge_%d", index) == 1) id = ON_CHARGE + index;
+                else if ($sscanf(name, "off_charge_%d", index) == 1) id = OFF_CHARGE + index;
                 if (id < 0 || nx < 2 || nx > MAXPOINT) begin
                     $display("model_error: table '%s' of %0d points not known", name, nx);
                     $finish;
@@ -205,7 +203,8 @@ module khaviq_dac_model (
             end
         end
         $fclose(fd);
-        for (int t = 0; t < TABLES; t++)
+        // The switching tables may be absent while the bench finds the static solution
+        for (int t = 0; t < ON_SHAPE; t++)
             if (table_size[t] == 0) begin
                 $display("model_error: table %0d missing from '%s'", t, path);
                 $finish;
@@ -250,7 +249,7 @@ module khaviq_dac_model (
     // Sum the conducting units at the driver's V(iout)
     // The driver's voltage found on the last call is left in solved_vout
     real solved_vout;
-    function automatic real units_current(input int conducting, input real level, input real start);
+    function automatic real units_current(input real conducting, input real level, input real start);
         real current, voltage;
         voltage = start;
         for (int pass = 0; pass < 4; pass++) begin
@@ -263,7 +262,7 @@ module khaviq_dac_model (
 
     function automatic real output_current(input real level);
         real current;
-        current = units_current($rtoi(units_on()), level, vout);
+        current = units_current(units_on(), level, vout);
         vout = solved_vout;
         return current;
     endfunction
@@ -275,16 +274,16 @@ module khaviq_dac_model (
 
     // Loop dynamics at the present count of conducting units
     function automatic real units_on;
-        int conducting;
-        conducting = 0;
-        for (int k = 0; k < BITS; k++) if (on[k]) conducting += 1 << k;
+        real conducting;
+        conducting = 0.0;
+        for (int k = 0; k < BITS; k++) conducting += share[k] * (1 << k);
         return conducting;
     endfunction
 
     function automatic real gbus_capacitance(input real level);
-        real share;
-        share = units_on() / UNITS;
-        return lookup(GBUS_CAP_OFF, level) + share * (lookup(GBUS_CAP_ON, level)
+        real fraction;
+        fraction = units_on() / UNITS;
+        return lookup(GBUS_CAP_OFF, level) + fraction * (lookup(GBUS_CAP_ON, level)
                - lookup(GBUS_CAP_OFF, level)) + ota_cout;
     endfunction
 
@@ -303,9 +302,11 @@ module khaviq_dac_model (
         return 0.5 * (low + high);
     endfunction
 
-    function automatic real natural_frequency(input real zeta, input real crossover_hz);
-        return 2.0 * 3.14159265358979 * crossover_hz
-               / $sqrt($sqrt(1.0 + 4.0 * zeta ** 4) - 2.0 * zeta ** 2);
+    // Crossover at the present share of conducting units
+    // The gbus capacitance sets the dominant pole and moves linearly with the units that conduct,
+    // so 1/fc is interpolated between codes 0 and 255.
+    function automatic real crossover(input real fraction);
+        return 1.0 / ((1.0 - fraction) / loop_fc[0] + fraction / loop_fc[1]);
     endfunction
 
     // Load and solve at time zero
@@ -324,8 +325,9 @@ module khaviq_dac_model (
         vout = 0.0;
         for (int k = 0; k < BITS; k++) begin
             on[k] = 0;
-            change_to[k] = 0;
-            change_at[k] = -1.0;
+            share[k] = 0.0;
+            edge_at[k] = -1.0;
+            charge_taken[k] = 0.0;
         end
         loaded = 1;
     end
@@ -333,26 +335,35 @@ module khaviq_dac_model (
     // Re-solve when the reference or supply moves
     always @(iref or vdda) if (loaded) solve_loop();
 
-    // Schedule each bit's change after its driver and unit delay
+    // Start each bit's measured turn-on or turn-off at its switch edge
     always @(sw) begin
         if (loaded) begin
             for (int k = 0; k < BITS; k++) begin
-                if (sw[k] !== change_to[k]) begin
-                    change_to[k] = sw[k];
-                    change_at[k] = $realtime + 1e9 * (sw[k] ? on_delay[k] : off_delay[k]);
+                if (sw[k] !== on[k]) begin
+                    on[k] = sw[k];
+                    edge_at[k] = $realtime;
+                    charge_taken[k] = 0.0;
                 end
             end
         end
     end
 
-    // Advance gbus and iout
-    real zeta, omega, acceleration, slew, share;
+    // Advance the bits, gbus and iout
+    real zeta, omega, acceleration, slew, fraction, since, charge;
     always #(STEP_NS) begin
         if (loaded) begin
             for (int k = 0; k < BITS; k++) begin
-                if (change_at[k] >= 0.0 && $realtime >= change_at[k] && on[k] != change_to[k]) begin
-                    on[k] = change_to[k];
-                    if (en) gbus += (on[k] ? on_charge[k] : off_charge[k]) / gbus_capacitance(gbus);
+                if (edge_at[k] >= 0.0) begin
+                    since = ($realtime - edge_at[k]) * 1e-9;
+                    if (table_size[ON_SHAPE + k] == 0 || table_size[OFF_SHAPE + k] == 0) begin
+                        share[k] = on[k];
+                        charge = 0.0;
+                    end else begin
+                        share[k] = lookup((on[k] ? ON_SHAPE : OFF_SHAPE) + k, since);
+                        charge = lookup((on[k] ? ON_CHARGE : OFF_CHARGE) + k, since);
+                    end
+                    if (en) gbus += (charge - charge_taken[k]) / gbus_capacitance(gbus);
+                    charge_taken[k] = charge;
                 end
             end
 
@@ -360,9 +371,13 @@ module khaviq_dac_model (
                 gbus = vdda;
                 gbus_rate = 0.0;
             end else begin
-                share = units_on() / UNITS;
-                zeta = damping(loop_pm[0] + share * (loop_pm[1] - loop_pm[0]));
-                omega = natural_frequency(zeta, loop_fc[0] + share * (loop_fc[1] - loop_fc[0])) * 1e-9;
+                fraction = units_on() / UNITS;
+                // Settle with the crossover's time constant and the overshoot of the phase margin
+                // The slowest closed-loop pole sits at the crossover, as in a loop with one
+                // dominant pole, and the damping of the pair follows the phase margin.
+                zeta = damping(loop_pm[0] + fraction * (loop_pm[1] - loop_pm[0]));
+                omega = 2.0 * 3.14159265358979 * crossover(fraction) * 1e-9
+                        / ((zeta < 1.0) ? zeta : zeta - $sqrt(zeta * zeta - 1.0));
                 acceleration = -2.0 * zeta * omega * gbus_rate - omega * omega * (gbus - gbus_static);
                 gbus_rate += acceleration * STEP_NS;
                 slew = ota_tail / gbus_capacitance(gbus) * 1e-9;

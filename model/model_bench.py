@@ -18,8 +18,12 @@ from khaviq_figures import FigureError  # noqa: E402
 BLOCKS = ROOT / "model" / "blocks"
 IREF = 1e-6
 FULL_SCALE = 255
-KICK_LEVELS = np.round(np.arange(0.2, 1.75, 0.1), 3)
 CAP_LEVELS = np.round(np.arange(0.2, 1.75, 0.1), 3)
+SWITCH_FIRST = 1e-6
+SWITCH_SLOT = 4e-6
+SWITCH_ON = 2.5e-6
+SWITCH_WINDOW = 0.2e-6
+SWITCH_SAMPLE = 20e-9
 NGSPICE_MINUTES = 10
 
 
@@ -63,6 +67,12 @@ def run_deck(settings, name, text, includes=()):
     title, _, body = text.partition("\n")
     lines = [title, f".include {settings['header']}", f".include {settings['netlist']}"]
     lines += [f".include {path}" for path in includes]
+
+    # Solve with KLU on one thread, a few times faster than SPARSE on the extracted array
+    lines.append(".option klu reltol=1e-4")
+    if ".control" not in body:
+        raise FigureError(f"{name}: deck has no control section")
+    body = body.replace(".control", ".control\nset num_threads=1", 1)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body)
     log = folder / f"{name}.log"
@@ -147,8 +157,8 @@ def driver(settings):
 
 
 def ota(settings, vref):
-    values = {"VREF": f"{vref:.6f}", "INP_START": f"{vref - 0.02:.6f}",
-              "INP_STOP": f"{vref + 0.02:.6f}"}
+    values = {"VREF": f"{vref:.6f}", "INP_START": f"{vref - 0.08:.6f}",
+              "INP_STOP": f"{vref + 0.08:.6f}"}
     run_deck(settings, "ota", render(block("ota"), values))
     folder = settings["folder"]
     inp, current = read_pairs(folder / "ota_offset.txt", "v-sweep", "iota")
@@ -201,20 +211,27 @@ def gbus_capacitance(settings, vrep, viout):
 def switching(settings, gbus, vrep, viout):
     values = {"GBUS": f"{gbus:.6f}", "VREP": f"{vrep:.6f}", "VIOUT": f"{viout:.6f}"}
     run_deck(settings, "switching", render(block("switching"), values))
-    table = figures.read_table(settings["folder"] / "switching.txt",
-                               required=("bit", "on_delay_s", "off_delay_s", "on_charge_c", "off_charge_c"))
-    if list(table["bit"]) != list(range(8)):
-        raise FigureError(f"switching: bits {list(table['bit'])}, expected 0 to 7")
-    scalars = {}
+    table = figures.read_table(settings["folder"] / "switching.txt", required=("time", "iout", "igbus"))
+    time, current, gbus_current = table["time"], table["iout"], table["igbus"]
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (gbus_current[1:] + gbus_current[:-1]) / 2)))
+
+    # Each bit's current over its switch edges, as a share of its settled current
+    tables = {}
     for bit in range(8):
-        for name in ("on_delay", "off_delay"):
-            delay = table[f"{name}_s"][bit]
-            if not 0 < delay < 1.4e-6:
-                raise FigureError(f"switching: bit {bit} {name} of {delay:.4g} s is outside its slot")
-            scalars[f"{name}_{bit}"] = delay
-        scalars[f"on_charge_{bit}"] = table["on_charge_c"][bit]
-        scalars[f"off_charge_{bit}"] = table["off_charge_c"][bit]
-    return scalars
+        edge = SWITCH_FIRST + bit * SWITCH_SLOT
+        fall = edge + SWITCH_ON
+        base = figures.window_mean(time, current, edge - SWITCH_WINDOW, edge)
+        final = figures.window_mean(time, current, fall - SWITCH_WINDOW, fall) - base
+        expected = (1 << bit) * IREF / 8
+        if not 0.8 < final / expected < 1.2:
+            raise FigureError(f"switching: bit {bit} settles at {final:.4g} A, not near {expected:.4g} A")
+        for name, start, length in (("on", edge, SWITCH_ON), ("off", fall, SWITCH_SLOT - SWITCH_ON)):
+            since = np.arange(0.0, length - SWITCH_WINDOW / 2, SWITCH_SAMPLE)
+            share = (np.interp(start + since, time, current) - base) / final
+            taken = np.interp(start + since, time, charge) - np.interp(start, time, charge)
+            tables[f"{name}_shape_{bit}"] = (since, share)
+            tables[f"{name}_charge_{bit}"] = (since, taken)
+    return tables
 
 
 def loop(settings, core):
@@ -343,7 +360,7 @@ def main():
         path = folder / "khaviq_model_static.txt"
         write_parameters(path, settings, scalars, tables, grids)
         static = run_model(folder, path, iref, "model_static")
-        scalars.update(switching(settings, static["model_gbus_v"], vrep, viout))
+        tables.update(switching(settings, static["model_gbus_v"], vrep, viout))
         path = write_parameters(folder / "khaviq_model_params.txt", settings, scalars, tables, grids)
         model = run_model(folder, path, iref)
         text = figures.format_figures(agreement(model, whole, iref))

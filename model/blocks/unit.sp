@@ -11,7 +11,7 @@ vout out 0 0.8
 .control
 set wr_vecnames
 set wr_singlescale
-dc vgbus 0.1 @VDD@ 5m vout 0.1 1.3 0.1
+dc vgbus 0.1 @VDD@ 10m vout 0.1 1.3 0.1
 let iunit = i(vout)
 wrdata unit.txt iunit
 

@@ -1,0 +1,181 @@
+"""Khaviq real-number model: its loop solution, parameters and agreement."""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import model_bench  # noqa: E402
+
+SOURCES = [ROOT / "rtl" / "khaviq_seq.sv", ROOT / "model" / "khaviq_dac_model.sv",
+           ROOT / "model" / "khaviq_model_fs_tb.sv"]
+TT_PARAMS = ROOT / "model" / "params" / "khaviq_tt.txt"
+
+# Whole core at tt with the extracted array, from the run that wrote khaviq_tt.txt
+# (signoff sim signoff/khaviq.toml model --corner tt): core_fs_a and core_iref_a.
+CORE_FS_TT = 31.615e-6
+CORE_IREF_TT = 0.992048e-6
+
+UNIT = 125e-9
+SLOPE = 0.1
+DIODE_START = 0.5
+DIODE_GAIN = 1e-5
+DRIVER_GAIN = 1e-4
+OUTPUT_GAIN = 0.01
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "model_fs.vvp"
+    print("compiling the model")
+    subprocess.run(["iverilog", "-g2012", "-s", "khaviq_model_fs_tb", "-o", str(path)]
+                   + [str(source) for source in SOURCES], check=True)
+    return path
+
+
+def run_model(binary, params, iref=1e-6):
+    print("running the model on", Path(params).name)
+    result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", f"+iref={iref}"],
+                            capture_output=True, text=True, timeout=300)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return result, {name: float(value) for name, value in figures.items()}
+
+
+def synthetic(path, replica_units=8, offset=0.0):
+    # Diodes linear from 0.5 V, 10 uA/V; replica and unit exponential in gbus with 0.1 V a decade of e;
+    # the unit's current rises by 1% a volt of V(iout); the driver's diode is 10 kohm.
+    gbus = np.round(np.arange(0.2, 1.8001, 0.01), 4)
+    outputs = np.round(np.arange(0.0, 1.2001, 0.1), 4)
+    volts = np.round(np.arange(0.3, 1.2001, 0.002), 4)
+    unit = UNIT * np.exp(-(gbus - 0.8) / SLOPE)
+    tables = {
+        "diode_rep": (volts, (volts - DIODE_START) * DIODE_GAIN),
+        "diode_ref": (volts, (volts - DIODE_START) * DIODE_GAIN),
+        "ota_offset": (np.array([0.3, 1.7]), np.array([offset, offset])),
+        "driver_diode": (np.round(np.arange(0.0, 1.2001, 0.002), 4),
+                         np.round(np.arange(0.0, 1.2001, 0.002), 4) * DRIVER_GAIN),
+        "gbus_cap_on": (np.array([0.2, 1.8]), np.array([10e-12, 10e-12])),
+        "gbus_cap_off": (np.array([0.2, 1.8]), np.array([20e-12, 20e-12])),
+    }
+    grids = {
+        "replica": (gbus, np.array([0.6, 0.7]), np.array([replica_units * unit] * 2)),
+        "unit": (gbus, outputs, np.array([unit * (1 + OUTPUT_GAIN * level) for level in outputs])),
+    }
+    scalars = {"vdda": 1.8, "ota_tail_a": 3e-6, "ota_supply_a": 4e-6, "ota_cout_f": 0.0,
+               "unit_leak_a": 0.0, "loop_pm0_deg": 80.0, "loop_pm255_deg": 65.0,
+               "loop_fc0_hz": 200e3, "loop_fc255_hz": 400e3}
+    model_bench.write_parameters(path, {"corner": "synthetic"}, scalars, tables, grids)
+    return path
+
+
+def expected_full_scale(iref, replica_units=8, offset=0.0):
+    # Dr carries the current of V(ref) + offset; each unit carries that over the replica's count,
+    # raised by the output term at V(iout) = iout / DRIVER_GAIN
+    replica = iref + offset * DIODE_GAIN
+    unit = replica / replica_units
+    return 255 * unit / (1 - 255 * unit * OUTPUT_GAIN / DRIVER_GAIN)
+
+
+def test_synthetic_known_answer(binary, tmp_path):
+    result, printed = run_model(binary, synthetic(tmp_path / "params.txt"))
+    assert "model_error" not in result.stdout, result.stdout
+    assert printed["model_fs_a"] == pytest.approx(expected_full_scale(1e-6), rel=1e-4)
+    assert printed["model_gbus_v"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_synthetic_offset_moves_full_scale(binary, tmp_path):
+    # A 1 mV offset puts 10 nA more through Dr, 1% of iref
+    params = synthetic(tmp_path / "params.txt", offset=1e-3)
+    _, printed = run_model(binary, params)
+    assert printed["model_fs_a"] == pytest.approx(expected_full_scale(1e-6, offset=1e-3), rel=1e-4)
+    assert printed["model_fs_a"] / expected_full_scale(1e-6) == pytest.approx(1.01, rel=1e-3)
+
+
+@pytest.mark.parametrize("iref", [0.992e-6, 1.3e-6])
+def test_synthetic_follows_iref(binary, tmp_path, iref):
+    _, printed = run_model(binary, synthetic(tmp_path / "params.txt"), iref=iref)
+    assert printed["model_fs_a"] == pytest.approx(expected_full_scale(iref), rel=1e-4)
+    assert printed["model_gbus_v"] == pytest.approx(0.8 - SLOPE * math.log(iref / 1e-6), abs=1e-4)
+
+
+def test_synthetic_seven_unit_replica(binary, tmp_path):
+    _, printed = run_model(binary, synthetic(tmp_path / "params.txt", replica_units=7))
+    assert printed["model_fs_a"] == pytest.approx(expected_full_scale(1e-6, replica_units=7), rel=1e-4)
+
+
+def scaled_replica(source, target, factor):
+    lines = source.read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("grid replica"))
+    rows = int(lines[start].split()[3])
+    for row in range(start + 3, start + 3 + rows):
+        lines[row] = " ".join(f"{float(value) * factor:.9g}" for value in lines[row].split())
+    target.write_text("\n".join(lines) + "\n")
+    return target
+
+
+def test_tt_parameters_agree_with_core(binary):
+    _, printed = run_model(binary, TT_PARAMS, iref=CORE_IREF_TT)
+    agreement = abs(printed["model_fs_a"] / CORE_FS_TT - 1) * 100
+    print(f"fs_agree_pct = {agreement:.4f}")
+    assert agreement < 1.0
+
+
+def test_seven_unit_replica_fails_agreement(binary, tmp_path):
+    # A replica of seven units gives seven eighths of the current at every gbus
+    params = scaled_replica(TT_PARAMS, tmp_path / "seven.txt", 7 / 8)
+    _, nominal = run_model(binary, TT_PARAMS, iref=CORE_IREF_TT)
+    _, seven = run_model(binary, params, iref=CORE_IREF_TT)
+    agreement = abs(seven["model_fs_a"] / CORE_FS_TT - 1) * 100
+    print(f"seven-unit replica: fs_agree_pct = {agreement:.3f}")
+    assert seven["model_fs_a"] / nominal["model_fs_a"] == pytest.approx(8 / 7, rel=2e-3)
+    assert agreement > 1.0
+
+
+def test_iref_past_source_resistance(binary):
+    # The bench source's 100 Mohm takes 0.8% of iref, which the agreement must not count
+    _, full = run_model(binary, TT_PARAMS, iref=1e-6)
+    _, past = run_model(binary, TT_PARAMS, iref=CORE_IREF_TT)
+    assert full["model_fs_a"] / past["model_fs_a"] == pytest.approx(1e-6 / CORE_IREF_TT, rel=1e-3)
+    assert abs(full["model_fs_a"] / CORE_FS_TT - 1) * 100 > 0.5
+
+
+@pytest.mark.parametrize("edit", ["missing", "truncated", "unknown", "empty_table"])
+def test_bad_parameters_fail(binary, tmp_path, edit):
+    text = synthetic(tmp_path / "good.txt").read_text()
+    path = tmp_path / "bad.txt"
+    if edit == "truncated":
+        path.write_text(text[: len(text) // 2])
+    elif edit == "unknown":
+        path.write_text(text.replace("grid unit", "grid units"))
+    elif edit == "empty_table":
+        path.write_text(re.sub(r"table diode_ref \d+\n(.*\n)*?(?=table)", "", text))
+    result, printed = run_model(binary, path)
+    assert "model_error" in result.stdout
+    assert "model_fs_a" not in printed
+
+
+def test_bench_agreement_figures():
+    model = {"model_fs_a": 32.0e-6, "model_gbus_v": 0.8, "model_wakeup_us": 12.0}
+    core = {"core_fs_a": 31.68e-6, "core_gbus_v": 0.81, "core_iref_a": 1e-6}
+    result = model_bench.agreement(model, core, 1e-6)
+    assert result["fs_agree_pct"] == pytest.approx(1.0101, rel=1e-4)
+    assert result["fs_signed_pct"] == pytest.approx(1.0101, rel=1e-4)
+    assert result["fs_error_pct"] == pytest.approx(100 * (32.0 / 31.875 - 1), rel=1e-6)
+    flipped = model_bench.agreement({**model, "model_fs_a": 31.36e-6}, core, 1e-6)
+    assert flipped["fs_agree_pct"] == pytest.approx(1.0101, rel=1e-4)
+    assert flipped["fs_signed_pct"] < 0
+
+
+def test_crossing_needs_one_crossing():
+    x = np.linspace(0, 1, 11)
+    assert model_bench.crossing(x, x - 0.35, 0.0, "line") == pytest.approx(0.35)
+    with pytest.raises(model_bench.FigureError):
+        model_bench.crossing(x, x + 1, 0.0, "no crossing")
+    with pytest.raises(model_bench.FigureError):
+        model_bench.crossing(x, np.cos(6 * x), 0.0, "two crossings")
