@@ -112,7 +112,7 @@ The two methods agree within 2.2 degrees, inside the 3 degrees that the review a
 Review of the second-stage changes
 ----------------------------------
 
-The changed plan (level shifters from vccd to vdda, the sequencer's supply as a corner parameter, the drawn array, and for the next stage the ready mode and the model) was reviewed before design, and the level shifters were reviewed once more in the form proposed for design, with one channel simulated at the PDK's corners. Findings S2 and S4 belong to the ready mode and the model, which are not built yet, and stay *open* until they are.
+The changed plan (level shifters from vccd to vdda, the sequencer's supply as a corner parameter, the drawn array, and for the next stage the ready mode and the model) was reviewed before design, and the level shifters were reviewed once more in the form proposed for design, with one channel simulated at the PDK's corners. Findings S2 and S4 belong to the ready mode and the model, which came with the third stage and got a review of their own (`Review of the ready mode and the model`_).
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +131,8 @@ The changed plan (level shifters from vccd to vdda, the sequencer's supply as a 
    * - S2
      - The ready mode on code changes is checked by nothing that can fail.
      - major
-     - Comes with the ready mode.
-     - *Open*, next stage.
+     - ready is high only when the wake-up count has ended and STEP = 20 cycles have passed since the switches last took a new code. The model carries the release and step kicks from block runs.
+     - ``dac`` holds each code 7 µs and prints ``ready_rises``, ``ready_cycles_N`` and ``ready_fall_ns``, and fails when a rise is missing. Rows ``ready_settled`` and ``ready_fall``. The logic bench (``logic``) changes the code in each cycle of SETTLE, writes the same code and changes it every cycle. See M1 to M3 and M7.
    * - S3
      - A replica unit moved off the common centroid keeps DRC, LVS and the capacitance-only extraction unchanged.
      - major
@@ -141,8 +141,8 @@ The changed plan (level shifters from vccd to vdda, the sequencer's supply as a 
    * - S4
      - The model's agreement cannot fail if it takes its unit current from the core it is compared with.
      - major
-     - Comes with the model.
-     - *Open*, next stage.
+     - The model solves the loop itself from separate block runs (replica alone from the array netlist and one unit alone over gbus, the unit over V(iout), the OTA's offset open loop, the diodes alone, the driver's diode alone).
+     - Row ``model`` at every corner. ``tests/test_model.py`` scales the replica's current by 7/8, as a replica of seven units, and shows the agreement failing (+14%). See M4 and M5.
    * - S5
      - Minimum-length shifter PMOS leak 33 to 130 nA at ff_hot.
      - minor
@@ -168,6 +168,66 @@ The changed plan (level shifters from vccd to vdda, the sequencer's supply as a 
      - minor
      - SETTLE was derived again from the dac bench with the shifters in place, and raised from 17 to 19 cycles.
      - ``dac`` at every corner (row ``ready_settled``) and `HOLD sweep`_.
+
+Review of the ready mode and the model
+--------------------------------------
+
+The ready mode and the model were reviewed in the form proposed for design, against the specification and the plan, by working the sequencer's cycles and the model's equations by hand and by one ``dac`` run at ss_cold with a longer hold and the codes 255, 128, 127, 0, 255, 63, 192 and 0. Unless a row names another run, the figures below come from ``signoff sim signoff/khaviq.toml BENCH --corner CORNER --samples 0`` on the final circuit with the array extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - STEP = 17 rested on 3.39 µs for 127 to 128 at ss_cold, taken against a settled value from a window that was still moving. Against the tail's end, 127 to 128 settles in 3.89 µs and 63 to 192 in 3.55 µs, so 17 cycles left 10 to 20% of margin.
+     - major
+     - STEP = 20 cycles (5.0 µs). ``dac`` holds each code 7 µs and takes the settled value from its last microsecond, 2 µs after ready rises.
+     - ``dac`` at ss_cold: 127 to 128 settles in 3.85 µs and 63 to 192 in 3.58 µs, inside STEP with 30% margin. The project row ``step_settle`` (3.5 µs) is *open* at 3.85 µs.
+   * - M2
+     - ready_error_lsb compared iout with a mean that began 0.2 µs after ready, so a STEP of 15 read 0.96 LSB on a tail 1.21 LSB away.
+     - major
+     - The settled value comes from the window 6 to 7 µs after each change.
+     - ``tests/test_figures.py``: a ready 0.3 µs after a change whose ramp takes 0.5 µs reads more than 1 LSB.
+   * - M3
+     - The model moved gbus by a code change's net charge at one instant, so 127 to 128 settled at once in the model while bits 0 to 6 turn off well before bit 7 turns on in the transistors.
+     - major
+     - Each bit's turn-on and turn-off current and its gate charge on gbus are taken over time from a block run of the drivers and the extracted array with gbus held at the model's own solution. The loop settles with its slowest pole at the crossover, 1/fc interpolated between codes 0 and 255, and the damping of the phase margin. The logic bench checks iout with the tt and ss_cold parameter sets.
+     - ``model/khaviq_model_dac_tb.sv`` runs the model through the ``dac`` sequence and ``benches/khaviq_figures.py`` reads its waveform. At ss_cold 127 to 128 settles in 4.24 µs in the model and 3.85 µs on transistors, 63 to 192 in 3.63 and 3.58 µs, 0 to 127 in 4.31 and 3.61 µs. The wake-up is 13.85 µs in the model and 13.34 µs on transistors. 128 to 63 settles in 2.14 µs in the model against 0.99 µs, because the model's bits cancel their charges less well.
+   * - M4
+     - A replica of seven units planted in the layout fails LVS and the array's own rows first, so the model's figure never catches it.
+     - major
+     - The planted circuit fault is a decimal slip in the OTA's output-side mirror resistor (``tests/faults/ota_mirror_resistor.patch``), which only the schematic and the model's OTA run carry. The seven-unit replica stays as a unit test.
+     - Row ``model_fs_error`` (the model's own full-scale error within ±3%) catches the fault. ``tests/test_model.py`` runs the seven-unit replica.
+   * - M5
+     - The bench source's 100 MΩ takes 0.8% of iref, so a model fed 1 µA starts 0.8% above the core.
+     - major
+     - The model is fed the current that reaches the core past the source, read from the same corner's core run.
+     - ``tests/test_model.py``: the model's full scale moves by 1 µA over 0.992 µA when fed 1 µA. Agreement is 0.007% at every corner.
+   * - M6
+     - With 255 only at wake-up, the code figure found no settled 255 and every dac figure went unmeasured.
+     - minor
+     - Code 255 is taken from the wake-up interval when no later 255 follows.
+     - ``tests/test_figures.py``, a sequence with 255 only at wake-up.
+   * - M7
+     - A ready that falls one to four cycles late passed, because nothing looked between a change and the fall.
+     - minor
+     - ``ready_error_lsb`` holds iout against the code in force wherever ready is high, and ``ready_fall_ns`` prints the largest delay from a switch change to the fall of ready.
+     - Row ``ready_fall`` (50 ns). ``tests/test_figures.py``: ready falling 500 ns late reads more than 1 LSB and 500 ns.
+   * - M8
+     - A single pass of the static solution would read the OTA's offset at a guessed gbus.
+     - minor
+     - The model finds gbus by bisection on the replica's excess current, reading the offset at each trial gbus, so no start value enters.
+     - ``tests/test_model.py``: a synthetic parameter set with a 1 mV offset gives the known full scale within 0.01%.
+   * - M9
+     - A quiet counter left out of the pd reset would make ready unknown only after the wake-up count, which a short reset test never reaches.
+     - minor
+     - quiet leaves pd at STEP. The reset test runs through SETTLE and STEP with code 0 at release and one change after.
+     - Row ``logic_reset``, and a unit test on a copy with quiet outside the reset.
 
 Repairs of the first stage
 --------------------------

@@ -211,7 +211,11 @@ def gbus_capacitance(settings, vrep, viout):
 def switching(settings, gbus, vrep, viout):
     values = {"GBUS": f"{gbus:.6f}", "VREP": f"{vrep:.6f}", "VIOUT": f"{viout:.6f}"}
     run_deck(settings, "switching", render(block("switching"), values))
-    table = figures.read_table(settings["folder"] / "switching.txt", required=("time", "iout", "igbus"))
+    return switching_tables(settings["folder"] / "switching.txt")
+
+
+def switching_tables(path):
+    table = figures.read_table(path, required=("time", "iout", "igbus"))
     time, current, gbus_current = table["time"], table["iout"], table["igbus"]
     charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (gbus_current[1:] + gbus_current[:-1]) / 2)))
 
@@ -222,9 +226,13 @@ def switching(settings, gbus, vrep, viout):
         fall = edge + SWITCH_ON
         base = figures.window_mean(time, current, edge - SWITCH_WINDOW, edge)
         final = figures.window_mean(time, current, fall - SWITCH_WINDOW, fall) - base
-        expected = (1 << bit) * IREF / 8
-        if not 0.8 < final / expected < 1.2:
-            raise FigureError(f"switching: bit {bit} settles at {final:.4g} A, not near {expected:.4g} A")
+        if bit == 0:
+            if final <= 0:
+                raise FigureError(f"switching: bit 0 settles at {final:.4g} A")
+            unit = final
+        if not 0.8 < final / ((1 << bit) * unit) < 1.2:
+            raise FigureError(f"switching: bit {bit} settles at {final:.4g} A, not {1 << bit} times "
+                              f"bit 0's {unit:.4g} A")
         for name, start, length in (("on", edge, SWITCH_ON), ("off", fall, SWITCH_SLOT - SWITCH_ON)):
             since = np.arange(0.0, length - SWITCH_WINDOW / 2, SWITCH_SAMPLE)
             share = (np.interp(start + since, time, current) - base) / final

@@ -179,3 +179,53 @@ def test_crossing_needs_one_crossing():
         model_bench.crossing(x, x + 1, 0.0, "no crossing")
     with pytest.raises(model_bench.FigureError):
         model_bench.crossing(x, np.cos(6 * x), 0.0, "two crossings")
+
+
+def write_switching(path, weights=None, charge=-1e-15):
+    # Each bit's current ramps over 100 ns after a 300 ns delay; gbus takes a charge pulse at each edge
+    weights = weights or [1 << bit for bit in range(8)]
+    time = np.round(np.arange(0.0, 33e-6 + 1e-12, 5e-9), 12)
+    current = np.full(time.size, 1e-12)
+    gbus = np.zeros(time.size)
+    for bit, weight in enumerate(weights):
+        edge = model_bench.SWITCH_FIRST + bit * model_bench.SWITCH_SLOT
+        fall = edge + model_bench.SWITCH_ON
+        rise = np.clip((time - edge - 300e-9) / 100e-9, 0, 1) - np.clip((time - fall - 300e-9) / 100e-9, 0, 1)
+        current += weight * UNIT * rise
+        for start, sign in ((edge, 1), (fall, -1)):
+            pulse = (time >= start + 300e-9) & (time < start + 400e-9)
+            gbus[pulse] += sign * weight * charge / 100e-9
+    lines = ["time iout igbus"] + [f"{t:.12e} {i:.9e} {g:.9e}" for t, i, g in zip(time, current, gbus)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_switching_shapes_known_answer(tmp_path):
+    tables = model_bench.switching_tables(write_switching(tmp_path / "switching.txt"))
+    for bit in range(8):
+        since, share = tables[f"on_shape_{bit}"]
+        assert np.interp(0.25e-6, since, share) == pytest.approx(0.0, abs=1e-6)
+        assert np.interp(0.35e-6, since, share) == pytest.approx(0.5, abs=1e-3)
+        assert share[-1] == pytest.approx(1.0, abs=1e-6)
+        since, share = tables[f"off_shape_{bit}"]
+        assert share[0] == pytest.approx(1.0, abs=1e-6) and share[-1] == pytest.approx(0.0, abs=1e-6)
+        _, taken = tables[f"on_charge_{bit}"]
+        assert taken[-1] == pytest.approx(-(1 << bit) * 1e-15, rel=1e-3)
+        _, taken = tables[f"off_charge_{bit}"]
+        assert taken[-1] == pytest.approx((1 << bit) * 1e-15, rel=1e-3)
+
+
+def test_switching_rejects_wrong_weight(tmp_path):
+    weights = [1 << bit for bit in range(8)]
+    weights[5] = 16
+    with pytest.raises(model_bench.FigureError, match="bit 5"):
+        model_bench.switching_tables(write_switching(tmp_path / "switching.txt", weights))
+
+
+def test_switching_rejects_garbled_file(tmp_path):
+    path = write_switching(tmp_path / "switching.txt")
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model_bench.FigureError):
+        model_bench.switching_tables(path)

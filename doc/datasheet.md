@@ -1,0 +1,162 @@
+# Khaviq 8-bit bias DAC
+
+Khaviq is an 8-bit current-output DAC macro in SKY130 for the transmit driver of a duty-cycled sub-GHz radio. It sources code × 125 nA into the driver's diode-connected nfet_01v8 mirror input, up to 31.875 µA at code 255, which is 255/8 of a 1 µA reference. A replica of eight units in a bias loop sets the unit current from the reference, so the output tracks temperature and supply with no trim. You power it down with one pin, and a clocked sequencer wakes it in a fixed number of 4 MHz cycles and tells you with `ready` when the output has settled, after a wake-up and after every code change.
+
+```
+                 vdda
+                  │
+   ┌──────────────┼─────────────────────────────────────┐
+   │  replica (8 units)   array (255 units, binary)     │
+   │   R, Ms, Msw on       R, Ms, Msw per unit          │
+   │        │ rep             │ swb[7:0]   │ iout ──────┼──► driver's mirror input (outside)
+   │   Dr ──┤           switch drivers ◄── level shifters ◄─┐
+   │        ▼                                           │   │
+   │   OTA (5T) ──► gbus ◄── pull-up (power-down)       │   │
+   │        ▲                                           │   │
+   │   Dref ┤◄── iref                                   │   │
+   └────────┼───────────────────────────────────────────┘   │
+            │                                               │
+   clk, pd, code[7:0] ──► sequencer (vccd) ──► en, sw[7:0] ─┘
+                                         └──► ready
+```
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdda, vssa | supply | 1.62 to 1.98 V | analog supply of the array, the loop and the switch drivers |
+| vccd, vssd | supply | 1.62 to 1.98 V | sequencer supply, independent of vdda; it may be absent while vdda is up, and the macro then stays in power-down |
+| iref | input (current) | 1 µA sunk into the macro, node near 0.8 V | reference from your own supply, with an output resistance of 100 MΩ or more; it may stay on in power-down and must be on before pd falls |
+| iout | output (current) | 0 to 31.875 µA, node 0.35 to 0.9 V | sourced into the driver's diode-connected mirror input |
+| clk | input | vccd logic | 4 MHz clock |
+| pd | input | vccd logic, active high | power-down, asynchronous; the sequencer's only reset |
+| code0 … code7 | input | vccd logic | DAC code, sampled on the rising edge of clk |
+| ready | output | vccd logic | high when iout is within 1 LSB of the current of the code on the switches (see below) |
+
+`ready` is high only when both of these hold: the wake-up count (HOLD + SETTLE = 59 cycles after en) has ended, and STEP = 20 cycles have passed since the switches last took a new code. It falls on the same clock edge that passes a new code to the switches, and on pd. A write of the code that the switches already hold changes nothing. While ready is high, iout is within 1 LSB of the settled current of the code on the switches, at every corner on transistors. After you change the code, wait for ready to rise before you rely on the new current.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| vdda | 1.62 to 1.98 V |
+| vccd | 1.62 to 1.98 V, either side of vdda |
+| Temperature | −20 to 85 °C |
+| clk | 4 MHz |
+| iref | 1 µA, output resistance 100 MΩ or more |
+| Load | nfet_01v8 diode, W/L = 4/1 µm, with up to 0.2 pF of wiring on iout |
+
+Hold pd high while vccd ramps. pd is the sequencer's only reset, so a sequencer powered up with pd low starts in an unknown state, and ready can then rise at the first clock edge while iout is hundreds of LSB from the code. iref must be on before pd falls, because the loop takes its bias from it.
+
+## Electrical characteristics
+
+Each figure is the worst over the three corners tt (vdda 1.8 V, vccd 1.8 V, 25 °C), ss_cold (vdda 1.62 V, vccd 1.98 V, −20 °C, high R and C) and ff_hot (vdda 1.98 V, vccd 1.62 V, 85 °C, low R and C) on the nominal sample, unless the row names the mismatch run of 30 samples at tt. The view says what was simulated: "extracted" means the source array from its extracted layout (capacitance only) with every other block from its schematic, "schematic" means no drawn block, and "model" means the real-number model. The run is the `signoff run signoff/khaviq.toml` bench that made the figure.
+
+| Parameter | Limit | Value | Corner | Mismatch run | View | Run |
+|---|---|---|---|---|---|---|
+| Full-scale current, code 255 | | 31.60 µA | tt | | extracted | fullscale |
+| Full-scale error against 255/8 × iref, untrimmed | ±3% | −0.11% | ss_cold | σ 0.80%, mean ± 3σ −2.47% to +2.36% | extracted | fullscale |
+| Full-scale change, vdda 1.62 to 1.98 V | 0.5% (goal) | 0.079% | ff_hot | | extracted | fullscale |
+| DNL from the eight bit currents | 0.8 LSB | 0.0050 LSB | ff_hot | 0.47 LSB, worst of 30 | extracted | linearity |
+| Endpoint INL from the eight bit currents | 1.5 LSB | | | 0.29 LSB, worst of 30 | extracted | linearity |
+| Settled code currents against their endpoint line, whole macro | 1.5 LSB | 0.82 LSB | ss_cold | | extracted | dac |
+| Active supply current, vdda and vccd, without iout | 10 µA | 5.14 µA | tt | | extracted | dac |
+| Power-down current, vdda and vccd, iref on | 100 nA | 1.89 nA | ff_hot | | extracted | dac |
+| Power-down current with vccd at 0 V or ramping | 100 nA | 11.7 nA | ff_hot | | extracted | vccdoff |
+| iout with vccd at 0 V or ramping, pd high | 1 LSB | 0.087 LSB | ff_hot | | extracted | vccdoff |
+| Wake-up, fall of pd to 1 LSB of full scale | 20 µs | 13.3 µs | ss_cold | | extracted | dac |
+| Bias-loop phase margin, codes 0 and 255 | 55° | 61.6° | ff_hot | | extracted | loop |
+| Loop crossover, code 0 to code 255 | | 148 to 432 kHz | ss_cold, ff_hot | | extracted | loop |
+| Model full scale against the transistors | 1% | 0.007% | every corner | | model and extracted | model |
+| Sequencer active current, 4 MHz, 1.8 V | reported | 7.21 µA | typical Liberty | | library | flow |
+| Sequencer leakage | reported | 812 nA | ff_100C_1v95 Liberty | | library | flow |
+
+The sequencer runs from vccd and is counted apart from the analog blocks. Its leakage at the fast hot library corner is far above the analog blocks' power-down current, so if the sequencer's supply stays up in power-down, budget for it separately. The analog blocks need no vccd in power-down.
+
+## Wake-up and code changes
+
+```
+clk     _|‾|_|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_
+pd      ‾‾‾‾|_________________________________________________________________
+en      ________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+sw      0000000000000000000000000|code A ......................|code B .......
+ready   _____________________________________________|‾‾‾‾‾‾‾‾‾|________|‾‾‾‾
+            |<-2->|<--- HOLD = 40 --->|<-- later of SETTLE = 19 -->|<- STEP = 20 ->|
+                                        and STEP = 20
+iout    0 ..................... kick, settles ......... A ....... steps to B ....
+```
+
+When pd falls, en rises on the second rising clock edge and closes the loop with every switch off. gbus slews from vdda to its operating point and settles for HOLD = 40 cycles. The sequencer then passes the code to the switches on every following edge. ready rises when the wake-up count of HOLD + SETTLE cycles has ended and STEP = 20 cycles have passed since the switches took their code, so with a code other than 0 at release, ready rises 20 cycles after the release, 15.4 µs after pd falls. With code 0 at release it rises after SETTLE = 19 cycles.
+
+| Timing | Value | Corner | View | Run |
+|---|---|---|---|---|
+| pd fall to en | 2 clock edges | | RTL | dac, logic |
+| pd fall to release of the code | 42 cycles, 10.44 µs | every corner | extracted | dac |
+| pd fall to ready, code 255 | 15.44 µs | every corner | extracted | dac |
+| pd fall to iout within 1 LSB, code 255 | 13.3 µs | ss_cold | extracted | dac |
+| Code change to ready | 20 cycles, 5.0 µs | every corner | extracted | dac |
+| Slowest code step to 1 LSB (127 to 128) | 3.85 µs | ss_cold | extracted | dac |
+| Largest iout error while ready is high | 0.18 LSB | ss_cold | extracted | dac |
+| Switch change to fall of ready | 1.9 ns | ss_cold | extracted | dac |
+
+Each STEP count starts again when the switches change. A code that changes every cycle keeps ready low until 20 cycles after its last change. A change during the SETTLE count moves the rise of ready to 20 cycles after that change if that is later than the end of the wake-up count.
+
+The sequencer needs no clock in power-down. pd clears every flop at once, even as a pulse shorter than a clock period, and the next fall of pd starts a new wake-up.
+
+## Glitches and settling
+
+At release every array unit's source has sat at vdda, and the units that turn on take their extra gate charge from gbus, which dips by up to 130 mV. iout overshoots for about a microsecond before the loop recovers. At a code change the units that turn off lift gbus and those that turn on pull it down, so iout can pass through both sides of its new value. The switch drivers turn every switch on and off through the same resistive edge, which spreads the charge of the switch channels so that iout never reverses by more than a fraction of a microampere.
+
+| Figure | Value | Corner | View | Run |
+|---|---|---|---|---|
+| Highest iout at release, over settled full scale | 2.03 | ff_hot | extracted | dac |
+| Highest iout at a code step, over settled full scale | below 1.6 | every corner | extracted | dac |
+| Lowest iout over the wake-up and every step | −0.25 µA | ff_hot | extracted | dac |
+| gbus dip at release | 130 mV | tt | extracted | dac |
+
+If your driver must never see more than full scale, keep its enable off until ready rises after a wake-up.
+
+## Feeding iref and sizing the driver's mirror
+
+Sink 1 µA from iref to your own supply, never from vdda, with an output resistance of 100 MΩ or more. Every LSB is iref/8, so a 1% error in iref moves every code by 1%. The reference diode Dref inside the macro is an nfet_01v8 of W/L = 2.5/20 µm. Its node sits near 0.8 V at tt, so your source needs about 1 V of compliance below the supply it runs from. A source with 100 MΩ of output resistance loses 0.8% of its current to that node, which the figures above include.
+
+Size the driver's mirror input as an nfet_01v8 diode at W/L = 4/1 µm for full scale. The replica's drain is loaded by Dr, which has 8/255 of that diode's W/L at a longer length, so the replica sits near the output's voltage at full scale and the array copies it there. A mirror input at another current density moves V(iout) away from the replica's drain. The unit's cascode switch holds the change small (30 to 37 ppm over V(iout) from 0.35 to 0.9 V), but keep V(iout) at 0.9 V or below at full scale, so that every switch stays a cascode.
+
+## Layout
+
+The source array with its replica and resistors is drawn in Magic (`layout/khaviq_array.tcl`) and is 414 × 361 µm, including a ring of dummy units, the trunk channel and the vdda bus. The units sit on a 23 × 15 grid of 17.22 × 22.93 µm cells, with every bit and the replica point-symmetric about the centre cell. vdda enters on metal4 at the middle of the top edge and reaches every unit within 5.9 Ω. The signal pins are metal3 trunks at the bottom of the left channel: rep, iout, vssa, swb0 to swb7 and gbus. The OTA, diodes, pull-up, drivers, level shifters and sequencer are not drawn yet. The sequencer alone was placed and routed by the PDK's stock OpenROAD flow on sky130hd in a die of 50.5 × 50.5 µm (`flow/`), with no routing or antenna violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate.
+
+![Source array layout](khaviq_array.png)
+
+## Real-number model
+
+`model/khaviq_dac_model.sv` has the ports of khaviq_dac, with supplies and iref as real values and iout as a real current, and instantiates the same sequencer RTL. It solves the loop from block runs of the replica, one unit, the OTA, the diodes and the driver's diode, each made at the corner, and adds the release and code-step kicks from a run of the switch drivers on the extracted array. Give it its parameter file with `+khaviq_params=FILE`. `signoff sim signoff/khaviq.toml model --corner CORNER` writes that file in its run folder, and `make model-params` keeps the tt and ss_cold files in `model/params/`. The model's full scale agrees with the transistors within 0.01% at every corner. Its code-step settling is within 20% of the transistors' for the slowest steps and errs on the long side. It carries no noise, no mismatch and no supply current.
+
+`make model-records` runs the 256-code transfer curve and a wake-up at every code on the model at every corner, and writes `doc/model_records.md`.
+
+## Verification status
+
+Every row of the specification is met on transistors except those below, which `signoff/pending` lists with their reasons. `signoff run signoff/khaviq.toml` therefore ends SIGNOFF OPEN, and `signoff run signoff/khaviq_array.toml` ends SIGNOFF PASS.
+
+| Open item | Best figure | Aim |
+|---|---|---|
+| Highest iout at release over full scale | 2.03 (ff_hot) | 1.6 |
+| Slowest code step to 1 LSB | 3.85 µs (ss_cold) | 3.5 µs |
+| Loop crossover at code 0 | 148 kHz (ss_cold) | 250 kHz in the plan |
+| Msw margin at the crossing ss, 85 °C, 1.62 V | 80 mV | 100 mV |
+| Lowest iout at the ff, 85 °C crossings, schematic array | −1.44 µA | −1 µA |
+| Power-up with pd low | unknown sequencer state | pd must be high while vccd ramps |
+
+ngspice ignores the temperature coefficient of res_xhigh_po. The crossings were run with the resistor lengths scaled by the coefficient (design review, Crossings), with the sequencer and code sequence of the previous stage.
+
+## Plots
+
+Made by `make plots` from the run folders of `signoff run signoff/khaviq.toml`.
+
+![Wake-up and code steps at three corners](wakeup_corners.png)
+
+![DNL and INL of the worst mismatch sample](linearity_worst.png)
+
+![Full-scale current over corners and supply](fullscale_supply.png)
+
+![Loop gain and phase at codes 0 and 255](loop_bode.png)
