@@ -1,6 +1,6 @@
 # Khaviq
 
-Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the transmit driver in a duty-cycled sub-GHz radio. It sources code × 125 nA into the driver's diode-connected nfet_01v8 mirror input, up to 31.875 µA at code 255, which is 255/8 of a 1 µA reference. A replica bias loop sets the unit current from the reference, so the array tracks temperature and supply with no trim. A power-down pin turns the macro off, and a clocked sequencer wakes it in a fixed number of 4 MHz cycles and raises `ready` once the output has settled.
+Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the transmit driver in a duty-cycled sub-GHz radio. It sources code × 125 nA into the driver's diode-connected nfet_01v8 mirror input, up to 31.875 µA at code 255, which is 255/8 of a 1 µA reference. A replica bias loop sets the unit current from the reference, so the array tracks temperature and supply with no trim. A power-down pin turns the macro off, and a clocked sequencer wakes it in a fixed number of 4 MHz cycles and raises `ready` once the output has settled, after a wake-up and after every code change. The datasheet for users of the macro is `doc/datasheet.md`.
 
 ```
         vdda ──┬────────────┬───────────────┬──────────────
@@ -17,11 +17,11 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
                                                                 └─► ready          └─► switch drivers ──► swb[7:0]
 ```
 
-You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the parts and rows listed in `signoff/pending` are not built or not met yet. CI (`.ci/run`) took about 10 minutes on 8 cores.
+You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the parts and rows listed in `signoff/pending` are not built or not met yet. CI (`.ci/run`) took about 10 minutes on 8 cores.
 
 ## Results
 
-Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signoff run signoff/khaviq_array.toml` (the drawn array alone). The source array is simulated from its extracted layout (capacitance only) and every other block from its schematic: leaf cells netlisted from xschem, the levels above in SPICE, with junction areas. signoff's report says "on the schematic" for these rows because the other leaves are not drawn yet. There is no model yet. Each value is the worst over the corners tt (1.8 V, 25 °C), ss_cold (vdda 1.62 V, vccd 1.98 V, −20 °C, high R and C) and ff_hot (vdda 1.98 V, vccd 1.62 V, 85 °C, low R and C), or over 30 mismatch samples at tt where the row says so.
+Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signoff run signoff/khaviq_array.toml` (the drawn array alone). The source array is simulated from its extracted layout (capacitance only) and every other block from its schematic: leaf cells netlisted from xschem, the levels above in SPICE, with junction areas. signoff's report says "on the schematic" for these rows because the other leaves are not drawn yet. The model row compares the real-number model with that same netlist, and the sequencer's rows come from Icarus and from the OpenROAD flow with the kit's Liberty. Each value is the worst over the corners tt (1.8 V, 25 °C), ss_cold (vdda 1.62 V, vccd 1.98 V, −20 °C, high R and C) and ff_hot (vdda 1.98 V, vccd 1.62 V, 85 °C, low R and C), or over 30 mismatch samples at tt where the row says so.
 
 | Row | Limit | Value | Where |
 |---|---|---|---|
@@ -35,20 +35,28 @@ Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signo
 | Power-down current, analog blocks, iref on | 100 nA | 1.89 nA | ff_hot |
 | Wake-up, pd release to 1 LSB of full scale | 20 µs | 13.3 µs | ss_cold |
 | Bias-loop phase margin, codes 0 and 255 | 55° | 61.6° | ff_hot |
-| Whole macro, settled codes against their endpoint line | 1.5 LSB | 0.15 LSB | tt |
-| Whole macro, the same at every corner | 1.5 LSB | 0.82 LSB | ss_cold |
-| Model against transistors | 1% | not built | |
-| Sequencer bench, reset test, flow | 0 failures, no unknowns, no negative slack | not built | |
+| Whole macro, settled codes against their endpoint line | 1.5 LSB | 0.051 LSB | tt |
+| Whole macro, the same at every corner | 1.5 LSB | 0.061 LSB | ff_hot |
+| Model's full scale against the transistors | 1% | 0.0077% | ss_cold |
+| Sequencer's self-checking bench, failed checks | 0 | LOGIC_FAILURES | RTL and model |
+| Sequencer's reset test, unknown outputs | 0 | LOGIC_UNKNOWNS | RTL and model |
+| Routed sequencer, worst setup slack (slow and fast, 5% derate) | 0 ns | 9.13 ns | Liberty |
+| Routed sequencer, worst hold slack (slow and fast, 5% derate) | 0 ns | 0.140 ns | Liberty |
+| Routed sequencer, routing DRC and antenna violations | 0 | 0 | |
+| Sequencer active current at 4 MHz (reported) | | 7.21 µA | typical Liberty |
+| Sequencer leakage (reported) | | 812 nA | ff_100C_1v95 Liberty |
 
 The project's own rows hold the design's internal margins and the repairs of the second stage.
 
 | Row | Limit | Value | Where |
 |---|---|---|---|
 | Headroom, smallest V_DS above saturation | 100 mV | 129 mV | ss_cold |
-| iout error from `ready` on | 1 LSB | 0.023 LSB | ss_cold |
+| iout error against the code in force while `ready` is high | 1 LSB | 0.18 LSB | ss_cold |
+| Switch change to the fall of `ready` | 50 ns | 1.9 ns | ss_cold |
 | Highest iout over settled full scale, wake-up and code steps | 1.6 | 2.03 (open) | ff_hot |
 | Lowest iout, wake-up and code steps | −1 µA | −0.25 µA | ff_hot |
-| Longest code-step settling to 1 LSB | 3.5 µs | 3.39 µs (127 to 128) | ss_cold |
+| Longest code-step settling to 1 LSB | 3.5 µs | 3.85 µs (127 to 128, open) | ss_cold |
+| Model's own full-scale error | ±3% | −0.088% | ss_cold |
 | vccd at 0 V or ramping with pd high: highest iout | 1 LSB | 0.087 LSB | ff_hot |
 | vccd at 0 V or ramping with pd high: supply current | 100 nA | 11.7 nA | ff_hot |
 | Level shifters' own power-down current | 10 nA | 0.61 nA | ff_hot |
@@ -57,11 +65,11 @@ The project's own rows hold the design's internal margins and the repairs of the
 | Array: bit and replica centroid offsets | 0.01 µm | 0 µm | drawn |
 | Array: vdda from pin to farthest unit | 10 Ω | 5.86 Ω | drawn |
 
-The highest iout at release is 1.9 to 2.0 times full scale and stays on the pending list. The sequencer's own current and leakage will be reported from the kit's Liberty by the flow bench, which is not built yet.
+The highest iout at release is 1.7 to 2.0 times full scale and stays on the pending list, as does the slowest code step, which STEP = 20 cycles covers with 30% margin. The sequencer's leakage from the fast hot Liberty is far above the analog blocks' power-down current. It is reported apart, as the specification asks, because the analog blocks need no vccd in power-down.
 
 ## Running
 
-The main job is the whole macro at tt on the extracted array: power-down, release of `pd` between clock edges, wake-up at code 255, then the codes 0, 1, 127, 128, 170, 85 and 255. It takes about six minutes of one core and writes `doc/dac_wakeup.png`.
+The main job is the whole macro at tt on the extracted array: power-down, release of `pd` between clock edges, wake-up at code 255, then the codes 0, 127, 128, 63 and 192, each held 7 µs. It takes about seven minutes of one core and writes `doc/dac_wakeup.png`.
 
 ```
 make dac
@@ -84,7 +92,9 @@ After `make check` (or `signoff run signoff/khaviq.toml`), `make plots` draws th
 | `doc/fullscale_supply.png` | fullscale at tt, ss_cold, ff_hot | full-scale iout at the corner's vdda, 1.62 V and 1.98 V (`supply.txt`) against 255/8 × iref and its limits |
 | `doc/loop_bode.png` | loop at tt, ss_cold, ff_hot | loop gain and phase at codes 0 and 255 (`bode_0.txt`, `bode_255.txt`) with crossover and phase margin |
 
-Two records are too long for CI and are run by hand. `make crossings` runs the block benches at the ten crossings of process, supply, temperature and resistance, with the resistor temperature factor that ngspice drops, and `make hold-sweep` runs the whole macro at ss_cold for HOLD = 24, 32 and 40. Their results are in the design review (doc/design_review.rst).
+`make model-params` runs the model bench at tt and ss_cold and keeps its parameter files in `model/params/` for the logic bench. `make model-records` runs the 256-code transfer curve and a wake-up at every code on the model at every corner and writes `doc/model_records.md`. `make flow` runs the sequencer through the stock OpenROAD flow into `build/flow`.
+
+Two more records are too long for CI and are run by hand. `make crossings` runs the block benches at the ten crossings of process, supply, temperature and resistance, with the resistor temperature factor that ngspice drops, and `make hold-sweep` runs the whole macro at ss_cold for HOLD = 24, 32 and 40. Their results are in the design review (doc/design_review.rst).
 
 ## Design
 
@@ -99,7 +109,8 @@ Two records are too long for CI and are run by hand. `make crossings` runs the b
 | khaviq_array | SPICE, drawn | 255 units in binary groups, 8 replica units with switches on, 82 dummies, one instance per unit |
 | khaviq_core | SPICE | array, OTA, diodes, pull-up and drivers; `khaviq_core_open` brings out the OTA's in+ gate for the loop benches |
 | khaviq_dac | SPICE | core, level shifters, sequencer through d_cosim, and kit output buffers for the sequencer |
-| khaviq_seq | SystemVerilog | synchroniser, HOLD = 40 and SETTLE = 19 cycles, code release, ready |
+| khaviq_seq | SystemVerilog | synchroniser, HOLD = 40 and SETTLE = 19 cycles, code release, ready with STEP = 20 cycles after each code change |
+| khaviq_dac_model | SystemVerilog (real) | the macro's real-number model, with the sequencer's RTL inside |
 
 The loop holds the replica's drain voltage, loaded by Dr, equal to the reference diode's voltage, so the replica carries iref and each unit 125 nA. The OTA's output on gbus is the dominant pole. The OTA's mirror load is built like the units, a pfet_01v8 degenerated by res_xhigh_po, sized so that its diode sits near the voltage that gbus needs at every corner. The single-device runs that chose its size are not kept in the project. Both sides of the OTA then see the same drain voltage at balance, and the systematic offset, which Dr's gm/I of about 6 per volt would turn into full-scale error, cancels without a trim. Power-down pulls gbus to vdda, opens the OTA's tail and bias branch, and holds every switch off.
 
@@ -160,13 +171,42 @@ vdda runs on a metal4 bus along the top into one metal3 strap per column, and do
 | clk | input | 4 MHz clock |
 | pd | input | power-down, active high, asynchronous; it is the sequencer's only reset, so hold it high while vccd ramps |
 | code0 … code7 | input | DAC code, sampled on the rising edge of clk |
-| ready | output | high once the wake-up count has ended and iout is within 1 LSB of the woken code's current; it stays high through later code changes |
+| ready | output | high only when the wake-up count (HOLD + SETTLE) has ended and STEP = 20 cycles have passed since the switches last took a new code; iout is then within 1 LSB of that code's current. It falls on the edge that passes a new code to the switches, and on pd. A write of the code already on the switches changes nothing |
 
-### Wake-up
+### Wake-up and code changes
 
-When pd falls, en rises after two clock edges and closes the loop with the switches off. The sequencer passes the code to the switches after HOLD = 40 cycles and raises ready SETTLE = 19 cycles later. A HOLD sweep at ss_cold shows the loop settled well before 24 cycles, so HOLD leaves a wide margin. SETTLE (4.75 µs) covers the 2.89 µs that iout takes at ss_cold to recover from the release kick. At release, iout overshoots to 1.7 to 2.0 times full scale for about a microsecond before it settles.
+When pd falls, en rises after two clock edges and closes the loop with the switches off. The sequencer passes the code to the switches after HOLD = 40 cycles. A HOLD sweep at ss_cold shows the loop settled well before 24 cycles, so HOLD leaves a wide margin. At release, iout overshoots to 1.7 to 2.0 times full scale for about a microsecond before it settles.
 
-A code step settles to 1 LSB in at most 3.39 µs (127 to 128 at ss_cold, on the extracted array), and in at most 2.9 µs at tt. Hold a code for at least that long before you rely on its current. ready reports the wake-up only and does not fall on a code change.
+A counter in the sequencer counts the clock edges since the switches last took a new code, and ready is high only when the wake-up count of HOLD + SETTLE cycles has ended and that counter has reached STEP = 20. With a code other than 0 at release, ready therefore rises 20 cycles after the release (15.4 µs after pd falls). SETTLE = 19 still covers the release kick at ss_cold, and with code 0 it sets the rise. ready falls on the edge that passes a new code to the switches and rises 20 cycles (5.0 µs) later. The slowest step, 127 to 128 at ss_cold on the extracted array, settles to 1 LSB in 3.85 µs, so STEP leaves 30% of margin. The counter leaves pd at STEP and holds that value until the switches change, so no flop but the synchroniser's first changes state on the first edges after pd falls. The flow relies on this to leave pd untimed against clk.
+
+### Model
+
+`model/khaviq_dac_model.sv` is a real-number model of khaviq_dac with the same ports (supplies and iref as real values, iout as a real current) and the sequencer's RTL inside. It reads a parameter file (`+khaviq_params=FILE`) that the model bench writes from block runs at the corner, and it never sees the whole core's figure that it is compared with.
+
+| Part | Equation | Block run |
+|---|---|---|
+| Reference | V(ref) = Vd,ref(iref) | Dref alone, swept |
+| Loop | V(rep) = V(ref) + Vos(gbus), and gbus where I_replica(gbus, V(rep)) = I_Dr(V(rep)), by bisection | OTA alone, open loop, output held; replica alone from the array netlist with every switch off; Dr alone |
+| Output | iout = Σ share_k · 2^k · I_unit(gbus, V(iout)) + leakage, with V(iout) = Vd,drv(iout) by iteration | one unit alone over gbus and V(iout); the driver's diode alone |
+| Switching | share_k(t) and the charge that bit k takes from gbus, from the switch edge on | the drivers and the extracted array with gbus held at the model's solution, one bit at a time |
+| Loop settling | gbus slews at I_tail / C_gbus, then settles with its slowest pole at the crossover (1/fc interpolated between codes 0 and 255) and the damping of the phase margin | OTA tail; gbus capacitance of the array over gbus, switches on and off; the loop bench at codes 0 and 255 |
+| Power-down | gbus = vdda, every unit at its leakage | one unit alone, gate and switch at vdda |
+
+The model bench feeds the model the iref that reaches the core past the bench source's 100 MΩ, and prints `fs_agree_pct` against a whole-core operating point at code 255 with the same driver load. Agreement is 0.007% at every corner, and the model's code-step settling is within 20% of the transistors' for the slowest steps at tt and ss_cold (design review, M3). The planted fault `tests/faults/ota_mirror_resistor.patch`, a decimal slip in the OTA mirror's output-side resistor, moves the model's own full-scale error to −26% at tt, and the row `model_fs_error` catches it. `tests/test_model.py` checks the model on a synthetic parameter set with a known solution, and shows the agreement failing when the replica's current is scaled by 7/8, as a replica of seven units.
+
+### Sequencer flow
+
+`flow/run.sh` runs the kit's stock OpenROAD-flow-scripts (`make -f $FLOW_HOME/Makefile`, platform sky130hd) on `rtl/khaviq_seq.sv` with `flow/config.mk` and `flow/khaviq_seq.sdc`, into `$SIGNOFF_DIR` or `build/flow`, and reads its figures from the flow's own reports. It times and repairs two corners in one session, slow `ss_n40C_1v60` and fast `ff_n40C_1v95`, with a derate of 0.95 early and 1.05 late, and reads the SDC again after the clock tree (`SKIP_CTS_REPAIR_TIMING = 1` with a POST_CTS_TCL hook). LVS is not run, because the stock flow's `make lvs` fails as installed.
+
+| Port | Constraint | Reason |
+|---|---|---|
+| clk | 250 ns, uncertainty 1.0 ns setup and 0.1 ns hold | host clock with jitter |
+| code[7:0] | input delay 50 ns max, 0.2 ns min | host register on clk in the vccd domain, a fifth of the period for its decode |
+| en, sw[7:0], ready | output delay 50 ns max, 0 ns min, 30 fF | level shifters and switch drivers, or a host flop for ready |
+| inputs | driven by sky130_fd_sc_hd__buf_2 | host drive |
+| pd | 10 ns maximum delay from the port, no hold check | asynchronous reset, whose release only the synchroniser's first flop sees |
+
+The active current is that of a wake-up at 4 MHz and 1.8 V from the typical Liberty, with clk toggling twice a cycle, code and pd static and every register output at half a transition a cycle, which bounds a wake-up from above. The leakage is that of the fast hot Liberty (`ff_100C_1v95`). Run: `signoff sim signoff/khaviq.toml flow --corner tt`, which placed 22 flops among 168 cells in a die of 4309 µm² (about 66 × 66 µm).
 
 ## Benches
 
@@ -175,7 +215,10 @@ A code step settles to 1 LSB in at most 3.39 µs (127 to 128 at ss_cold, on the 
 | fullscale | core, driver load | `error_pct`, `supply_change_pct`, headroom margins (Ms and Msw on a unit copy at the array's bias) |
 | linearity | core, driver load | `dnl_lsb`, `inl_lsb` from the eight bit currents, each measured alone |
 | loop | core, loop broken at the OTA's in+ gate | `pm_deg`, `crossover_khz` at codes 0 and 255 |
-| dac | whole macro with the sequencer | `wakeup_us`, `code_error_lsb`, `iq_ua`, `ipd_na`, release dip and overshoot, iout error at ready, `peak_ratio`, `iout_lowest_ua`, each step's settling and the worst |
+| dac | whole macro with the sequencer | `wakeup_us`, `code_error_lsb`, `iq_ua`, `ipd_na`, release dip and overshoot, `peak_ratio`, `iout_lowest_ua`, each step's settling and the worst, `ready_rises` and `ready_cycles_N` for each change, `ready_fall_ns`, and `ready_error_lsb` wherever ready is high; it fails when a rise of ready is missing |
+| model | block runs at the corner, the model in Icarus, the whole core at code 255 | `fs_agree_pct`, `fs_error_pct` (the model's own), the model's and the core's full scale and gbus, the model's wake-up |
+| logic | the sequencer and the model in Icarus | `failures` of the self-checking bench, `reset_unknowns`, `pd_low_unknowns` (information) |
+| flow | the sequencer through the stock OpenROAD flow (sky130hd) | `setup_slack_ns`, `hold_slack_ns`, `violations`, `seq_active_ua`, `seq_leakage_na` |
 | unitmatch | two units | `unit_mismatch_pct` (σ(I)/I over 30 samples) |
 | powerdown | core with en low | iref dependence of the power-down current, gbus in power-down, pull-up leakage |
 | vccdoff | whole macro with pd high, shifters started in the wrong state, vccd at 0 V and then ramped | en and switch levels, iout, power-down current, the shifters' own current |
@@ -188,7 +231,7 @@ A code step settles to 1 LSB in at most 3.39 µs (127 to 128 at ss_cold, on the 
 
 The DNL, INL, wake-up and step figures are computed by `benches/khaviq_figures.py`, which `tests/test_figures.py` checks on signals with known answers. Every bench fails when a node leaves the rails by more than 0.1 V. The switching benches integrate with gear.
 
-Single-thread ngspice times at tt on the extracted array, measured with `/usr/bin/time` on the decks that `signoff run` wrote: fullscale 17.7 s, linearity 16.4 s, loop 11.8 s, powerdown 15.6 s, vccdoff 59.7 s, unitmatch 0.2 s. The dac bench took 370 s of wall-clock time on one thread (`signoff sim signoff/khaviq.toml dac --corner tt --samples 0`, with other runs on the machine), under the 8 minutes that a whole-circuit transient may take. signoff spends about 30 s on Magic's extraction of the array before the runs.
+Single-thread ngspice times at tt on the extracted array, measured with `/usr/bin/time` on the decks that `signoff run` wrote: fullscale 17.7 s, linearity 16.4 s, loop 11.8 s, powerdown 15.6 s, vccdoff 59.7 s, unitmatch 0.2 s. The dac bench took about 415 s of wall-clock time on one thread at tt and at ss_cold (`signoff sim signoff/khaviq.toml dac --corner CORNER --samples 0`, with four other runs on the machine), under the 8 minutes that a whole-circuit transient may take. The model bench took about 5 minutes a corner, most of it in the replica sweep and the switching run on the extracted array, and the flow about a minute. signoff spends about 30 s on Magic's extraction of the array before the runs.
 
 ## Layout of the project
 
@@ -198,6 +241,9 @@ Single-thread ngspice times at tt on the extracted array, measured with `/usr/bi
 | spice/ | array, core and macro |
 | layout/ | Magic script of the array, its geometry check and its picture |
 | rtl/ | sequencer and its d_cosim wrapper |
+| model/ | real-number model, its block decks, its bench, its testbenches and records, and the tt and ss_cold parameter files (generated by `make model-params`) |
+| tb/ | the sequencer's self-checking bench and reset test |
+| flow/ | the sequencer's OpenROAD flow script, configuration and SDC |
 | benches/ | ngspice decks and their measurement scripts |
 | tests/ | unit tests, cases/, fixtures/ and faults/ (planted faults as patches) |
 | signoff/ | configuration, the copy of the locked limits, and the pending list |

@@ -57,9 +57,9 @@ Each figure is the worst over the three corners tt (vdda 1.8 V, vccd 1.8 V, 25 �
 | Full-scale current, code 255 | | 31.60 µA | tt | | extracted | fullscale |
 | Full-scale error against 255/8 × iref, untrimmed | ±3% | −0.11% | ss_cold | σ 0.80%, mean ± 3σ −2.47% to +2.36% | extracted | fullscale |
 | Full-scale change, vdda 1.62 to 1.98 V | 0.5% (goal) | 0.079% | ff_hot | | extracted | fullscale |
-| DNL from the eight bit currents | 0.8 LSB | 0.0050 LSB | ff_hot | 0.47 LSB, worst of 30 | extracted | linearity |
-| Endpoint INL from the eight bit currents | 1.5 LSB | | | 0.29 LSB, worst of 30 | extracted | linearity |
-| Settled code currents against their endpoint line, whole macro | 1.5 LSB | 0.82 LSB | ss_cold | | extracted | dac |
+| DNL from the eight bit currents | 0.8 LSB | | | 0.47 LSB at code 128, worst of 30 | extracted | linearity |
+| Endpoint INL from the eight bit currents | 1.5 LSB | | | 0.29 LSB at code 85, worst of 30 | extracted | linearity |
+| Settled code currents against their endpoint line, whole macro | 1.5 LSB | 0.061 LSB | ff_hot | | extracted | dac |
 | Active supply current, vdda and vccd, without iout | 10 µA | 5.14 µA | tt | | extracted | dac |
 | Power-down current, vdda and vccd, iref on | 100 nA | 1.89 nA | ff_hot | | extracted | dac |
 | Power-down current with vccd at 0 V or ramping | 100 nA | 11.7 nA | ff_hot | | extracted | vccdoff |
@@ -110,7 +110,7 @@ At release every array unit's source has sat at vdda, and the units that turn on
 | Figure | Value | Corner | View | Run |
 |---|---|---|---|---|
 | Highest iout at release, over settled full scale | 2.03 | ff_hot | extracted | dac |
-| Highest iout at a code step, over settled full scale | below 1.6 | every corner | extracted | dac |
+| Highest iout at a code step, over settled full scale | 1.44 (63 to 192) | ff_hot | extracted | dac |
 | Lowest iout over the wake-up and every step | −0.25 µA | ff_hot | extracted | dac |
 | gbus dip at release | 130 mV | tt | extracted | dac |
 
@@ -124,13 +124,13 @@ Size the driver's mirror input as an nfet_01v8 diode at W/L = 4/1 µm for full s
 
 ## Layout
 
-The source array with its replica and resistors is drawn in Magic (`layout/khaviq_array.tcl`) and is 414 × 361 µm, including a ring of dummy units, the trunk channel and the vdda bus. The units sit on a 23 × 15 grid of 17.22 × 22.93 µm cells, with every bit and the replica point-symmetric about the centre cell. vdda enters on metal4 at the middle of the top edge and reaches every unit within 5.9 Ω. The signal pins are metal3 trunks at the bottom of the left channel: rep, iout, vssa, swb0 to swb7 and gbus. The OTA, diodes, pull-up, drivers, level shifters and sequencer are not drawn yet. The sequencer alone was placed and routed by the PDK's stock OpenROAD flow on sky130hd in a die of 50.5 × 50.5 µm (`flow/`), with no routing or antenna violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate.
+The source array with its replica and resistors is drawn in Magic (`layout/khaviq_array.tcl`) and is 414 × 361 µm, including a ring of dummy units, the trunk channel and the vdda bus. The units sit on a 23 × 15 grid of 17.22 × 22.93 µm cells, with every bit and the replica point-symmetric about the centre cell. vdda enters on metal4 at the middle of the top edge and reaches every unit within 5.9 Ω. The signal pins are metal3 trunks at the bottom of the left channel: rep, iout, vssa, swb0 to swb7 and gbus. The OTA, diodes, pull-up, drivers, level shifters and sequencer are not drawn yet. The sequencer alone was placed and routed by the PDK's stock OpenROAD flow on sky130hd in a die of about 66 × 66 µm (`flow/`), with no routing or antenna violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate.
 
 ![Source array layout](khaviq_array.png)
 
 ## Real-number model
 
-`model/khaviq_dac_model.sv` has the ports of khaviq_dac, with supplies and iref as real values and iout as a real current, and instantiates the same sequencer RTL. It solves the loop from block runs of the replica, one unit, the OTA, the diodes and the driver's diode, each made at the corner, and adds the release and code-step kicks from a run of the switch drivers on the extracted array. Give it its parameter file with `+khaviq_params=FILE`. `signoff sim signoff/khaviq.toml model --corner CORNER` writes that file in its run folder, and `make model-params` keeps the tt and ss_cold files in `model/params/`. The model's full scale agrees with the transistors within 0.01% at every corner. Its code-step settling is within 20% of the transistors' for the slowest steps and errs on the long side. It carries no noise, no mismatch and no supply current.
+`model/khaviq_dac_model.sv` has the ports of khaviq_dac, with supplies and iref as real values and iout as a real current, and instantiates the same sequencer RTL. It solves the loop from block runs of the replica, one unit, the OTA, the diodes and the driver's diode, each made at the corner, and adds the release and code-step kicks from a run of the switch drivers on the extracted array. Give it its parameter file with `+khaviq_params=FILE`. `signoff sim signoff/khaviq.toml model --corner CORNER` writes that file in its run folder, and `make model-params` keeps the tt and ss_cold files in `model/params/`. The model's full scale agrees with the transistors within 0.01% at every corner. Its settling after the slowest code steps (0 to 127, 127 to 128, 63 to 192) is within 20% of the transistors' at tt and ss_cold. It carries no noise, no mismatch and no supply current.
 
 `make model-records` runs the 256-code transfer curve and a wake-up at every code on the model at every corner, and writes `doc/model_records.md`.
 
