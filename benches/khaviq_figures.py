@@ -559,7 +559,14 @@ def step_figures(steps):
 def iout_extremes(wave, line):
     final = final_fs(wave, line)
     _, current = window(wave["time"], wave["iout"], line.pd_fall, line.run_end)
-    return {"peak_ratio": float(current.max() / final), "iout_lowest_ua": float(current.min() * 1e6)}
+    figures = {"peak_ratio": float(current.max() / final), "iout_lowest_ua": float(current.min() * 1e6)}
+
+    # Highest iout after the first code change, which leaves out the release
+    if line.later:
+        start = line.fullscale.stop + EDGE_GUARD_S
+        _, current = window(wave["time"], wave["iout"], start, line.run_end)
+        figures["step_peak_ratio"] = float(current.max() / final)
+    return figures
 
 
 def iq_ua(wave, line):

@@ -433,6 +433,7 @@ def test_dac_figures_known_answers(tmp_path):
         "ipd_na": 25.0,
         "peak_ratio": 1.8,
         "iout_lowest_ua": 0.0,
+        "step_peak_ratio": 1.0,
     }
     settles = step_settles(Run())
     expected.update({f"settle_step{number}_us": settle for number, settle in enumerate(settles, 1)})
@@ -498,14 +499,16 @@ def test_step_inside_band_settles_at_once(tmp_path):
     assert steps[2][2] > 0.4
 
 
-@pytest.mark.parametrize("spike, ratio, lowest", [
-    ((20.2 * US, 2.5 * 31.6e-6), 2.5, 0.0),
-    ((20.2 * US, -3e-6), 1.8, -3.0),
-    ((7.01 * US, -0.4e-6), 1.8, -0.4),
+@pytest.mark.parametrize("spike, ratio, step_ratio, lowest", [
+    ((20.2 * US, 2.5 * 31.6e-6), 2.5, 2.5, 0.0),
+    ((20.2 * US, -3e-6), 1.8, 1.0, -3.0),
+    ((7.01 * US, -0.4e-6), 1.8, 1.0, -0.4),
 ])
-def test_iout_extremes(tmp_path, spike, ratio, lowest):
+def test_iout_extremes(tmp_path, spike, ratio, step_ratio, lowest):
+    # The release peak of 1.8 counts in peak_ratio only; code 255 settles at full scale
     result = figures.dac_figures(Run(spike=spike).wave(tmp_path))
     assert result["peak_ratio"] == pytest.approx(ratio, rel=1e-6)
+    assert result["step_peak_ratio"] == pytest.approx(step_ratio, rel=1e-6)
     assert result["iout_lowest_ua"] == pytest.approx(lowest, rel=1e-6, abs=1e-9)
 
 

@@ -54,6 +54,7 @@ The project's own rows hold the design's internal margins and the repairs of the
 | iout error against the code in force while `ready` is high | 1 LSB | 0.18 LSB | ss_cold |
 | Switch change to the fall of `ready` | 50 ns | 1.9 ns | ss_cold |
 | Highest iout over settled full scale, wake-up and code steps | 1.6 | 2.03 (open) | ff_hot |
+| Highest iout over settled full scale, code steps only | 1.6 | 1.44 | ff_hot |
 | Lowest iout, wake-up and code steps | −1 µA | −0.25 µA | ff_hot |
 | Longest code-step settling to 1 LSB | 3.5 µs | 3.85 µs (127 to 128, open) | ss_cold |
 | Model's own full-scale error | ±3% | −0.088% | ss_cold |

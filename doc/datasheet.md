@@ -110,7 +110,7 @@ At release every array unit's source has sat at vdda, and the units that turn on
 | Figure | Value | Corner | View | Run |
 |---|---|---|---|---|
 | Highest iout at release, over settled full scale | 2.03 | ff_hot | extracted | dac |
-| Highest iout at a code step, over settled full scale | 1.44 (63 to 192) | ff_hot | extracted | dac |
+| Highest iout after the first code change, over settled full scale | 1.44 (63 to 192) | ff_hot | extracted | dac |
 | Lowest iout over the wake-up and every step | −0.25 µA | ff_hot | extracted | dac |
 | gbus dip at release | 130 mV | tt | extracted | dac |
 
