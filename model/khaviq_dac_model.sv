@@ -36,7 +36,7 @@ module khaviq_dac_model (
     int  grid_nx [0:GRIDS-1];
     int  grid_ny [0:GRIDS-1];
 
-    real ota_tail, ota_cout, unit_leak;
+    real ota_tail, ota_supply, ota_cout, unit_leak, table_vdda;
     real loop_pm [0:1];
     real loop_fc [0:1];
 
@@ -137,6 +137,9 @@ module khaviq_dac_model (
         for (int t = 0; t < TABLES; t++) table_size[t] = 0;
         for (int g = 0; g < GRIDS; g++) grid_nx[g] = 0;
         ota_tail = 0.0;
+        table_vdda = 0.0;
+        loop_fc[0] = 0.0;
+        loop_fc[1] = 0.0;
         forever begin
             if ($fscanf(fd, "%s", kind) != 1) begin
                 $display("model_error: '%s' ends before 'end'", path);
@@ -149,13 +152,19 @@ module khaviq_dac_model (
                 count = $fscanf(fd, "%s", name);
             end else if (kind == "scalar") begin
                 count = $fscanf(fd, "%s %f", name, value);
-                if (name == "ota_tail_a") ota_tail = value;
+                if (name == "vdda") table_vdda = value;
+                else if (name == "ota_supply_a") ota_supply = value;
+                else if (name == "ota_tail_a") ota_tail = value;
                 else if (name == "ota_cout_f") ota_cout = value;
                 else if (name == "unit_leak_a") unit_leak = value;
                 else if (name == "loop_pm0_deg") loop_pm[0] = value;
                 else if (name == "loop_pm255_deg") loop_pm[1] = value;
                 else if (name == "loop_fc0_hz") loop_fc[0] = value;
                 else if (name == "loop_fc255_hz") loop_fc[1] = value;
+                else begin
+                    $display("model_error: unknown scalar '%s' in '%s'", name, path);
+                    $finish;
+                end
             end else if (kind == "table") begin
                 count = $fscanf(fd, "%s %d", name, nx);
                 id = (name == "diode_rep") ? DIODE_REP : (name == "diode_ref") ? DIODE_REF
@@ -214,8 +223,8 @@ module khaviq_dac_model (
                 $display("model_error: grid %0d missing from '%s'", g, path);
                 $finish;
             end
-        if (ota_tail <= 0.0) begin
-            $display("model_error: no OTA tail current in '%s'", path);
+        if (ota_tail <= 0.0 || loop_fc[0] <= 0.0 || loop_fc[1] <= 0.0 || table_vdda <= 0.0) begin
+            $display("model_error: OTA tail, loop crossover or supply missing from '%s'", path);
             $finish;
         end
     endtask
@@ -230,6 +239,10 @@ module khaviq_dac_model (
     // Solve the loop: V(rep) = V(ref) + offset, Dr's current = the replica's
     task automatic solve_loop;
         real low, high, middle;
+        if (vdda > table_vdda + 0.01 || vdda < table_vdda - 0.01) begin
+            $display("model_error: vdda is %g V, and the block runs were made at %g V", vdda, table_vdda);
+            $finish;
+        end
         vref = inverse(DIODE_REF, iref);
         low  = grid_x[REPLICA][0];
         high = grid_x[REPLICA][grid_nx[REPLICA] - 1];

@@ -317,7 +317,7 @@ def static_parameters(settings, core):
 
 # Model run
 
-def run_model(folder, params, iref, name="model_fs"):
+def run_model(folder, params, iref, vdda, name="model_fs"):
     binary = folder / f"{name}.vvp"
     sources = [ROOT / "rtl" / "khaviq_seq.sv", ROOT / "model" / "khaviq_dac_model.sv",
                ROOT / "model" / "khaviq_model_fs_tb.sv"]
@@ -326,7 +326,8 @@ def run_model(folder, params, iref, name="model_fs"):
     if compile_run.returncode != 0:
         raise FigureError(f"iverilog failed: {compile_run.stderr.strip()}")
     print(f"model_bench: running the model ({name})", file=sys.stderr)
-    result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", f"+iref={iref:.9g}"],
+    result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", f"+iref={iref:.9g}",
+                             f"+vdda={vdda:.6g}"],
                             capture_output=True, text=True, timeout=600)
     log = folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
@@ -367,10 +368,10 @@ def main():
         # Switch each bit at the model's own gbus, then run the model with its kicks
         path = folder / "khaviq_model_static.txt"
         write_parameters(path, settings, scalars, tables, grids)
-        static = run_model(folder, path, iref, "model_static")
+        static = run_model(folder, path, iref, settings["vdd"], "model_static")
         tables.update(switching(settings, static["model_gbus_v"], vrep, viout))
         path = write_parameters(folder / "khaviq_model_params.txt", settings, scalars, tables, grids)
-        model = run_model(folder, path, iref)
+        model = run_model(folder, path, iref, settings["vdd"])
         text = figures.format_figures(agreement(model, whole, iref))
     except FigureError as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -38,11 +38,18 @@ def parameters(corner, folder):
     return path
 
 
+def supply(params):
+    for number, tokens in figures.read_lines(params):
+        if tokens[:2] == ["scalar", "vdda"] and len(tokens) == 3:
+            return figures.parse_number(tokens[2], f"{params}:{number}")
+    raise FigureError(f"{params}: no vdda")
+
+
 def sweep(params, mode, output, binary):
     log(f"{output.name}: model sweep ({mode})")
     result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", f"+mode={mode}",
-                             f"+out={output}", f"+iref={IREF}"], capture_output=True, text=True,
-                            timeout=3600)
+                             f"+out={output}", f"+iref={IREF}", f"+vdda={supply(params)}"],
+                            capture_output=True, text=True, timeout=3600)
     problems = [line for line in result.stdout.splitlines()
                 if line.startswith(("sweep_error", "model_error"))]
     if result.returncode != 0 or any(line.startswith("model_error") for line in problems):

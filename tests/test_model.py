@@ -145,7 +145,7 @@ def test_iref_past_source_resistance(binary):
     assert abs(full["model_fs_a"] / CORE_FS_TT - 1) * 100 > 0.5
 
 
-@pytest.mark.parametrize("edit", ["missing", "truncated", "unknown", "empty_table"])
+@pytest.mark.parametrize("edit", ["missing", "truncated", "unknown", "scalar", "empty_table"])
 def test_bad_parameters_fail(binary, tmp_path, edit):
     text = synthetic(tmp_path / "good.txt").read_text()
     path = tmp_path / "bad.txt"
@@ -153,6 +153,8 @@ def test_bad_parameters_fail(binary, tmp_path, edit):
         path.write_text(text[: len(text) // 2])
     elif edit == "unknown":
         path.write_text(text.replace("grid unit", "grid units"))
+    elif edit == "scalar":
+        path.write_text(text.replace("scalar ota_tail_a", "scalar ota_tail"))
     elif edit == "empty_table":
         path.write_text(re.sub(r"table diode_ref \d+\n(.*\n)*?(?=table)", "", text))
     result, printed = run_model(binary, path)
@@ -229,3 +231,11 @@ def test_switching_rejects_garbled_file(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(model_bench.FigureError):
         model_bench.switching_tables(path)
+
+
+def test_supply_must_match_block_runs(binary, tmp_path):
+    # The tables hold at the supply they were measured at
+    params = synthetic(tmp_path / "params.txt")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", "+vdda=1.62"],
+                            capture_output=True, text=True, timeout=300)
+    assert "model_error: vdda is 1.62 V" in result.stdout
