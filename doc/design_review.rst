@@ -197,7 +197,7 @@ The ready mode and the model were reviewed in the form proposed for design, agai
      - The model moved gbus by a code change's net charge at one instant, so 127 to 128 settled at once in the model while bits 0 to 6 turn off well before bit 7 turns on in the transistors.
      - major
      - Each bit's turn-on and turn-off current and its gate charge on gbus are taken over time from a block run of the drivers and the extracted array with gbus held at the model's own solution. The loop settles with its slowest pole at the crossover, 1/fc interpolated between codes 0 and 255, and the damping of the phase margin. The logic bench checks iout with the tt and ss_cold parameter sets.
-     - ``model/khaviq_model_dac_tb.sv`` runs the model through the ``dac`` sequence and ``benches/khaviq_figures.py`` reads its waveform. At ss_cold 127 to 128 settles in 4.24 µs in the model and 3.85 µs on transistors, 63 to 192 in 3.63 and 3.58 µs, 0 to 127 in 4.31 and 3.61 µs. The wake-up is 13.85 µs in the model and 13.34 µs on transistors. 128 to 63 settles in 2.14 µs in the model against 0.99 µs, because the model's bits cancel their charges less well.
+     - ``model/khaviq_model_tb.sv`` (``+mode=dac``) runs the model through the ``dac`` sequence and ``benches/khaviq_figures.py`` reads its waveform. At ss_cold 127 to 128 settles in 4.24 µs in the model and 3.85 µs on transistors, 63 to 192 in 3.63 and 3.58 µs, 0 to 127 in 4.31 and 3.61 µs. The wake-up is 13.85 µs in the model and 13.34 µs on transistors. 128 to 63 settles in 2.14 µs in the model against 0.99 µs, because the model's bits cancel their charges less well.
    * - M4
      - A replica of seven units planted in the layout fails LVS and the array's own rows first, so the model's figure never catches it.
      - major

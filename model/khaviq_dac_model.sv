@@ -66,38 +66,39 @@ module khaviq_dac_model (
     real charge_taken [0:BITS-1];
     bit  loaded;
 
-    // Interpolate a table, clamped at its ends
-    function automatic real lookup(input int id, input real x);
+    // Find the point below a value, on x or on a rising y
+    function automatic int below(input int id, input real value, input bit on_y);
         int low, high, middle;
         low = 0;
         high = table_size[id] - 1;
-        if (x <= table_x[id][low]) return table_y[id][low];
-        if (x >= table_x[id][high]) return table_y[id][high];
         while (high - low > 1) begin
             middle = (low + high) / 2;
-            if (table_x[id][middle] <= x) low = middle;
+            if ((on_y ? table_y[id][middle] : table_x[id][middle]) <= value) low = middle;
             else high = middle;
         end
+        return low;
+    endfunction
+
+    // Interpolate a table, clamped at its ends
+    function automatic real lookup(input int id, input real x);
+        int low;
+        if (x <= table_x[id][0]) return table_y[id][0];
+        if (x >= table_x[id][table_size[id] - 1]) return table_y[id][table_size[id] - 1];
+        low = below(id, x, 0);
         return table_y[id][low] + (x - table_x[id][low])
-               * (table_y[id][high] - table_y[id][low]) / (table_x[id][high] - table_x[id][low]);
+               * (table_y[id][low + 1] - table_y[id][low]) / (table_x[id][low + 1] - table_x[id][low]);
     endfunction
 
     // Invert a rising table
     function automatic real inverse(input int id, input real y);
-        int low, high, middle;
-        low = 0;
-        high = table_size[id] - 1;
-        if (y <= table_y[id][low] || y >= table_y[id][high]) begin
+        int low;
+        if (y <= table_y[id][0] || y >= table_y[id][table_size[id] - 1]) begin
             $display("model_error: %0d-th table has no point at %g", id, y);
             $finish;
         end
-        while (high - low > 1) begin
-            middle = (low + high) / 2;
-            if (table_y[id][middle] <= y) low = middle;
-            else high = middle;
-        end
+        low = below(id, y, 1);
         return table_x[id][low] + (y - table_y[id][low])
-               * (table_x[id][high] - table_x[id][low]) / (table_y[id][high] - table_y[id][low]);
+               * (table_x[id][low + 1] - table_x[id][low]) / (table_y[id][low + 1] - table_y[id][low]);
     endfunction
 
     // Interpolate between two currents on the logarithm where both are positive

@@ -320,8 +320,8 @@ def static_parameters(settings, core):
 def run_model(folder, params, iref, vdda, name="model_fs"):
     binary = folder / f"{name}.vvp"
     sources = [ROOT / "rtl" / "khaviq_seq.sv", ROOT / "model" / "khaviq_dac_model.sv",
-               ROOT / "model" / "khaviq_model_fs_tb.sv"]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "khaviq_model_fs_tb", "-o", str(binary)]
+               ROOT / "model" / "khaviq_model_tb.sv"]
+    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "khaviq_model_tb", "-o", str(binary)]
                                  + [str(source) for source in sources], capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise FigureError(f"iverilog failed: {compile_run.stderr.strip()}")

@@ -15,7 +15,7 @@ from khaviq_figures import FigureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SOURCES = [ROOT / "rtl" / "khaviq_seq.sv", ROOT / "model" / "khaviq_dac_model.sv",
-           ROOT / "model" / "khaviq_model_sweep_tb.sv"]
+           ROOT / "model" / "khaviq_model_tb.sv"]
 IREF = 0.99206e-6
 
 
@@ -122,7 +122,7 @@ def main():
     build.mkdir(parents=True, exist_ok=True)
     try:
         binary = build / "sweep.vvp"
-        result = subprocess.run(["iverilog", "-g2012", "-s", "khaviq_model_sweep_tb", "-o", str(binary)]
+        result = subprocess.run(["iverilog", "-g2012", "-s", "khaviq_model_tb", "-o", str(binary)]
                                 + [str(source) for source in SOURCES], capture_output=True, text=True)
         if result.returncode != 0:
             raise FigureError(f"iverilog failed: {result.stderr.strip()}")

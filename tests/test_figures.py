@@ -15,6 +15,7 @@ sys.path.insert(0, str(BENCHES))
 
 import khaviq_figures as figures  # noqa: E402
 from khaviq_figures import FigureError  # noqa: E402
+from printed import printed_figures  # noqa: E402
 
 VDD = 1.8
 UNIT = 125e-9
@@ -39,11 +40,7 @@ def run_post(script, folder, use_env=True):
         env["SIGNOFF_DIR"] = str(folder)
     result = subprocess.run([sys.executable, str(BENCHES / script)], cwd=folder, env=env,
                             capture_output=True, text=True, timeout=60)
-    printed = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return result, printed
+    return result, printed_figures(result.stdout)
 
 
 def assert_fails(result):

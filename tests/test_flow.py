@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 
 import figures  # noqa: E402
 from figures import FlowError  # noqa: E402
+from printed import printed_figures  # noqa: E402
 
 
 # Helpers
@@ -23,11 +24,7 @@ from figures import FlowError  # noqa: E402
 def run_figures(folder):
     result = subprocess.run([sys.executable, str(ROOT / "flow" / "figures.py"), str(folder)],
                             capture_output=True, text=True, timeout=60)
-    printed = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        printed[name] = float(value)
-    return result, printed
+    return result, printed_figures(result.stdout)
 
 
 @pytest.fixture

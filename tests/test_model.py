@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import model_bench  # noqa: E402
 
 SOURCES = [ROOT / "rtl" / "khaviq_seq.sv", ROOT / "model" / "khaviq_dac_model.sv",
-           ROOT / "model" / "khaviq_model_fs_tb.sv"]
+           ROOT / "model" / "khaviq_model_tb.sv"]
 TT_PARAMS = ROOT / "model" / "params" / "khaviq_tt.txt"
 
 # Whole core at tt with the extracted array, from the run that wrote khaviq_tt.txt
@@ -34,7 +34,7 @@ OUTPUT_GAIN = 0.01
 def binary(tmp_path_factory):
     path = tmp_path_factory.mktemp("model") / "model_fs.vvp"
     print("compiling the model")
-    subprocess.run(["iverilog", "-g2012", "-s", "khaviq_model_fs_tb", "-o", str(path)]
+    subprocess.run(["iverilog", "-g2012", "-s", "khaviq_model_tb", "-o", str(path)]
                    + [str(source) for source in SOURCES], check=True)
     return path
 
