@@ -78,7 +78,8 @@ def main():
     parser.add_argument("--params", type=Path, action="append", help="model parameter file (repeat)")
     parser.add_argument("--plusarg", action="append", default=[],
                         help="extra plusarg for the logic bench, such as step=12")
-    parser.add_argument("--skip-reset", action="store_true", help="run the logic bench alone")
+    parser.add_argument("--part", choices=["both", "logic", "reset"], default="both",
+                        help="run the logic bench or the reset test alone")
     options = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or "build/logic").resolve()
@@ -86,30 +87,31 @@ def main():
     params = options.params or PARAMS
     progress(f"working in {folder}")
 
+    figures = []
     try:
         # Logic bench, once per parameter set
-        logic = compile_bench("khaviq_logic_tb", LOGIC_TB, options.rtl, folder)
-        failures = 0
-        for path in params:
-            output = run_bench(logic, path.resolve(), options.plusarg, folder / f"logic_{path.stem}.log")
-            count = figure(FAILURES, output, "failures")
-            progress(f"{path.stem}: {count} failed checks")
-            failures += count
+        if options.part != "reset":
+            logic = compile_bench("khaviq_logic_tb", LOGIC_TB, options.rtl, folder)
+            failures = 0
+            for path in params:
+                output = run_bench(logic, path.resolve(), options.plusarg, folder / f"logic_{path.stem}.log")
+                count = figure(FAILURES, output, "failures")
+                progress(f"{path.stem}: {count} failed checks")
+                failures += count
+            figures.append(("failures", failures))
 
         # Reset test with the first parameter set
-        if not options.skip_reset:
+        if options.part != "logic":
             reset = compile_bench("khaviq_reset_tb", RESET_TB, options.rtl, folder)
             output = run_bench(reset, params[0].resolve(), [], folder / "reset.log")
-            reset_unknowns = figure(RESET, output, "reset_unknowns")
-            pd_low_unknowns = figure(PD_LOW, output, "pd_low_unknowns")
+            figures.append(("reset_unknowns", figure(RESET, output, "reset_unknowns")))
+            figures.append(("pd_low_unknowns", figure(PD_LOW, output, "pd_low_unknowns")))
     except BenchError as error:
         progress(f"error: {error}")
         return 1
 
-    print(f"failures = {failures}")
-    if not options.skip_reset:
-        print(f"reset_unknowns = {reset_unknowns}")
-        print(f"pd_low_unknowns = {pd_low_unknowns}")
+    for name, value in figures:
+        print(f"{name} = {value}")
     return 0
 
 

@@ -1,0 +1,135 @@
+"""Khaviq logic bench and reset test."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "tb" / "run_logic.py"
+RTL = ROOT / "rtl" / "khaviq_seq.sv"
+TT = ROOT / "model" / "params" / "khaviq_tt.txt"
+SS_COLD = ROOT / "model" / "params" / "khaviq_ss_cold.txt"
+FAULT = ROOT / "tests" / "faults" / "ready_from_stored_quiet.patch"
+
+FIGURE = re.compile(r"^(\w+) = (\d+)$")
+LARGEST = re.compile(r"largest iout error while ready ([0-9.]+) LSB")
+
+
+def run_script(folder, *arguments):
+    """Run the script in its own folder; return the exit code, its figures and its progress."""
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    command = [sys.executable, str(SCRIPT), *[str(argument) for argument in arguments]]
+    print("running", " ".join(command[2:]))
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True,
+                            timeout=900)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stdout holds a line that is not a figure: {line!r}"
+        figures[match.group(1)] = int(match.group(2))
+    print(f"exit {result.returncode}, figures {figures}")
+    return result.returncode, figures, result.stderr
+
+
+def patched_rtl(folder, old, new):
+    """Copy the sequencer with one change, which must match exactly once."""
+    text = RTL.read_text()
+    assert text.count(old) == 1, f"{old!r} not found once in the sequencer"
+    path = folder / "khaviq_seq.sv"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_bench_passes_on_the_rtl(tmp_path):
+    code, figures, _ = run_script(tmp_path / "clean")
+    assert code == 0
+    assert figures["failures"] == 0
+    assert figures["reset_unknowns"] == 0
+    # Flops that pd never resets must show as unknown, or the test could see nothing
+    assert figures["pd_low_unknowns"] > 0
+
+
+PATCHES = {
+    "hold_one_short": ("parameter int HOLD   = 40", "parameter int HOLD   = 39"),
+    "one_stage_synchroniser": ("            en   <= sync;", "            en   <= 1'b1;"),
+    "ready_not_falling_on_a_change": (
+        "ready <= settle_done && quiet_next == QUIET_WIDTH'(STEP);",
+        "ready <= settle_done && (ready || quiet_next == QUIET_WIDTH'(STEP));",
+    ),
+}
+
+
+@pytest.mark.parametrize("name", sorted(PATCHES))
+def test_bench_fails_on_a_slip(tmp_path, name):
+    old, new = PATCHES[name]
+    rtl = patched_rtl(tmp_path / name, old, new)
+    code, figures, _ = run_script(tmp_path / "run", "--rtl", rtl, "--params", TT, "--part", "logic")
+    assert code == 0
+    assert figures["failures"] > 0
+
+
+def test_bench_fails_on_the_planted_fault(tmp_path):
+    folder = tmp_path / "copy"
+    (folder / "rtl").mkdir(parents=True)
+    (folder / "rtl" / RTL.name).write_text(RTL.read_text())
+    print("applying", FAULT.name)
+    subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=folder, check=True)
+    code, figures, _ = run_script(tmp_path / "run", "--rtl", folder / "rtl" / RTL.name, "--params", TT,
+                                  "--part", "logic")
+    assert code == 0
+    assert figures["failures"] > 0
+
+
+def test_short_step_shows_in_iout_at_ss_cold(tmp_path):
+    # The bench is told STEP = 12, so only the iout checks can fail
+    rtl = patched_rtl(tmp_path / "step12", "parameter int STEP   = 20", "parameter int STEP   = 12")
+    code, figures, progress = run_script(tmp_path / "run", "--rtl", rtl, "--params", SS_COLD,
+                                         "--part", "logic", "--plusarg", "step=12")
+    assert code == 0
+    largest = LARGEST.search(progress)
+    assert largest, "no largest iout error in the bench's progress"
+    print(f"largest iout error while ready at STEP = 12, ss_cold: {largest.group(1)} LSB")
+    assert figures["failures"] > 0
+
+
+def test_reset_test_counts_quiet_left_out_of_reset(tmp_path):
+    old = ("    always_ff @(posedge clk or posedge pd) begin\n"
+           "        if (pd)\n"
+           "            quiet <= QUIET_WIDTH'(STEP);\n"
+           "        else\n"
+           "            quiet <= quiet_next;\n")
+    new = ("    always_ff @(posedge clk) begin\n"
+           "        quiet <= quiet_next;\n")
+    rtl = patched_rtl(tmp_path / "quiet", old, new)
+    code, figures, _ = run_script(tmp_path / "run", "--rtl", rtl, "--params", TT, "--part", "reset")
+    assert code == 0
+    assert figures["reset_unknowns"] > 0
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    code, figures, progress = run_script(tmp_path / "run", "--params", tmp_path / "absent.txt")
+    assert code != 0
+    assert figures == {}
+    assert "missing" in progress
+
+
+@pytest.mark.parametrize("damage", ["truncated", "word_in_a_table"])
+def test_garbled_parameter_file_fails(tmp_path, damage):
+    lines = TT.read_text().splitlines()
+    if damage == "truncated":
+        lines = lines[: len(lines) // 2]
+    else:
+        index = next(number for number, line in enumerate(lines) if line.startswith("table ")) + 5
+        lines[index] = lines[index].split()[0] + " garbled"
+    params = tmp_path / "khaviq_garbled.txt"
+    params.write_text("\n".join(lines) + "\n")
+    code, figures, progress = run_script(tmp_path / "run", "--params", params)
+    assert code != 0
+    assert figures == {}
+    assert "rejected" in progress
