@@ -514,7 +514,7 @@ module khaviq_logic_tb;
         every_cycle_case(hold - 3, 12);
         after_ready_case();
 
-        $display("bench: largest iout error while ready %.3f LSB (%s)", worst, worst_where);
+        $display("bench: iout furthest from settled while ready, %.3f LSB (%s)", worst, worst_where);
         $display("bench: %0d checks, %0d failed", checks, failures);
         finished = 1;
         $finish;

@@ -16,7 +16,7 @@ SS_COLD = ROOT / "model" / "params" / "khaviq_ss_cold.txt"
 FAULT = ROOT / "tests" / "faults" / "ready_from_stored_quiet.patch"
 
 FIGURE = re.compile(r"^(\w+) = (\d+)$")
-LARGEST = re.compile(r"largest iout error while ready ([0-9.]+) LSB")
+LARGEST = re.compile(r"iout furthest from settled while ready, ([0-9.]+) LSB")
 
 
 def run_script(folder, *arguments):
@@ -93,8 +93,8 @@ def test_short_step_shows_in_iout_at_ss_cold(tmp_path):
                                          "--part", "logic", "--plusarg", "step=12")
     assert code == 0
     largest = LARGEST.search(progress)
-    assert largest, "no largest iout error in the bench's progress"
-    print(f"largest iout error while ready at STEP = 12, ss_cold: {largest.group(1)} LSB")
+    assert largest, "no iout distance in the bench's progress"
+    print(f"iout furthest from settled while ready at STEP = 12, ss_cold: {largest.group(1)} LSB")
     assert figures["failures"] > 0
 
 
