@@ -41,3 +41,17 @@ The third model gets pd low at the end of the ramp and never sees it high. Its f
 ## Planted fault
 
 `tests/faults/ready_from_stored_quiet.patch` decodes ready from the stored quiet count in place of its next value. Ready then falls one edge after the switches take a new code and rises one edge late, which the logic bench must catch (row logic_bench). `tests/test_logic.py` also runs the bench on copies of the sequencer with HOLD one short, a one-stage synchroniser, a ready that does not fall on a change and STEP = 12 at ss_cold, and the reset test on a copy whose quiet count is left out of the pd reset.
+
+## Results
+
+Every figure below comes from `signoff sim signoff/khaviq.toml logic --corner tt`, which ran both parameter sets and the reset test, except the STEP = 12 row, which comes from `python3 tb/run_logic.py --rtl COPY --params model/params/khaviq_ss_cold.txt --part logic --plusarg step=12` on a copy of the sequencer with STEP = 12.
+
+| Run | Checks | Failed | iout furthest from settled while ready |
+|---|---|---|---|
+| Logic bench, tt parameters | 610 | 0 | 0.312 LSB (release at code 85) |
+| Logic bench, ss_cold parameters | 610 | 0 | 0.670 LSB (release at code 128) |
+| Logic bench, STEP = 12, ss_cold parameters | 610 | 18 | 5.47 LSB (63 to 192 in cycle 9 of SETTLE) |
+| Reset test, pd high at power-up | | 0 unknowns | |
+| Reset test, pd low at power-up | | 302 unknowns (information) | |
+
+The STEP = 12 failures are all iout checks, because the bench is told the same count, so the model's code-step kicks at ss_cold make a too-short STEP visible. The planted fault gives 176 failed checks with both parameter sets (`python3 tb/run_logic.py` on a patched copy).
