@@ -42,11 +42,24 @@ def compile_bench(top, bench, rtl, folder):
     return binary
 
 
+def supply(params):
+    """The vdda at which the parameter file's block runs were made."""
+    for line in params.read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == ["scalar", "vdda"] and len(fields) == 3:
+            try:
+                return float(fields[2])
+            except ValueError:
+                break
+    raise BenchError(f"the model rejected {params.name}: no vdda in it")
+
+
 def run_bench(binary, params, plusargs, log):
     """Run one bench and return its output; a model error or a crash raises."""
     if not params.is_file():
         raise BenchError(f"parameter file {params} is missing")
-    command = ["vvp", "-n", str(binary), f"+khaviq_params={params}", f"+iref={IREF_A:.6g}"]
+    command = ["vvp", "-n", str(binary), f"+khaviq_params={params}", f"+iref={IREF_A:.6g}",
+               f"+vdda={supply(params):.6g}"]
     command += [f"+{argument}" for argument in plusargs]
     progress("running " + " ".join(command[2:]))
     try:

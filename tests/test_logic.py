@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -46,15 +47,6 @@ def patched_rtl(folder, old, new):
     return path
 
 
-def test_bench_passes_on_the_rtl(tmp_path):
-    code, figures, _ = run_script(tmp_path / "clean")
-    assert code == 0
-    assert figures["failures"] == 0
-    assert figures["reset_unknowns"] == 0
-    # Flops that pd never resets must show as unknown, or the test could see nothing
-    assert figures["pd_low_unknowns"] > 0
-
-
 PATCHES = {
     "hold_one_short": ("parameter int HOLD   = 40", "parameter int HOLD   = 39"),
     "one_stage_synchroniser": ("            en   <= sync;", "            en   <= 1'b1;"),
@@ -62,35 +54,81 @@ PATCHES = {
         "ready <= settle_done && quiet_next == QUIET_WIDTH'(STEP);",
         "ready <= settle_done && (ready || quiet_next == QUIET_WIDTH'(STEP));",
     ),
+    "step_12": ("parameter int STEP   = 20", "parameter int STEP   = 12"),
+    "quiet_outside_reset": (
+        "    always_ff @(posedge clk or posedge pd) begin\n"
+        "        if (pd)\n"
+        "            quiet <= QUIET_WIDTH'(STEP);\n"
+        "        else\n"
+        "            quiet <= quiet_next;\n",
+        "    always_ff @(posedge clk) begin\n"
+        "        quiet <= quiet_next;\n",
+    ),
 }
 
 
-@pytest.mark.parametrize("name", sorted(PATCHES))
-def test_bench_fails_on_a_slip(tmp_path, name):
-    old, new = PATCHES[name]
-    rtl = patched_rtl(tmp_path / name, old, new)
-    code, figures, _ = run_script(tmp_path / "run", "--rtl", rtl, "--params", TT, "--part", "logic")
-    assert code == 0
-    assert figures["failures"] > 0
+def garbled(folder, damage):
+    lines = TT.read_text().splitlines()
+    if damage == "truncated":
+        lines = lines[: len(lines) // 2]
+    else:
+        index = next(number for number, line in enumerate(lines) if line.startswith("table ")) + 5
+        lines[index] = lines[index].split()[0] + " garbled"
+    folder.mkdir(parents=True, exist_ok=True)
+    params = folder / "khaviq_garbled.txt"
+    params.write_text("\n".join(lines) + "\n")
+    return params
 
 
-def test_bench_fails_on_the_planted_fault(tmp_path):
-    folder = tmp_path / "copy"
+def faulted(folder):
     (folder / "rtl").mkdir(parents=True)
     (folder / "rtl" / RTL.name).write_text(RTL.read_text())
     print("applying", FAULT.name)
     subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=folder, check=True)
-    code, figures, _ = run_script(tmp_path / "run", "--rtl", folder / "rtl" / RTL.name, "--params", TT,
-                                  "--part", "logic")
+    return folder / "rtl" / RTL.name
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    # Every run is independent, so they share the machine four at a time
+    top = tmp_path_factory.mktemp("logic")
+    cases = {"clean": []}
+    for name in ("hold_one_short", "one_stage_synchroniser", "ready_not_falling_on_a_change"):
+        cases[name] = ["--rtl", patched_rtl(top / name, *PATCHES[name]), "--params", TT, "--part", "logic"]
+    cases["planted_fault"] = ["--rtl", faulted(top / "fault"), "--params", TT, "--part", "logic"]
+    # The bench is told STEP = 12, so only the iout checks can fail
+    cases["step_12"] = ["--rtl", patched_rtl(top / "step_12", *PATCHES["step_12"]), "--params", SS_COLD,
+                        "--part", "logic", "--plusarg", "step=12"]
+    cases["quiet_outside_reset"] = ["--rtl", patched_rtl(top / "quiet", *PATCHES["quiet_outside_reset"]),
+                                    "--params", TT, "--part", "reset"]
+    cases["missing_params"] = ["--params", top / "absent.txt"]
+    for damage in ("truncated", "word_in_a_table"):
+        cases[damage] = ["--params", garbled(top / damage, damage)]
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        futures = {name: pool.submit(run_script, top / "run" / name, *arguments)
+                   for name, arguments in cases.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def test_bench_passes_on_the_rtl(runs):
+    code, figures, _ = runs["clean"]
+    assert code == 0
+    assert figures["failures"] == 0
+    assert figures["reset_unknowns"] == 0
+    # Flops that pd never resets must show as unknown, or the test could see nothing
+    assert figures["pd_low_unknowns"] > 0
+
+
+@pytest.mark.parametrize("name", ["hold_one_short", "one_stage_synchroniser",
+                                  "ready_not_falling_on_a_change", "planted_fault"])
+def test_bench_fails_on_a_slip(runs, name):
+    code, figures, _ = runs[name]
     assert code == 0
     assert figures["failures"] > 0
 
 
-def test_short_step_shows_in_iout_at_ss_cold(tmp_path):
-    # The bench is told STEP = 12, so only the iout checks can fail
-    rtl = patched_rtl(tmp_path / "step12", "parameter int STEP   = 20", "parameter int STEP   = 12")
-    code, figures, progress = run_script(tmp_path / "run", "--rtl", rtl, "--params", SS_COLD,
-                                         "--part", "logic", "--plusarg", "step=12")
+def test_short_step_shows_in_iout_at_ss_cold(runs):
+    code, figures, progress = runs["step_12"]
     assert code == 0
     largest = LARGEST.search(progress)
     assert largest, "no iout distance in the bench's progress"
@@ -98,38 +136,22 @@ def test_short_step_shows_in_iout_at_ss_cold(tmp_path):
     assert figures["failures"] > 0
 
 
-def test_reset_test_counts_quiet_left_out_of_reset(tmp_path):
-    old = ("    always_ff @(posedge clk or posedge pd) begin\n"
-           "        if (pd)\n"
-           "            quiet <= QUIET_WIDTH'(STEP);\n"
-           "        else\n"
-           "            quiet <= quiet_next;\n")
-    new = ("    always_ff @(posedge clk) begin\n"
-           "        quiet <= quiet_next;\n")
-    rtl = patched_rtl(tmp_path / "quiet", old, new)
-    code, figures, _ = run_script(tmp_path / "run", "--rtl", rtl, "--params", TT, "--part", "reset")
+def test_reset_test_counts_quiet_left_out_of_reset(runs):
+    code, figures, _ = runs["quiet_outside_reset"]
     assert code == 0
     assert figures["reset_unknowns"] > 0
 
 
-def test_missing_parameter_file_fails(tmp_path):
-    code, figures, progress = run_script(tmp_path / "run", "--params", tmp_path / "absent.txt")
+def test_missing_parameter_file_fails(runs):
+    code, figures, progress = runs["missing_params"]
     assert code != 0
     assert figures == {}
     assert "missing" in progress
 
 
 @pytest.mark.parametrize("damage", ["truncated", "word_in_a_table"])
-def test_garbled_parameter_file_fails(tmp_path, damage):
-    lines = TT.read_text().splitlines()
-    if damage == "truncated":
-        lines = lines[: len(lines) // 2]
-    else:
-        index = next(number for number, line in enumerate(lines) if line.startswith("table ")) + 5
-        lines[index] = lines[index].split()[0] + " garbled"
-    params = tmp_path / "khaviq_garbled.txt"
-    params.write_text("\n".join(lines) + "\n")
-    code, figures, progress = run_script(tmp_path / "run", "--params", params)
+def test_garbled_parameter_file_fails(runs, damage):
+    code, figures, progress = runs[damage]
     assert code != 0
     assert figures == {}
     assert "rejected" in progress
