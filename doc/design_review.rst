@@ -197,7 +197,7 @@ The ready mode and the model were reviewed in the form proposed for design, agai
      - The model moved gbus by a code change's net charge at one instant, so 127 to 128 settled at once in the model while bits 0 to 6 turn off well before bit 7 turns on in the transistors.
      - major
      - Each bit's turn-on and turn-off current and its gate charge on gbus are taken over time from a block run of the drivers and the extracted array with gbus held at the model's own solution. The loop settles with its slowest pole at the crossover, 1/fc interpolated between codes 0 and 255, and the damping of the phase margin. The logic bench checks iout with the tt and ss_cold parameter sets.
-     - ``model/khaviq_model_tb.sv`` (``+mode=dac``) runs the model through the ``dac`` sequence and ``benches/khaviq_figures.py`` reads its waveform. At ss_cold 127 to 128 settles in 4.24 µs in the model and 3.85 µs on transistors, 63 to 192 in 3.63 and 3.58 µs, 0 to 127 in 4.31 and 3.61 µs. The wake-up is 13.85 µs in the model and 13.34 µs on transistors. 128 to 63 settles in 2.14 µs in the model against 0.99 µs, because the model's bits cancel their charges less well.
+     - ``model/khaviq_model_tb.sv`` (``+mode=dac``) runs the model through the ``dac`` sequence and ``benches/khaviq_figures.py`` reads its waveform. At ss_cold 127 to 128 settles in 4.24 µs in the model and 3.85 µs on transistors, 63 to 192 in 3.63 and 3.58 µs, 0 to 127 in 4.31 and 3.61 µs. The wake-up is 13.85 µs in the model and 13.34 µs on transistors. 128 to 63 settles in 2.14 µs in the model against 0.99 µs, because the model's bits cancel their charges less well. The logic bench, told STEP = 12 on a copy of the sequencer with STEP = 12, fails 18 iout checks with the ss_cold parameters (``tests/test_logic.py``).
    * - M4
      - A replica of seven units planted in the layout fails LVS and the array's own rows first, so the model's figure never catches it.
      - major
@@ -384,6 +384,8 @@ Crossings
      - 1.56
      - −1.44
      - 2.06
+
+With the ready mode and the 7 µs holds, ``dac`` was run once more at ss, −20 °C, 1.62 V, high R with the resistor factor (``signoff sim crossings/khaviq_crossings.toml dac --corner ss_cold_rhigh --samples 0`` after the length scaling of ``crossings/run.sh``). ready rose once for each of the six codes, 20 cycles after each change, and iout stayed within 0.098 LSB of the code in force while ready was high. The slowest step there, 0 to 127, settled in 3.42 µs. The table above comes from the earlier sequencer and code list, and the other crossings were not run again.
 
 Every block works at every crossing, and every locked row holds there (fs error, phase margin, wake-up from 11.8 to 12.9 µs, function, iq from 4.9 to 5.5 µA, ipd at most 1.9 nA). ``vccdoff`` keeps en and every switch off (en at most 23 nV, iout at most 0.007 LSB, 4.6 nA at most, of which the shifters take 0.61 nA). Two project rows are missed. Msw has 80 mV of V_DS above saturation at ss, 85 °C, where the headroom row asks 100 mV, and the ff crossings at 85 °C read a lowest iout of −1.02 to −1.44 µA on the schematic array. Both are listed as ``crossing_msw_headroom`` and ``crossing_iout_lowest``.
 
