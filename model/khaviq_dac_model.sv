@@ -36,7 +36,7 @@ module khaviq_dac_model (
     int  grid_nx [0:GRIDS-1];
     int  grid_ny [0:GRIDS-1];
 
-    real ota_tail, ota_supply, ota_cout, unit_leak, table_vdda;
+    real ota_tail, ota_supply, ota_cout, unit_leak, pd_supply, table_vdda;
     real loop_pm [0:1];
     real loop_fc [0:1];
 
@@ -54,6 +54,7 @@ module khaviq_dac_model (
     );
 
     // Analog state
+    real supply;
     real gbus;
     real gbus_rate;
     real gbus_static;
@@ -158,6 +159,7 @@ module khaviq_dac_model (
                 else if (name == "ota_tail_a") ota_tail = value;
                 else if (name == "ota_cout_f") ota_cout = value;
                 else if (name == "unit_leak_a") unit_leak = value;
+                else if (name == "pd_supply_a") pd_supply = value;
                 else if (name == "loop_pm0_deg") loop_pm[0] = value;
                 else if (name == "loop_pm255_deg") loop_pm[1] = value;
                 else if (name == "loop_fc0_hz") loop_fc[0] = value;
@@ -380,6 +382,9 @@ module khaviq_dac_model (
                     charge_taken[k] = charge;
                 end
             end
+
+            // Draw the OTA's current and the replica's from vdda, or the core's power-down current
+            supply = en ? ota_supply + lookup(DIODE_REP, vrep) : pd_supply;
 
             if (!en) begin
                 gbus = vdda;

@@ -44,7 +44,9 @@ module khaviq_model_tb;
         real trace_current [0:9999];
         int  samples;
         samples = 0;
-        #(RELEASE_NS) pd = 0;
+        #(RELEASE_NS - 10.0);
+        $display("model_ipd_a = %.6g", dut.supply);
+        #10 pd = 0;
         while ($realtime < STOP_NS) begin
             #10;
             if (samples < 10000) begin
@@ -61,11 +63,11 @@ module khaviq_model_tb;
                 last_outside = trace_time[i];
         $display("model_fs_a = %.9g", final_current);
         $display("model_gbus_v = %.9g", dut.gbus_static);
+        $display("model_iq_a = %.6g", dut.supply);
         $display("model_wakeup_us = %.6g", (last_outside - RELEASE_NS) / 1000.0);
     endtask
 
     // Run the dac bench's sequence and write its columns
-    // The model has no supply current, so isupply repeats iout and the supply figures mean nothing.
     task automatic code_sequence;
         $fwrite(rows, "time pd ready sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 iout gbus isupply vsupply\n");
         fork
@@ -83,7 +85,7 @@ module khaviq_model_tb;
                     $fwrite(rows, "%.9e %g %g", $realtime * 1e-9, pd * vdda, ready * vdda);
                     for (int bit_index = 0; bit_index < 8; bit_index++)
                         $fwrite(rows, " %g", dut.sw[bit_index] * vdda);
-                    $fwrite(rows, " %.9e %.6f %.9e %g\n", iout, dut.gbus, iout, vdda);
+                    $fwrite(rows, " %.9e %.6f %.9e %g\n", iout, dut.gbus, iout + dut.supply, vdda);
                     #10;
                 end
             end

@@ -242,11 +242,20 @@ def switching_tables(path):
     return tables
 
 
-def loop(settings, core):
-    text = (ROOT / "benches" / "loop.sp").read_text()
+def bench_deck(name):
+    # A project bench with the core and fixture taken from the sign-off netlist and the project
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
     text = text.replace(".include ../spice/khaviq_core.spice", "")
-    text = text.replace(".include khaviq_fixture.spice", f".include {ROOT / 'benches' / 'khaviq_fixture.spice'}")
-    stdout = run_deck(settings, "loop", text, includes=[core])
+    return text.replace(".include khaviq_fixture.spice", f".include {ROOT / 'benches' / 'khaviq_fixture.spice'}")
+
+
+def powerdown(settings, core):
+    stdout = run_deck(settings, "powerdown", bench_deck("powerdown"), includes=[core])
+    return {"pd_supply_a": echoed(stdout, "ipd_core_na", "powerdown")[0] * 1e-9}
+
+
+def loop(settings, core):
+    stdout = run_deck(settings, "loop", bench_deck("loop"), includes=[core])
     pm = echoed(stdout, "pm_deg", "loop")
     crossover = echoed(stdout, "crossover_khz", "loop")
     if len(pm) != 2 or len(crossover) != 2:
@@ -309,6 +318,7 @@ def static_parameters(settings, core):
     scalars["unit_leak_a"] = found["unit_leak_a"]
     tables.update(gbus_capacitance(settings, vrep, viout))
 
+    scalars.update(powerdown(settings, core))
     found = loop(settings, core)
     scalars["loop_pm0_deg"], scalars["loop_pm255_deg"] = found["loop_pm_deg"]
     scalars["loop_fc0_hz"], scalars["loop_fc255_hz"] = found["loop_crossover_hz"]
@@ -334,7 +344,7 @@ def run_model(folder, params, iref, vdda, name="model_fs"):
     if result.returncode != 0 or "model_error" in result.stdout:
         raise FigureError(f"model run failed, see {log}")
     values = {}
-    for name in ("model_fs_a", "model_gbus_v", "model_wakeup_us"):
+    for name in ("model_fs_a", "model_gbus_v", "model_wakeup_us", "model_iq_a", "model_ipd_a"):
         values[name] = echoed(result.stdout, name, "model run")[0]
     return values
 
@@ -349,6 +359,8 @@ def agreement(model, core, iref):
         "gbus_model_v": model["model_gbus_v"],
         "gbus_core_v": core["core_gbus_v"],
         "model_wakeup_us": model["model_wakeup_us"],
+        "model_iq_ua": model["model_iq_a"] * 1e6,
+        "model_ipd_na": model["model_ipd_a"] * 1e9,
     }
 
 

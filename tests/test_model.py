@@ -68,7 +68,7 @@ def synthetic(path, replica_units=8, offset=0.0):
         "unit": (gbus, outputs, np.array([unit * (1 + OUTPUT_GAIN * level) for level in outputs])),
     }
     scalars = {"vdda": 1.8, "ota_tail_a": 3e-6, "ota_supply_a": 4e-6, "ota_cout_f": 0.0,
-               "unit_leak_a": 0.0, "loop_pm0_deg": 80.0, "loop_pm255_deg": 65.0,
+               "unit_leak_a": 0.0, "pd_supply_a": 2e-9, "loop_pm0_deg": 80.0, "loop_pm255_deg": 65.0,
                "loop_fc0_hz": 200e3, "loop_fc255_hz": 400e3}
     model_bench.write_parameters(path, {"corner": "synthetic"}, scalars, tables, grids)
     return path
@@ -87,6 +87,9 @@ def test_synthetic_known_answer(binary, tmp_path):
     assert "model_error" not in result.stdout, result.stdout
     assert printed["model_fs_a"] == pytest.approx(expected_full_scale(1e-6), rel=1e-4)
     assert printed["model_gbus_v"] == pytest.approx(0.8, abs=1e-4)
+    # The OTA's 4 uA and the replica's iref while the loop runs, the core's 2 nA in power-down
+    assert printed["model_iq_a"] == pytest.approx(5e-6, rel=1e-4)
+    assert printed["model_ipd_a"] == pytest.approx(2e-9, rel=1e-6)
 
 
 def test_synthetic_offset_moves_full_scale(binary, tmp_path):
@@ -163,7 +166,8 @@ def test_bad_parameters_fail(binary, tmp_path, edit):
 
 
 def test_bench_agreement_figures():
-    model = {"model_fs_a": 32.0e-6, "model_gbus_v": 0.8, "model_wakeup_us": 12.0}
+    model = {"model_fs_a": 32.0e-6, "model_gbus_v": 0.8, "model_wakeup_us": 12.0, "model_iq_a": 5e-6,
+             "model_ipd_a": 2e-9}
     core = {"core_fs_a": 31.68e-6, "core_gbus_v": 0.81, "core_iref_a": 1e-6}
     result = model_bench.agreement(model, core, 1e-6)
     assert result["fs_agree_pct"] == pytest.approx(1.0101, rel=1e-4)
