@@ -130,13 +130,13 @@ The source array with its replica and resistors is drawn in Magic (`layout/khavi
 
 ## Real-number model
 
-`model/khaviq_dac_model.sv` has the ports of khaviq_dac, with supplies and iref as real values and iout as a real current, and instantiates the same sequencer RTL. It solves the loop from block runs of the replica, one unit, the OTA, the diodes and the driver's diode, each made at the corner, and adds the release and code-step kicks from a run of the switch drivers on the extracted array. Give it its parameter file with `+khaviq_params=FILE`. `signoff sim signoff/khaviq.toml model --corner CORNER` writes that file in its run folder, and `make model-params` keeps the tt and ss_cold files in `model/params/`. The model's full scale agrees with the transistors within 0.01% at every corner. Its settling after the slowest code steps (0 to 127, 127 to 128, 63 to 192) is within 20% of the transistors' at tt and ss_cold. It carries no noise, no mismatch and no supply current.
+`model/khaviq_dac_model.sv` has the ports of khaviq_dac, with supplies and iref as real values and iout as a real current, and instantiates the same sequencer RTL. It solves the loop from block runs of the replica, one unit, the OTA, the diodes and the driver's diode, each made at the corner, and adds the release and code-step kicks from a run of the switch drivers on the extracted array. Give it its parameter file with `+khaviq_params=FILE`. `signoff sim signoff/khaviq.toml model --corner CORNER` writes that file in its run folder, and `make model-params` keeps the tt and ss_cold files in `model/params/`. The model's full scale agrees with the transistors within 0.01% at every corner. Its settling after the slowest code steps (0 to 127, 127 to 128, 63 to 192) is within 20% of the transistors' at tt and ss_cold. Its supply current is that of the OTA and the replica while the loop runs, and the core's power-down current from the powerdown bench, so it leaves out the level shifters and the drivers. It carries no noise and no mismatch.
 
 `make model-records` runs the 256-code transfer curve and a wake-up at every code on the model at every corner, and writes `doc/model_records.md`.
 
 ## Verification status
 
-Every row of the specification is met on transistors except those below, which `signoff/pending` lists with their reasons. `signoff run signoff/khaviq.toml` therefore ends SIGNOFF OPEN, and `signoff run signoff/khaviq_array.toml` ends SIGNOFF PASS.
+Every row of the specification is met: on transistors at every corner, by the model against the transistors, by the sequencer's self-checking bench (0 failed checks with the tt and ss_cold parameter sets) and reset test (no unknown output with pd high at power-up), and by the routed sequencer. The items below are the project's own aims or limitations, which `signoff/pending` lists with their reasons. `signoff run signoff/khaviq.toml` therefore ends SIGNOFF OPEN, and `signoff run signoff/khaviq_array.toml` ends SIGNOFF PASS.
 
 | Open item | Best figure | Aim |
 |---|---|---|
