@@ -162,7 +162,7 @@ def load_wakeup(runs):
         readies = readies[readies > line.pd_fall]
         if not readies.size:
             raise FigureError(f"{path}: ready never rises after pd falls")
-        waves[corner] = (wave, line, float(readies[0]))
+        waves[corner] = (wave, line, readies)
     return waves, joined_view(run_folder(runs, "dac", corner) for corner in CORNERS)
 
 
@@ -230,11 +230,13 @@ def draw_wakeup(waves, view, path):
     figure, axes = new_figure(len(CORNERS))
     peak = max(float(np.max(waves[corner][0]["iout"])) for corner in CORNERS) * 1e6
     for axis, corner in zip(axes, CORNERS):
-        wave, line, ready = waves[corner]
+        wave, line, readies = waves[corner]
         time = wave["time"] * 1e6
         axis.plot(time, wave["iout"] * 1e6, color=COLORS[corner], linewidth=0.9)
         axis.axvline(line.pd_fall * 1e6, color="black", linestyle="--", linewidth=0.8, label="pd falls")
-        axis.axvline(ready * 1e6, color="tab:green", linestyle="--", linewidth=0.8, label="ready rises")
+        for number, ready in enumerate(readies):
+            axis.axvline(ready * 1e6, color="tab:green", linestyle="--", linewidth=0.8,
+                         label="ready rises" if number == 0 else None)
 
         # Label each released code above the trace
         above = transforms.blended_transform_factory(axis.transData, axis.transAxes)
