@@ -17,7 +17,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
                                                                 └─► ready          └─► switch drivers ──► swb[7:0]
 ```
 
-You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the parts and rows listed in `signoff/pending` are not built or not met yet. CI (`.ci/run`) took about 10 minutes on 8 cores.
+You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the parts and rows listed in `signoff/pending` are not built or not met yet. CI (`.ci/run`) took 26 minutes on 8 cores, with the unit tests taking 3 of them.
 
 ## Results
 
@@ -290,7 +290,7 @@ The active current is that of a wake-up at 4 MHz and 1.8 V from the typical Libe
 
 The DNL, INL, wake-up and step figures are computed by `benches/khaviq_figures.py`, which `tests/test_figures.py` checks on signals with known answers. Every bench fails when a node leaves the rails by more than 0.1 V. The switching benches integrate with gear.
 
-Single-thread ngspice times at tt on the extracted array, measured with `/usr/bin/time` on the decks that `signoff run` wrote: fullscale 17.7 s, linearity 16.4 s, loop 11.8 s, powerdown 15.6 s, vccdoff 59.7 s, unitmatch 0.2 s. The dac bench took about 415 s of wall-clock time on one thread at tt and at ss_cold (`signoff sim signoff/khaviq.toml dac --corner CORNER --samples 0`, with four other runs on the machine), under the 8 minutes that a whole-circuit transient may take. The model bench took about 5 minutes a corner, most of it in the replica sweep and the switching run on the extracted array, and the flow about a minute. signoff spends about 30 s on Magic's extraction of the array before the runs.
+Single-thread ngspice times at tt on the extracted array, measured with `/usr/bin/time` on the decks that `signoff run` wrote: fullscale 17.7 s, linearity 16.4 s, loop 11.8 s, powerdown 15.6 s, vccdoff 59.7 s, unitmatch 0.2 s. In the CI run the dac bench took 394 to 422 s of wall-clock time a corner on one thread, under the 8 minutes that a whole-circuit transient may take, with every bench of the configuration sharing the machine's 8 cores. In the same run the model bench took 279 to 366 s a corner, most of it in the replica sweep and the switching run on the extracted array, the logic bench 124 s and the flow 94 s. signoff spends about 30 s on Magic's extraction of the array before the runs.
 
 ## Layout of the project
 
