@@ -250,7 +250,7 @@ Repairs of the first stage
      - Code steps took up to 3.9 µs to settle, and the code figure averaged over their tail.
      - major
      - The same edge for every bit both ways, so a step trades units at the same time.
-     - ``dac`` prints each step's settling time and the worst (row ``step_settle``, at most 3.5 µs, the 4.5 µs hold less the 1 µs averaging window). Worst step and corner are in the README.
+     - ``dac`` prints each step's settling time and the worst (row ``step_settle``, at most 3.5 µs). The row was set from the 4.5 µs hold of that stage less its averaging window. With the 7 µs hold of the ready mode, the worst reads 3.85 µs and the row is *open* (M1).
    * - T3
      - Full-scale error σ = 1.85% over 30 samples, so mean ± 3σ spans ±5.5%.
      - major
