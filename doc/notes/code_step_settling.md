@@ -6,7 +6,7 @@ Three variants were run on copies of the project, each with `signoff sim signoff
 
 | Attempt | Change | 127 to 128 at ss_cold | What it costs |
 |---|---|---|---|
-| 1 | OTA tail 25% higher (xm5 W 32 to 40) | 3.54 µs | phase margin 57.5° at ff_hot (61.6°), headroom 117 mV at ss_cold (129 mV), iq 5.64 µA |
+| 1 | OTA tail 25% higher (xm5 W 32 to 40) | 3.54 µs | phase margin 57.5° at ff_hot (61.6°), headroom 117 mV at ss_cold (129 mV), iq 5.64 µA at ss_cold (4.91 µA) |
 | 2 | OTA tail 37.5% higher (xm5 W 44) | dac not run | phase margin 55.8° at ff_hot and headroom 103 mV at ss_cold, both at their limits before the crossings |
 | 3 | Driver resistors 40 µm in place of 50 µm | 3.45 µs | release peak 2.13 times full scale at ff_hot (2.03) and 1.77 at ss_cold (1.68), step peak 1.50 at ff_hot (1.44), lowest iout −0.31 µA (−0.25 µA) |
 
