@@ -187,7 +187,7 @@ The ready mode and the model were reviewed in the form proposed for design, agai
      - STEP = 17 rested on 3.39 µs for 127 to 128 at ss_cold, taken against a settled value from a window that was still moving. Against the tail's end, 127 to 128 settles in 3.89 µs and 63 to 192 in 3.55 µs, so 17 cycles left 10 to 20% of margin.
      - major
      - STEP = 20 cycles (5.0 µs). ``dac`` holds each code 7 µs and takes the settled value from its last microsecond, 2 µs after ready rises.
-     - ``dac`` at ss_cold: 127 to 128 settles in 3.85 µs and 63 to 192 in 3.58 µs, inside STEP with 30% margin. The project row ``step_settle`` (3.5 µs) is *open* at 3.85 µs.
+     - ``dac`` at ss_cold: 127 to 128 settles in 3.85 µs and 63 to 192 in 3.58 µs, inside STEP with 30% margin. The project row ``step_settle`` (3.5 µs) is *open* at 3.85 µs, with three attempts in the note on code-step settling.
    * - M2
      - ready_error_lsb compared iout with a mean that began 0.2 µs after ready, so a STEP of 15 read 0.96 LSB on a tail 1.21 LSB away.
      - major
