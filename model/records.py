@@ -45,7 +45,11 @@ def supply(params):
     raise FigureError(f"{params}: no vdda")
 
 
-def sweep(params, mode, output, binary):
+def sweep(params, mode, output, binary, reuse):
+    noted = output.with_suffix(".errors")
+    if reuse and output.exists() and noted.exists():
+        log(f"{output}: kept from an earlier run")
+        return figures.read_table(output), noted.read_text().splitlines()
     log(f"{output.name}: model sweep ({mode})")
     result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", f"+mode={mode}",
                              f"+out={output}", f"+iref={IREF}", f"+vdda={supply(params)}"],
@@ -54,13 +58,14 @@ def sweep(params, mode, output, binary):
                 if line.startswith(("sweep_error", "model_error"))]
     if result.returncode != 0 or any(line.startswith("model_error") for line in problems):
         raise FigureError(f"{output.name}: model run failed: {result.stdout[-500:]}")
+    noted.write_text("".join(f"{line}\n" for line in problems))
     return figures.read_table(output), problems
 
 
 def linearity(table):
     if list(table["code"]) != list(range(256)):
         raise FigureError("transfer sweep does not hold codes 0 to 255 in order")
-    current = table["iout_a"]
+    current = table["settled_a"]
     lsb = (current[-1] - current[0]) / 255
     if lsb <= 0:
         raise FigureError(f"transfer sweep has LSB {lsb:.4g} A")
@@ -74,19 +79,20 @@ def corner_row(corner, transfer, wakeup, problems):
     worst_dnl = int(np.argmax(np.abs(dnl))) + 1
     worst_inl = int(np.argmax(np.abs(inl)))
     worst_wake = int(np.argmax(wakeup["wakeup_us"]))
-    misses = [int(code) for code, error in zip(wakeup["code"], wakeup["ready_error_lsb"])
-              if abs(error) > 1.0]
-    misses += [int(code) for code, error in zip(transfer["code"], transfer["ready_error_lsb"])
-               if abs(error) > 1.0]
+    wake_misses = [int(code) for code, error in zip(wakeup["code"], wakeup["ready_error_lsb"])
+                   if abs(error) > 1.0]
+    step_misses = [int(code) for code, error in zip(transfer["code"], transfer["ready_error_lsb"])
+                   if abs(error) > 1.0]
     return {
         "corner": corner,
         "fs_ua": transfer["iout_a"][-1] * 1e6,
-        "dnl": f"{dnl[worst_dnl - 1]:+.4f} at {worst_dnl}",
-        "inl": f"{inl[worst_inl]:+.4f} at {worst_inl}",
+        "dnl": f"{dnl[worst_dnl - 1]:+.2g} at {worst_dnl}",
+        "inl": f"{inl[worst_inl]:+.2g} at {worst_inl}",
         "wakeup": f"{wakeup['wakeup_us'][worst_wake]:.2f} us at {worst_wake}",
         "ready": f"{np.max(wakeup['ready_us']):.2f} us",
         "ready_error": f"{np.max(np.abs(np.concatenate((wakeup['ready_error_lsb'], transfer['ready_error_lsb'])))):.3f}",
-        "misses": sorted(set(misses)),
+        "wake_misses": wake_misses,
+        "step_misses": step_misses,
         "problems": problems,
     }
 
@@ -96,17 +102,20 @@ def write_record(rows, path):
              "Written by `make model-records` (model/records.py) from the model with its parameters from "
              "the block runs of `signoff sim signoff/khaviq.toml model --corner CORNER`, array extracted. "
              f"iref is {IREF * 1e6:.5f} uA, the current the core gets past the bench source's 100 Mohm. "
-             "DNL and INL are from the 256 settled codes of one sweep, endpoint line, in its LSB. "
+             "DNL and INL are from the model's settled current of each of the 256 codes (its static solution), "
+             "endpoint line, in its LSB. "
              "The wake-up is the time from the fall of pd to the last exit of iout from 1 LSB of the "
              "code's settled current, over a wake-up at each of the 256 codes. The ready error is the "
-             "largest distance of iout from the code's settled current from the rise of ready on.", "",
+             "largest distance of iout from the code's settled current from the rise of ready on, over the "
+             "wake-ups and over the sweep, which samples iout at the rise of ready after each code.", "",
              "| Corner | Full scale | Largest DNL | Largest INL | Slowest wake-up | Latest ready | "
-             "Largest ready error (LSB) | Codes missing 1 LSB at ready |",
-             "|---|---|---|---|---|---|---|---|"]
+             "Largest ready error (LSB) | Wake-ups more than 1 LSB off at ready | Steps more than 1 LSB off at ready |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        misses = ", ".join(str(code) for code in row["misses"]) or "none"
+        wake = ", ".join(str(code) for code in row["wake_misses"]) or "none"
+        step = ", ".join(str(code) for code in row["step_misses"]) or "none"
         lines.append(f"| {row['corner']} | {row['fs_ua']:.3f} uA | {row['dnl']} | {row['inl']} | "
-                     f"{row['wakeup']} | {row['ready']} | {row['ready_error']} | {misses} |")
+                     f"{row['wakeup']} | {row['ready']} | {row['ready_error']} | {wake} | {step} |")
     problems = [f"- {row['corner']}: {problem}" for row in rows for problem in row["problems"]]
     lines += ["", "Sweep errors reported by the model runs:", ""] + (problems or ["- none"])
     path.write_text("\n".join(lines) + "\n")
@@ -117,6 +126,8 @@ def main():
     parser.add_argument("--build", default="build/model_records")
     parser.add_argument("--out", default="doc/model_records.md")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--reuse", action="store_true",
+                        help="read the sweeps of an earlier run where they exist (their sweep errors are not kept)")
     arguments = parser.parse_args()
     build = (ROOT / arguments.build).resolve()
     build.mkdir(parents=True, exist_ok=True)
@@ -130,8 +141,8 @@ def main():
         for corner in arguments.corners:
             folder = build / corner
             params = parameters(corner, folder)
-            transfer, problems = sweep(params, "transfer", folder / "transfer.txt", binary)
-            wakeup, more = sweep(params, "wakeup", folder / "wakeup.txt", binary)
+            transfer, problems = sweep(params, "transfer", folder / "transfer.txt", binary, arguments.reuse)
+            wakeup, more = sweep(params, "wakeup", folder / "wakeup.txt", binary, arguments.reuse)
             rows.append(corner_row(corner, transfer, wakeup, problems + more))
         write_record(rows, ROOT / arguments.out)
     except FigureError as error:
