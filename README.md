@@ -195,6 +195,8 @@ A counter in the sequencer counts the clock edges since the switches last took a
 
 The model bench feeds the model the iref that reaches the core past the bench source's 100 MΩ, and prints `fs_agree_pct` against a whole-core operating point at code 255 with the same driver load. Agreement is 0.007% at every corner, and the model's code-step settling is within 20% of the transistors' for the slowest steps at tt and ss_cold (design review, M3). The planted fault `tests/faults/ota_mirror_resistor.patch`, a decimal slip in the OTA mirror's output-side resistor, moves the model's own full-scale error to −26% at tt, and the row `model_fs_error` catches it. `tests/test_model.py` checks the model on a synthetic parameter set with a known solution, and shows the agreement failing when the replica's current is scaled by 7/8, as a replica of seven units.
 
+`make model-records` writes `doc/model_records.md`, which holds the model's 256-code transfer curve and a wake-up at every code at every corner. The model's static DNL and INL stay below 0.002 LSB, because it carries no mismatch. Its wake-up is longest at ss_cold, 15.53 µs at code 139, and at codes 137 to 144 there iout is still up to 1.19 LSB from its settled value when ready rises. The model errs long on this kick (13.85 µs against 13.34 µs on transistors at code 255), and the transistors, run once at ss_cold with code 139 at wake-up (the dac bench on a copy of the project), settle to 1 LSB 14.31 µs after pd falls, 1.1 µs before ready, and stay within 0.17 LSB after it.
+
 ### Sequencer bench and reset test
 
 The sequencer is checked in Icarus around the real-number model, so each check sees the same RTL that the transistor runs use and the output current that the model gives for it. Two testbenches and one script make up the `logic` bench of the macro's configuration.
