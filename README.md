@@ -31,7 +31,7 @@ Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signo
 | Full-scale change, 1.62 to 1.98 V (stretch) | 0.5% | 0.079% | ff_hot |
 | DNL, worst of 30 samples | 0.8 LSB | 0.47 LSB | tt |
 | INL (endpoint), worst of 30 samples | 1.5 LSB | 0.29 LSB | tt |
-| Active current, analog blocks | 10 µA | 5.18 µA | tt |
+| Active current, analog blocks | 10 µA | 5.14 µA | tt |
 | Power-down current, analog blocks, iref on | 100 nA | 1.89 nA | ff_hot |
 | Wake-up, pd release to 1 LSB of full scale | 20 µs | 13.3 µs | ss_cold |
 | Bias-loop phase margin, codes 0 and 255 | 55° | 61.6° | ff_hot |
@@ -46,7 +46,7 @@ Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signo
 | Sequencer active current at 4 MHz (reported) | | 7.21 µA | typical Liberty |
 | Sequencer leakage (reported) | | 812 nA | ff_100C_1v95 Liberty |
 
-The project's own rows hold the design's internal margins and the repairs of the second stage.
+The project's own rows hold the design's internal margins, the repairs of the second stage and the ready mode of the third.
 
 | Row | Limit | Value | Where |
 |---|---|---|---|
