@@ -17,7 +17,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
                                                                 └─► ready          └─► switch drivers ──► swb[7:0]
 ```
 
-You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met yet. Every row of the specification is met, and the two that fail are the project's own aims for the release peak and the slowest code step. CI (`.ci/run`) took 26 minutes on 8 cores, with the unit tests taking 3 of them.
+You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met yet. Every row of the specification is met, and the two that fail are the project's own aims for the release peak and the slowest code step. CI (`.ci/run`) took 26 and 30 minutes on 8 cores in its last two runs, with the unit tests taking 3 to 4 of them and the planted faults 12 to 13.
 
 ## Results
 
