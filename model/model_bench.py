@@ -122,12 +122,10 @@ def split_sweep(inner, values, count):
 
 
 def crossing(x, y, level, where):
-    above = y > level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    if len(edges) != 1:
-        raise FigureError(f"{where}: {len(edges)} crossings of {level:.4g}, expected one")
-    k = edges[0]
-    return float(x[k] + (level - y[k]) * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+    found = np.concatenate([figures.crossings(x, y, level, rising) for rising in (True, False)])
+    if len(found) != 1:
+        raise FigureError(f"{where}: {len(found)} crossings of {level:.4g}, expected one")
+    return float(found[0])
 
 
 def echoed(stdout, name, where):
@@ -272,6 +270,14 @@ def whole_core(settings, core):
 
 # Parameter file
 
+def parameter_supply(path):
+    # The vdda at which a parameter file's block runs were made
+    for number, tokens in figures.read_lines(path):
+        if tokens[:2] == ["scalar", "vdda"] and len(tokens) == 3:
+            return figures.parse_number(tokens[2], f"{path}:{number}")
+    raise FigureError(f"{path}: no vdda")
+
+
 def write_parameters(path, settings, scalars, tables, grids):
     lines = [f"# Khaviq model parameters at {settings['corner']}, written by model/model_bench.py "
              "from the block runs", f"corner {settings['corner']}"]
@@ -291,16 +297,12 @@ def write_parameters(path, settings, scalars, tables, grids):
     return path
 
 
-def inverse(x, y, target, where):
-    return crossing(x, y, target, where)
-
-
 def static_parameters(settings, core):
     tables, grids = {}, {}
 
     found = diodes(settings)
     tables.update(found)
-    vref = inverse(*found["diode_ref"], IREF, "Dref at iref")
+    vref = crossing(*found["diode_ref"], IREF, "Dref at iref")
 
     found = ota(settings, vref)
     tables["ota_offset"] = found["ota_offset"]
@@ -310,7 +312,7 @@ def static_parameters(settings, core):
 
     found = driver(settings)
     tables.update(found)
-    viout = inverse(*found["driver_diode"], FULL_SCALE * IREF / 8, "driver diode at full scale")
+    viout = crossing(*found["driver_diode"], FULL_SCALE * IREF / 8, "driver diode at full scale")
 
     grids.update(replica(settings, vrep))
     found = unit(settings)

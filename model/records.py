@@ -10,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import khaviq_figures as figures  # noqa: E402
+import model_bench  # noqa: E402
 from khaviq_figures import FigureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -38,13 +40,6 @@ def parameters(corner, folder):
     return path
 
 
-def supply(params):
-    for number, tokens in figures.read_lines(params):
-        if tokens[:2] == ["scalar", "vdda"] and len(tokens) == 3:
-            return figures.parse_number(tokens[2], f"{params}:{number}")
-    raise FigureError(f"{params}: no vdda")
-
-
 def sweep(params, mode, output, binary, reuse):
     noted = output.with_suffix(".errors")
     if reuse and output.exists() and noted.exists():
@@ -52,7 +47,7 @@ def sweep(params, mode, output, binary, reuse):
         return figures.read_table(output), noted.read_text().splitlines()
     log(f"{output.name}: model sweep ({mode})")
     result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", f"+mode={mode}",
-                             f"+out={output}", f"+iref={IREF}", f"+vdda={supply(params)}"],
+                             f"+out={output}", f"+iref={IREF}", f"+vdda={model_bench.parameter_supply(params)}"],
                             capture_output=True, text=True, timeout=3600)
     problems = [line for line in result.stdout.splitlines()
                 if line.startswith(("sweep_error", "model_error"))]

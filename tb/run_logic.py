@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import model_bench  # noqa: E402
+
 RTL = ROOT / "rtl" / "khaviq_seq.sv"
 MODEL = ROOT / "model" / "khaviq_dac_model.sv"
 LOGIC_TB = ROOT / "tb" / "khaviq_logic_tb.sv"
@@ -44,14 +47,10 @@ def compile_bench(top, bench, rtl, folder):
 
 def supply(params):
     """The vdda at which the parameter file's block runs were made."""
-    for line in params.read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == ["scalar", "vdda"] and len(fields) == 3:
-            try:
-                return float(fields[2])
-            except ValueError:
-                break
-    raise BenchError(f"the model rejected {params.name}: no vdda in it")
+    try:
+        return model_bench.parameter_supply(params)
+    except model_bench.FigureError as error:
+        raise BenchError(f"the model rejected {params.name}: {error}") from None
 
 
 def run_bench(binary, params, plusargs, log):
