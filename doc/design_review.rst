@@ -207,7 +207,7 @@ The ready mode and the model were reviewed in the form proposed for design, agai
      - The bench source's 100 MΩ takes 0.8% of iref, so a model fed 1 µA starts 0.8% above the core.
      - major
      - The model is fed the current that reaches the core past the source, read from the same corner's core run.
-     - ``tests/test_model.py``: the model's full scale moves by 1 µA over 0.992 µA when fed 1 µA. Agreement is 0.007% at every corner.
+     - ``tests/test_model.py``: fed 1 µA in place of the 0.992 µA that reaches the core, the model's full scale rises by the same ratio. Agreement is 0.0069 to 0.0077% at the three corners (row ``model``).
    * - M6
      - With 255 only at wake-up, the code figure found no settled 255 and every dac figure went unmeasured.
      - minor

@@ -276,7 +276,7 @@ The active current is that of a wake-up at 4 MHz and 1.8 V from the typical Libe
 | fullscale | core, driver load | `error_pct`, `supply_change_pct`, headroom margins (Ms and Msw on a unit copy at the array's bias) |
 | linearity | core, driver load | `dnl_lsb`, `inl_lsb` from the eight bit currents, each measured alone |
 | loop | core, loop broken at the OTA's in+ gate | `pm_deg`, `crossover_khz` at codes 0 and 255 |
-| dac | whole macro with the sequencer | `wakeup_us`, `code_error_lsb`, `iq_ua`, `ipd_na`, release dip and overshoot, `peak_ratio`, `iout_lowest_ua`, each step's settling and the worst, `ready_rises` and `ready_cycles_N` for each change, `ready_fall_ns`, and `ready_error_lsb` wherever ready is high; it fails when a rise of ready is missing |
+| dac | whole macro with the sequencer | `wakeup_us`, `code_error_lsb`, `iq_ua`, `ipd_na`, release dip and overshoot, `peak_ratio`, `step_peak_ratio`, `iout_lowest_ua`, each step's settling and the worst, `ready_rises` and `ready_cycles_N` for each change, `ready_fall_ns`, and `ready_error_lsb` wherever ready is high; it fails when a rise of ready is missing |
 | model | block runs at the corner, the model in Icarus, the whole core at code 255 | `fs_agree_pct`, `fs_error_pct` (the model's own), the model's and the core's full scale and gbus, the model's wake-up |
 | logic | the sequencer and the model in Icarus | `failures` of the self-checking bench, `reset_unknowns`, `pd_low_unknowns` (information) |
 | flow | the sequencer through the stock OpenROAD flow (sky130hd) | `setup_slack_ns`, `hold_slack_ns`, `violations`, `seq_active_ua`, `seq_leakage_na` |
