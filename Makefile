@@ -8,7 +8,7 @@ SEQUENCER := build/rtl/khaviq_seq_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/khaviq.sim.dac/spec/dac/tt
 
-.PHONY: all netlists rtl layout picture plots test signoff check dac pending crossings hold-sweep flow model-params model-records clean
+.PHONY: all netlists rtl layout picture plots test signoff check dac pending crossings slow-steps hold-sweep flow model-params model-records model-search clean
 
 all: netlists rtl layout
 
@@ -27,7 +27,7 @@ $(SEQUENCER): rtl/khaviq_seq.sv rtl/khaviq_seq_cosim.sv
 
 # Unit tests of the bench figures and the sequencer
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # Every configuration, whole
 signoff: all
@@ -48,6 +48,10 @@ crossings: all
 	bash crossings/run.sh
 
 # Wake-up at ss_cold for several HOLD counts, outside CI
+# The model's ten slowest code steps on transistors at ss_cold and the cold crossings, outside CI
+slow-steps: all
+	BENCHES=slow_steps CORNERS=ss_cold,ss_cold_rhigh,ss_cold_rlow,ff_cold_lowv bash crossings/run.sh
+
 hold-sweep: all
 	bash crossings/hold_sweep.sh
 
@@ -68,6 +72,12 @@ model-params: all
 # Transfer curve and a wake-up at every code on the model, at every corner, outside CI
 model-records: all
 	$(PYTHON) model/records.py
+
+# Every step between two codes on the model, at each parameter file in model/params, outside CI
+SEARCH_JOBS ?= 2
+
+model-search:
+	$(PYTHON) model/step_search.py -j $(SEARCH_JOBS)
 
 clean:
 	rm -rf build
@@ -93,3 +103,9 @@ PLOT_RUNS ?= build/signoff/khaviq/spec
 
 plots: picture
 	$(PYTHON) benches/plot_datasheet.py --runs $(PLOT_RUNS) --out doc
+
+# Leaf netlists with plain resistors of the nominal kit values in place of res_xhigh_po, for noise runs
+.PHONY: noise-netlists
+
+noise-netlists: $(NETLISTS)
+	$(PYTHON) benches/plain_resistors.py --out build/noise $(NETLISTS)

@@ -1,31 +1,49 @@
 Khaviq macro wake-up and code steps
 .include ../spice/khaviq_dac.spice
 .param vdd=1.8
+
+* Stimulus timing
+* Each code is held for the STEP cycles that ready waits after a change, then for the averaging
+* window and 1 us more, so that the settled value is taken after the tail has died out.
+* Raise stepcycles with the sequencer's STEP, or the measurement fails on the short hold.
 .param tck=250n
 .param twake=3.0625u
-.param tfirst=20.625u
-.param tstep=7u
-.param tstop={tfirst + 5*tstep}
+.param stepcycles=20
+.param tsettled=2u
+.param tstep={stepcycles*tck + tsettled}
+* Code 255 is released on edge HOLD + 2 = 42 after pd falls and gets its ready STEP cycles later.
+* Every code change falls midway between clock edges.
+.param tfirst={twake + (42 + stepcycles)*tck + tsettled + tck/4}
+* The last code waits for its sampling edge like the others, so the run ends one period later
+.param tstop={tfirst + 7*tstep + tck}
 
 * Supplies, reference and driver load
 .include khaviq_fixture.spice
 vccd vccd 0 {vccd}
 
 * Clock, power-down and code through their source impedance
-vclock clocksrc 0 pulse(0 {vccd} 0 2n 2n {tck/2 - 2n} {tck})
+* The clock is a sine that rises through mid-supply at every multiple of tck from tck on. A pulse's
+* corners restart the time step at each edge and double the run time, and only the sequencer's
+* input bridge sees clk, which switches at the first time point past mid-supply (20 ns at most).
+vclock clocksrc 0 sin({vccd/2} {vccd/2} {1/tck} {3*tck/4} 0 -90)
 rclock clocksrc clk 200
 vpd pdsrc 0 pwl(0 {vccd} {twake} {vccd} {twake + 2n} 0)
 rpd pdsrc pd 200
 
-* Code bits: 255 at wake-up, then 0 127 128 63 192
-* Each code is held for the 20 cycles that ready waits, plus the averaging window and 1 us more,
-* so that the settled value is taken after the tail has died out.
-.subckt codebit out b0=1 b1=0 b2=1 b3=0 b4=1 b5=0
+* Code bits: 255 at wake-up, then 0 255 127 128 127 64 191
+* 255 to 0 turns the most units off and 0 to 255 turns the most on.
+* 127 to 128 and 128 to 127 are the major carry, where every unit switches.
+* 64 to 191 turns bit 7 on across several lower bits, the slowest step found on transistors
+* (design review, Slowest code steps), slower than the model's slowest pairs from code 0.
+* 255 to 127 and 127 to 64 only lead into these.
+.subckt codebit out b0=1 b1=0 b2=1 b3=1 b4=0 b5=1 b6=0 b7=1
 vbit src 0 pwl(0 {b0*vccd} {tfirst} {b0*vccd} {tfirst + 2n} {b1*vccd}
 + {tfirst + tstep} {b1*vccd} {tfirst + tstep + 2n} {b2*vccd}
 + {tfirst + 2*tstep} {b2*vccd} {tfirst + 2*tstep + 2n} {b3*vccd}
 + {tfirst + 3*tstep} {b3*vccd} {tfirst + 3*tstep + 2n} {b4*vccd}
-+ {tfirst + 4*tstep} {b4*vccd} {tfirst + 4*tstep + 2n} {b5*vccd})
++ {tfirst + 4*tstep} {b4*vccd} {tfirst + 4*tstep + 2n} {b5*vccd}
++ {tfirst + 5*tstep} {b5*vccd} {tfirst + 5*tstep + 2n} {b6*vccd}
++ {tfirst + 6*tstep} {b6*vccd} {tfirst + 6*tstep + 2n} {b7*vccd})
 rbit src out 1k
 .ends codebit
 xcode0 code0 codebit
@@ -34,8 +52,8 @@ xcode2 code2 codebit
 xcode3 code3 codebit
 xcode4 code4 codebit
 xcode5 code5 codebit
-xcode6 code6 codebit b4=0 b5=1
-xcode7 code7 codebit b2=0 b3=1 b4=0 b5=1
+xcode6 code6 codebit b6=1 b7=0
+xcode7 code7 codebit b3=0 b4=1 b5=0 b6=0 b7=1
 
 * Macro
 xdut vdda 0 vccd 0 iref iout clk pd code0 code1 code2 code3 code4 code5 code6 code7 ready khaviq_dac

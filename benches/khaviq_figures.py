@@ -25,6 +25,12 @@ IPD_GUARD_S = 0.2e-6
 MIN_PD_FALL_S = 2.5e-6
 CLOCK_S = 250e-9
 
+# Each code holds the settling window and 1 us more after ready rises, so the
+# settled value is taken after the tail has died out
+READY_HOLD_S = SETTLE_WINDOW_S + 1e-6
+
+MAJOR_CARRY = ((1 << (BITS - 1)) - 1, 1 << (BITS - 1))
+
 DAC_COLUMNS = ("time", "pd", "ready") + tuple(f"sw{bit}" for bit in range(BITS)) + (
     "iout", "gbus", "isupply", "vsupply")
 
@@ -458,6 +464,10 @@ def ready_figures(wave, line):
         if len(inside) > 1:
             raise FigureError(f"ready rises {len(inside)} times while code {interval.code} "
                               f"holds from {start * 1e6:.4g} us")
+        # Half a period absorbs the switch and ready delays but not a cycle short
+        if stop - inside[0] < READY_HOLD_S - CLOCK_S / 2:
+            raise FigureError(f"code {interval.code} holds {(stop - inside[0]) * 1e6:.4g} us after "
+                              f"ready rises, less than {READY_HOLD_S * 1e6:.3g} us")
         rises.append(inside[0])
     if len(segments) != len(spans):
         raise FigureError(f"ready rises {len(segments)} times for {len(spans)} codes")
@@ -532,17 +542,18 @@ def step_settle_time(wave, start, interval, lsb):
     return band_exit(points, current, outside[-1], final, lsb) - start
 
 
-def step_settling(wave, line):
-    # Time each step from its first switch edge, where the previous code's interval ended
-    lsb = final_fs(wave, line) / FULL_SCALE
-    steps = []
+def code_steps(line):
+    # Each step from its first switch edge, where the previous code's interval ended
     previous = line.fullscale
     for interval in line.later:
-        start = previous.stop + EDGE_GUARD_S
-        steps.append((previous.code, interval.code,
-                      step_settle_time(wave, start, interval, lsb) * 1e6))
+        yield previous, interval, previous.stop + EDGE_GUARD_S
         previous = interval
-    return steps
+
+
+def step_settling(wave, line):
+    lsb = final_fs(wave, line) / FULL_SCALE
+    return [(previous.code, interval.code, step_settle_time(wave, start, interval, lsb) * 1e6)
+            for previous, interval, start in code_steps(line)]
 
 
 def step_figures(steps):
@@ -553,6 +564,54 @@ def step_figures(steps):
     figures["step_settle_us"] = steps[worst][2]
     figures["worst_step_from"] = steps[worst][0]
     figures["worst_step_to"] = steps[worst][1]
+    return figures
+
+
+def area_beyond(points, values, level):
+    # Exact area of a piecewise-linear signal above a level, with crossings inside a segment
+    excess = np.asarray(values) - level
+    first, second = excess[:-1], excess[1:]
+    width = np.diff(points)
+    high, low = np.maximum(first, second), np.minimum(first, second)
+    whole = low >= 0
+    part = (high > 0) & (low < 0)
+    area = np.sum((first + second)[whole] * width[whole]) / 2
+    area += np.sum(high[part] ** 2 / (high[part] - low[part]) * width[part]) / 2
+    return float(area)
+
+
+def glitch_impulse(wave, start, stop, before, after):
+    # Area beyond the band between the two settled currents
+    points, current = window(wave["time"], wave["iout"], start, stop)
+    above = area_beyond(points, current, max(before, after))
+    below = area_beyond(points, -current, -min(before, after))
+    return above + below
+
+
+def step_glitches(wave, line):
+    lsb = final_fs(wave, line) / FULL_SCALE
+    glitches = []
+    for previous, interval, start in code_steps(line):
+        before = settled_mean(wave, "iout", previous)
+        after = settled_mean(wave, "iout", interval)
+        impulse = glitch_impulse(wave, start, interval.stop, before, after)
+        glitches.append((previous.code, interval.code, impulse / lsb * 1e6))
+    return glitches
+
+
+def glitch_figures(glitches):
+    figures = {f"glitch_step{number}_lsb_us": glitch
+               for number, (_, _, glitch) in enumerate(glitches, 1)}
+
+    # Major carry both ways, the worse of repeats
+    low, high = MAJOR_CARRY
+    for name, pair in (("up", (low, high)), ("down", (high, low))):
+        found = [glitch for before, after, glitch in glitches if (before, after) == pair]
+        if not found:
+            raise FigureError(f"no step from {pair[0]} to {pair[1]} in the code sequence")
+        figures[f"glitch_carry_{name}_lsb_us"] = max(found)
+    figures["glitch_carry_lsb_us"] = max(figures["glitch_carry_up_lsb_us"],
+                                         figures["glitch_carry_down_lsb_us"])
     return figures
 
 
@@ -598,6 +657,7 @@ def dac_figures(wave):
         "ipd_na": ipd_na(wave, line),
         **iout_extremes(wave, line),
         **step_figures(step_settling(wave, line)),
+        **glitch_figures(step_glitches(wave, line)),
         **ready_figures(wave, line),
     }
 

@@ -27,7 +27,8 @@ def main():
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6), gridspec_kw={"height_ratios": [3, 2, 1]})
     axes[0].plot(time, wave["iout"] * 1e6, color="tab:blue")
     axes[0].set_ylabel("iout (uA)")
-    axes[0].set_ylim(-5, 60)
+    peak = max(float(wave["iout"].max()) * 1e6, 1.0)
+    axes[0].set_ylim(-0.1 * peak, 1.1 * peak)
     axes[1].plot(time, wave["gbus"], color="tab:red")
     axes[1].set_ylabel("gbus (V)")
     for offset, name in enumerate(("pd", "en", "ready")):

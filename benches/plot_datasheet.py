@@ -18,6 +18,9 @@ LIMITS = ROOT / "signoff" / "khaviq.limits.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"}
 LOOP_CODES = (0, FULL_SCALE)
+PSRR_CODES = (FULL_SCALE, 128)
+PSRR_BAND_HZ = (100e3, 4e6)
+NOISE_CODES = (FULL_SCALE, 128)
 
 # Full scale in units of iref
 FULL_SCALE_RATIO = FULL_SCALE / BITS
@@ -148,6 +151,16 @@ def crossover(bode):
     return float(frequency), float(180 + phase)
 
 
+# Supply rejection and noise curves
+
+def read_curves(path, names):
+    table = figures.read_table(path, required=("frequency",) + tuple(names))
+    frequency = table["frequency"]
+    if frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise FigureError(f"{path}: frequency is not positive and increasing")
+    return table
+
+
 # Input gathering
 
 def load_wakeup(runs):
@@ -198,6 +211,23 @@ def load_loop(runs):
                 raise FigureError(f"{path}: {error}") from None
             curves[corner, code] = (bode, margin)
     return curves, joined_view(run_folder(runs, "loop", corner) for corner in CORNERS)
+
+
+def load_psrr(runs):
+    curves = {}
+    names = [f"{kind}_{code}{unit}" for code in PSRR_CODES for kind, unit in (("ripple", "_uav"), ("gbus_ratio", ""))]
+    for corner in CORNERS:
+        path = run_folder(runs, "psrr", corner) / "psrr_curves.txt"
+        print(f"plot_datasheet: reading {path}")
+        curves[corner] = read_curves(path, names)
+    return curves, joined_view(run_folder(runs, "psrr", corner) for corner in CORNERS)
+
+
+def load_noise(runs):
+    path = run_folder(runs, "noise", "tt") / "noise_curves.txt"
+    print(f"plot_datasheet: reading {path}")
+    curves = read_curves(path, [f"density_{code}_pa" for code in NOISE_CODES])
+    return curves, run_view(path.parent)
 
 
 # Drawing
@@ -350,6 +380,40 @@ def draw_loop(curves, view, limits, path):
     save(figure, path)
 
 
+def draw_psrr(curves, path):
+    curves, view = curves
+    figure, axes = new_figure(2)
+    for corner in CORNERS:
+        table = curves[corner]
+        for code in PSRR_CODES:
+            style = "-" if code == FULL_SCALE else "--"
+            axes[0].loglog(table["frequency"], table[f"ripple_{code}_uav"], style, color=COLORS[corner],
+                           linewidth=0.9, label=f"{corner} code {code}")
+            axes[1].semilogx(table["frequency"], np.abs(1 - table[f"gbus_ratio_{code}"]) * 100, style,
+                             color=COLORS[corner], linewidth=0.9)
+    axes[0].hlines(8.0, *PSRR_BAND_HZ, color="black", linewidth=0.8,
+                   label="8 uA/V aimed at from 100 kHz to 4 MHz")
+    axes[0].set_ylabel("iout per volt of vdda (uA/V)")
+    axes[1].set_ylabel("1 - |v(gbus)/v(vdda)| (%, magnitude)")
+    axes[1].set_xlabel("frequency (Hz)")
+    axes[0].legend(loc="upper left", frameon=False, fontsize=6)
+    figure.suptitle(f"Supply rejection at codes 255 and 128, tt, ss_cold, ff_hot ({view})", fontsize=9)
+    save(figure, path)
+
+
+def draw_noise(curves, path):
+    table, view = curves
+    figure, axes = new_figure(1)
+    for code in NOISE_CODES:
+        axes[0].loglog(table["frequency"], table[f"density_{code}_pa"], linewidth=0.9, label=f"code {code}")
+    axes[0].set_ylabel("iout noise density (pA/rtHz)")
+    axes[0].set_xlabel("frequency (Hz)")
+    axes[0].legend(loc="upper right", frameon=False)
+    figure.suptitle(f"iout noise at tt, resistors' thermal noise restored, no resistor flicker noise ({view})",
+                    fontsize=9)
+    save(figure, path)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from sign-off run folders.")
     parser.add_argument("--runs", default="build/signoff/khaviq/spec",
@@ -365,6 +429,8 @@ def main():
         linearity = load_linearity(options.runs)
         supply = load_supply(options.runs)
         loop = load_loop(options.runs)
+        psrr = load_psrr(options.runs)
+        noise = load_noise(options.runs)
     except FigureError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
@@ -375,6 +441,8 @@ def main():
     draw_linearity(*linearity, limits, output / "linearity_worst.png")
     draw_supply(*supply, limits, output / "fullscale_supply.png")
     draw_loop(*loop, limits, output / "loop_bode.png")
+    draw_psrr(psrr, output / "psrr.png")
+    draw_noise(noise, output / "noise.png")
     return 0
 
 

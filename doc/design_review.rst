@@ -16,12 +16,12 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - At ss_cold, gbus sat below the OTA's output floor with Ms at W/L = 1/8, so the loop saturated and the units starved.
      - critical
      - Ms at W/L = 16/1 in weak inversion, I·R = 0.1 V, pair at W/L = 24/4, tail at low overdrive from its own bias diode.
-     - ``fullscale`` prints each margin and ``headroom_mv`` at every corner, held to 100 mV by the row ``headroom``. Smallest margin: 129 mV (OTA output, ss_cold). At the crossings (`Crossings`_) Msw has 80 mV at ss, 85 °C, 1.62 V, which is *open* as ``crossing_msw_headroom``.
+     - ``fullscale`` prints each margin and ``headroom_mv`` at every corner, held to 100 mV by the row ``headroom``. Smallest margin: 141 mV (Ms, ss_cold). At the crossings (`Crossings`_) the smallest is 103 mV (Msw at ss, 85 °C, 1.62 V, with Msw at 0.42/7.5 µm after G5).
    * - R2
      - At release the off units return their extra gate charge, gbus dips and iout overshoots, and ready rose before iout was within 1 LSB.
      - major
      - HOLD = 40 and SETTLE = 19 clock cycles, set from ss_cold with 25% margin or more. The switch drivers turn every switch on and off through the same RC edge.
-     - ``dac`` prints ``gbus_dip_mv``, ``release_peak_pct``, ``settle_after_release_us``, ``ready_error_lsb`` and ``peak_ratio``. The row ``ready_settled`` fails any corner where iout leaves 1 LSB of its final value after ready. The HOLD sweep at ss_cold is in `HOLD sweep`_. The release peak is *open* as ``peak_ratio``.
+     - ``dac`` prints ``gbus_dip_mv``, ``release_peak_pct``, ``settle_after_release_us``, ``ready_error_lsb`` and ``peak_ratio``. The row ``ready_settled`` fails any corner where iout leaves 1 LSB of its final value after ready. The HOLD sweep at ss_cold is in `HOLD sweep`_. Since the gate-bus repair (B1) the release peaks at 1.33 times full scale (ff_hot) and gbus dips by 12.5 mV at most.
    * - R3
      - A break at gbus removes the gbus capacitance from the OTA output, so the margin would describe another loop.
      - major
@@ -31,7 +31,7 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
      - Crossover and poles budgeted with two thirds of C_ox·W·L per unit and the wrong gm/I.
      - major
      - Crossover measured at codes 0 and 255 with the driver load.
-     - ``loop`` prints ``crossover_khz`` and ``pm_deg`` at both codes. Code 0 crosses over at 148 kHz at ss_cold, below the 250 kHz budget (*open* as ``crossover_budget``, see the note on the full-scale spread). Phase margin is at least 61.9° (ff_hot, code 255), and 60.8° at the crossings.
+     - ``loop`` prints ``crossover_khz`` and ``pm_deg`` at both codes. Code 0 crosses over at 163 kHz at ss_cold, below the 250 kHz budget (*open* as ``crossover_budget``, see the note on the full-scale spread). Phase margin is at least 64.4° (ff_hot, code 255), and 62.7° at the crossings.
    * - R5
      - gm·R ≥ 1 gives σ(I)/I of 2 to 3%.
      - major
@@ -40,8 +40,8 @@ The plan was reviewed against the specification before any circuit was drawn. Ea
    * - R6
      - Measuring each bit alone puts the lower bits at a lower V(iout), which adds systematic DNL.
      - major
-     - Msw (W/L = 0.42/3.36 µm) works as a cascode, with 158 mV or more of V_DS above saturation at every corner.
-     - ``unitsweep`` (one unit, gate at the corner's gbus from ``fullscale``, V(iout) from 0.35 to 0.9 V, run once with ``--at gate=0.80832``, ``0.49939`` and ``1.13986`` at tt, ss_cold and ff_hot): the unit current changes by 30, 34 and 37 ppm, which puts less than 0.005 LSB of systematic DNL at the 127 to 128 step. Nominal ``linearity``: DNL 0.0033, 0.0027 and 0.0050 LSB.
+     - Msw works as a cascode, now at W/L = 0.42/7.5 µm (G5) with 169 mV or more of V_DS above saturation at every corner.
+     - ``unitsweep`` (one unit, gate at the corner's gbus from ``fullscale``, V(iout) from 0.35 to 0.9 V, run once with ``--at gate=0.80832``, ``0.49939`` and ``1.13986`` at tt, ss_cold and ff_hot): the unit current changes by 30, 34 and 37 ppm, which puts less than 0.005 LSB of systematic DNL at the 127 to 128 step. Nominal ``linearity``: DNL 0.0033, 0.0027 and 0.0050 LSB. The sweep ran with Msw at 0.42/3.36 µm and was not repeated with 0.42/7.5 µm, whose longer channel raises the cascode's output resistance.
    * - R7
      - ngspice ignores the temperature coefficient of res_xhigh_po.
      - major
@@ -187,7 +187,7 @@ The ready mode and the model were reviewed in the form proposed for design, agai
      - STEP = 17 rested on 3.39 µs for 127 to 128 at ss_cold, taken against a settled value from a window that was still moving. Against the tail's end, 127 to 128 settles in 3.89 µs and 63 to 192 in 3.55 µs, so 17 cycles left 10 to 20% of margin.
      - major
      - STEP = 20 cycles (5.0 µs). ``dac`` holds each code 7 µs and takes the settled value from its last microsecond, 2 µs after ready rises.
-     - ``dac`` at ss_cold: 127 to 128 settles in 3.85 µs and 63 to 192 in 3.58 µs, inside STEP with 30% margin. The project row ``step_settle`` (3.5 µs) is *open* at 3.85 µs, with three attempts in the note on code-step settling.
+     - ``dac`` at ss_cold: 127 to 128 settles in 3.85 µs and 63 to 192 in 3.58 µs, inside STEP with 30% margin. The project row ``step_settle`` (3.5 µs) was *open* at 3.85 µs, with three attempts in the note on code-step settling, and is met since the gate-bus repair (B2).
    * - M2
      - ready_error_lsb compared iout with a mean that began 0.2 µs after ready, so a STEP of 15 read 0.96 LSB on a tail 1.21 LSB away.
      - major
@@ -196,18 +196,18 @@ The ready mode and the model were reviewed in the form proposed for design, agai
    * - M3
      - The model moved gbus by a code change's net charge at one instant, so 127 to 128 settled at once in the model while bits 0 to 6 turn off well before bit 7 turns on in the transistors.
      - major
-     - Each bit's turn-on and turn-off current and its gate charge on gbus are taken over time from a block run of the drivers and the extracted array with gbus held at the model's own solution. The loop settles with its slowest pole at the crossover, 1/fc interpolated between codes 0 and 255, and the damping of the phase margin. The logic bench checks iout with the tt and ss_cold parameter sets.
-     - ``model/khaviq_model_tb.sv`` (``+mode=dac``) runs the model through the ``dac`` sequence and ``benches/khaviq_figures.py`` reads its waveform. At ss_cold 127 to 128 settles in 4.24 µs in the model and 3.85 µs on transistors, 63 to 192 in 3.63 and 3.58 µs, 0 to 127 in 4.31 and 3.61 µs. The wake-up is 13.85 µs in the model and 13.34 µs on transistors. 128 to 63 settles in 2.14 µs in the model against 0.99 µs, because the model's bits cancel their charges less well. The logic bench, told STEP = 12 on a copy of the sequencer with STEP = 12, fails 18 iout checks with the ss_cold parameters (``tests/test_logic.py``).
+     - Each bit's turn-on and turn-off current and its gate charge on gbus are taken over time from a block run of the drivers and the extracted array with gbus held at the model's own solution. The loop settled with its slowest pole at the crossover, 1/fc interpolated between codes 0 and 255, and the damping of the phase margin, and since the gate-bus repair as a two-pole loop with the crossover and phase margin, with V(iout) as a state on the output node's capacitance (note on the model's steps on the stiff gate bus). The logic bench checks iout with the tt and ss_cold parameter sets.
+     - ``model/khaviq_model_tb.sv`` (``+mode=dac``) runs the model through the ``dac`` sequence and ``benches/khaviq_figures.py`` reads its waveform. At ss_cold 127 to 128 settles in 4.24 µs in the model and 3.85 µs on transistors, 63 to 192 in 3.63 and 3.58 µs, 0 to 127 in 4.31 and 3.61 µs. The wake-up is 13.85 µs in the model and 13.34 µs on transistors. 128 to 63 settles in 2.14 µs in the model against 0.99 µs, because the model's bits cancel their charges less well. The logic bench, told STEP = 12 on a copy of the sequencer with STEP = 12, failed 18 iout checks with the ss_cold parameters. These figures are from before the gate-bus repair, and the model's settling is held again in T5 below. On the repaired circuit every step settles within 3 µs at ss_cold, so STEP = 12 no longer fails and stays in ``tests/test_logic.py`` as a listed miss, and STEP = 8 fails 4 iout checks (1.81 LSB).
    * - M4
      - A replica of seven units planted in the layout fails LVS and the array's own rows first, so the model's figure never catches it.
      - major
      - The planted circuit fault is a decimal slip in the OTA's output-side mirror resistor (``tests/faults/ota_mirror_resistor.patch``), which only the schematic and the model's OTA run carry. The seven-unit replica stays as a unit test.
-     - Row ``model_fs_error`` (the model's own full-scale error within ±3%) catches the fault. ``tests/test_model.py`` runs the seven-unit replica.
+     - Row ``model_fs_error`` (the model's own full-scale error within ±3%), on the short bench ``modelfs`` since B5, catches the fault. ``tests/test_model.py`` runs the seven-unit replica.
    * - M5
      - The bench source's 100 MΩ takes 0.8% of iref, so a model fed 1 µA starts 0.8% above the core.
      - major
      - The model is fed the current that reaches the core past the source, read from the same corner's core run.
-     - ``tests/test_model.py``: fed 1 µA in place of the 0.992 µA that reaches the core, the model's full scale rises by the same ratio. Agreement is 0.0069 to 0.0077% at the three corners (row ``model``).
+     - ``tests/test_model.py``: fed 1 µA in place of the 0.992 µA that reaches the core, the model's full scale rises by the same ratio. Agreement is 0.0063 to 0.0095% at the three corners on the repaired circuit (row ``model``).
    * - M6
      - With 255 only at wake-up, the code figure found no settled 255 and every dac figure went unmeasured.
      - minor
@@ -245,12 +245,12 @@ Repairs of the first stage
      - Switches turned off through minimum-length pull-ups, so their channel charge drove iout to 3.4 to 8.6 times full scale for nanoseconds, and iout reversed to −2 to −6 µA.
      - major
      - Msw at 0.42/3.36 (a sixth of the channel charge at the same W/L), and every switch gate driven through 50 µm of res_xhigh_po both ways, with pads that give every bit bit 7's load of gates and wiring.
-     - ``dac`` prints ``peak_ratio`` and ``iout_lowest_ua`` over the wake-up and every step (rows ``peak_ratio``, at most 1.6, and ``iout_lowest``, at least −1 µA). The steps now peak below 1.6 times full scale, and the lowest iout is −0.25 µA at ff_hot. The release peak of 1.9 to 2.0 times full scale is *open* (note on switch charge injection).
+     - ``dac`` prints ``peak_ratio`` and ``iout_lowest_ua`` over the wake-up and every step (rows ``peak_ratio``, at most 1.6, and ``iout_lowest``, at least −1 µA). The steps then peaked below 1.6 times full scale and the release at 1.9 to 2.0 times. Since the gate-bus repair (B1) Msw is 0.42/7.5 µm, the resistors are 11 µm with charge cancelling on gbus, and every step and the release peak at 1.33 or less (note on the turn-on overshoot).
    * - T2
      - Code steps took up to 3.9 µs to settle, and the code figure averaged over their tail.
      - major
      - The same edge for every bit both ways, so a step trades units at the same time.
-     - ``dac`` prints each step's settling time and the worst (row ``step_settle``, at most 3.5 µs). The row was set from the 4.5 µs hold of that stage less its averaging window. With the 7 µs hold of the ready mode, the worst reads 3.85 µs and the row is *open* (M1).
+     - ``dac`` prints each step's settling time and the worst (row ``step_settle``, at most 3.5 µs). The row was set from the 4.5 µs hold of that stage less its averaging window. With the 7 µs hold of the ready mode the worst read 3.85 µs. Since the gate-bus repair the slowest step of the dac bench settles in 2.33 µs (64 to 191, ss_cold).
    * - T3
      - Full-scale error σ = 1.85% over 30 samples, so mean ± 3σ spans ±5.5%.
      - major
@@ -277,10 +277,123 @@ Repairs of the first stage
      - Run once each.
      - R6 above, `HOLD sweep`_ and `Reference step`_.
 
+Review of the gate bus
+----------------------
+
+A review of the landed waveforms, with stimulus that the benches of that stage did not use, found that the remaining weaknesses came from gbus (findings B1 to B6). The plan's review of the later stages adds T3 and T5, and the repair, in the form proposed for design, was reviewed once more against the specification and the plan with single-device runs and a step bench on the schematic array (findings G1 to G5). Unless a row names another run, figures come from the final circuit with the redrawn array extracted, at tt, ss_cold and ff_hot in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - A step that turns most units on after ready (0 to 255) lifted iout to 1.9, 1.7 and 2.05 times full scale, because the units pull gbus down through their gate-drain capacitance and the OTA's 3.3 µA tail restores about 10 pF. The dac bench's step list held no such step.
+     - major
+     - 10 pF of lvt MOS capacitor from gbus to vdda in the array, the OTA's tail and mirror scaled by 1.8, and a capacitor of 2^k × 5.4 fF from each bit's own inverter into gbus that returns the charge the bit's units take (note on the turn-on overshoot).
+     - ``dac`` steps 255, then 0, 255, 127, 128, 127, 64 and 191: the most units off and on after ready, the major carry both ways and a step across several bits. Rows ``peak_ratio`` and ``step_peak``: 1.21, 1.15 and 1.33 times full scale, every step and the release (0 to 255 and the release are the highest).
+   * - B2
+     - The major carry dipped iout to 28% of its settled value at ss_cold (49 LSB·µs), and 64 to 191 settled in 4.15 µs, so STEP had 20% margin.
+     - major
+     - gbus held (B1), drivers at 11 µm so that a step settles faster. The carry's gap between turn-off and turn-on remains.
+     - Rows ``carry_glitch_up`` and ``carry_glitch_down`` (16 LSB·µs): 21.9, 39.3 and 20.0 LSB·µs up, 18.7, 27.3 and 18.6 LSB·µs down, *open* (note on the carry glitch). Row ``step_settle``: 1.85, 2.33 and 1.57 µs (64 to 191) against 3.5 µs.
+   * - B3
+     - iout moved by 16 to 52 µA per volt of vdda from 1 to 10 MHz, with gbus 6 to 7% away from vdda on the extracted array.
+     - major
+     - gbus capacitance to vdda (B1), iout and the switch lines off the vdda straps, and the longer Msw (note on supply rejection).
+     - ``psrr`` at codes 255 and 128, row ``psrr`` (8 µA/V from 100 kHz to 4 MHz): 13.2, 12.1 and 14.8 µA/V, between 1 and 2 MHz, and 5.7, 4.5 and 7.7 µA/V at 4 MHz, *open*. The direct term is reported as ``vdda_iout_cap``.
+   * - B4
+     - ngspice's .noise gives res_xhigh_po no noise, so a noise figure would leave out the resistors.
+     - minor
+     - The noise bench copies the leaf and array netlists with each res_xhigh_po replaced by a plain resistor of its nominal value and its capacitance (``benches/plain_resistors.py``).
+     - ``noise`` at tt, reported rows ``noise_rms_255`` and ``noise_rms_128``: 0.157 LSB (19.7 nA) at code 255 and 0.070 LSB (8.8 nA) at code 128, from 1 kHz to 1 MHz.
+   * - B5
+     - CI took 29 min 38 s, of which the model's fault reran the whole model bench at three corners.
+     - minor
+     - The model's full-scale solution is a short bench of its own (``modelfs``), which the model's fault aims at.
+     - CI time in the README.
+   * - B6
+     - Msw had 80 mV of V_DS above saturation at the crossing ss, 85 °C, 1.62 V; the dac crossings ran on the schematic array; the README's layout sizes were stale.
+     - minor
+     - Msw at 0.42/7.5 µm (G5). The crossings run on the extracted array with its resistor lengths scaled. The README takes its sizes from the script's output.
+     - `Crossings`_.
+   * - T3 (plan)
+     - No gbus repair can hold 8 µA/V up to 10 MHz, because a second path from vdda into the bit lines and iout dominates there.
+     - major
+     - The row holds from 100 kHz to 4 MHz, the bench reports v(gbus)/v(vdda) and the direct term as a capacitance, and the datasheet asks for vdda filtering.
+     - ``psrr`` prints ``gbus_apart_*``, ``cdirect_255_4mhz_ff`` and ``cdirect_255_10mhz_ff`` (415 to 510 fF at 10 MHz).
+   * - T5 (plan)
+     - STEP = 20 cycles had 20% margin over 64 to 191 at ss_cold, and the model's settling ranking was unchecked.
+     - minor
+     - The model's settling was held against the transistors on the turn-on, turn-off and major-carry steps, and the model's ten slowest pairs ran on transistors at ss_cold and the cold crossings.
+     - `Slowest code steps`_: the slowest step found, 64 to 191, settles in 2.66 µs at the crossing ss, −20 °C, 1.62 V, high R, and STEP = 20 cycles covers it with 88% margin.
+   * - G1
+     - With a fast cancelling edge and an 11 µm resistor, 255 to 128 and 0 to 255 peaked at 1.62 to 1.67 times full scale at ff_hot on the review's step bench.
+     - major
+     - The cancelling edge taken from swb through an inverter, so that it follows the switch edge, was tried and peaked at 1.68 at ff_hot on the dac bench. The cancelling inverter stays on the bit's input, and the driver resistor was chosen against the peak.
+     - ``dac`` at ff_hot, steps 0 to 255 and 255 to 127 (rows ``peak_ratio``, ``step_peak``).
+   * - G2
+     - A fast falling switch edge couples the bit 7 gates into iout and takes it to −7.2 µA at ff_hot on 0 to 255.
+     - major
+     - The resistor keeps the falling edge slow enough (11 µm with Msw at 0.42/7.5 µm).
+     - Row ``iout_lowest`` over every step of ``dac``, turn-on steps included: −0.61, −0.46 and −0.85 µA (255 to 0), and −0.97 µA at the crossing ff, 85 °C, 1.98 V, low R.
+   * - G3
+     - A short driver resistor holds swb at vssa while the n-well ripples, which the review's schematic run put at 22 µA/V at 4 MHz.
+     - major
+     - Not taken as the cause here: on the extracted array, 30 and 50 µm resistors read 19.2 and 19.7 µA/V at 4 MHz at tt against 19.4 with 15 µm, before the redraw. gbus's capacitance to vssa fell from 331 to 134 fF in the redraw.
+     - ``psrr`` (note on supply rejection).
+   * - G4
+     - A cancelling buffer with minimum-length pfets leaks up to 95 nA each at ff_hot.
+     - major
+     - The cancelling inverters are pfet and nfet 0.42/0.5, as in the drivers.
+     - Row ``ipd`` at ff_hot: 2.03 nA.
+   * - G5
+     - Msw at 0.42/5.46 µm leaves 93 mV at the crossing ss, 85 °C, 1.62 V.
+     - minor
+     - Msw at 0.42/7.5 µm.
+     - ``make crossings``: Msw has 103 mV at ss, 85 °C, 1.62 V and 113 mV at ff, 85 °C, 1.62 V.
+
+Slowest code steps
+------------------
+
+The model's settling was first held against the ``dac`` bench on the final circuit, at tt and ss_cold, on the steps that turn every unit off and on, the major carry both ways and 64 to 191 (README, Model). Every step agrees within 20% but 127 to 128 at tt, where the model errs long by 24.8% (1.373 against 1.100 µs); at ss_cold, the corner that sets STEP, the largest difference is 15.7%. ``make model-search`` then stepped the model between every pair of codes at tt and ss_cold (``doc/model_records.md``, Code steps). Its slowest steps at ss_cold are 0 to 182 through 0 to 191, all 2.27 µs, and at tt 0 to 179 through 0 to 188, all 1.77 µs.
+
+``make slow-steps`` runs ``benches/slow_steps.sp``, the whole macro with the ten slowest pairs of ss_cold each entered from code 0 and the major carry both ways at the end, at ss_cold and at the cold crossings with the resistor factor (``signoff sim crossings/khaviq_crossings.toml slow_steps`` through ``crossings/run.sh``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ten pairs, settling to 1 LSB
+     - Slowest
+     - Largest iout error while ready is high
+   * - ss_cold
+     - 2.10 to 2.16 µs
+     - 0 to 191
+     - 0.087 LSB
+   * - ss, −20 °C, 1.62 V, high R
+     - 2.49 to 2.54 µs
+     - 0 to 191
+     - 0.083 LSB
+   * - ss, −20 °C, 1.62 V, low R
+     - 1.90 to 1.93 µs
+     - 0 to 191
+     - 0.092 LSB
+   * - ff, −20 °C, 1.62 V, low R
+     - 1.90 to 1.93 µs
+     - 0 to 191
+     - 0.129 LSB
+
+The transistors settle these pairs 5% faster than the model, but the ``dac`` bench's 64 to 191 is slower on transistors than any of them: 2.33 µs at ss_cold and 2.66 µs at the crossing ss, −20 °C, 1.62 V, high R (`Crossings`_). That is the slowest step found, and STEP = 20 cycles (5.0 µs) covers it with 88% margin, more than the 25% asked (3.33 µs would do), so STEP is unchanged.
+
 Crossings
 ---------
 
-``make crossings`` (``crossings/run.sh``) runs ``fullscale``, ``loop``, ``powerdown``, ``vccdoff`` and ``dac`` at ten crossings, on copies of the leaf netlists whose res_xhigh_po lengths are scaled by ``rtc`` (1.12 at −20 °C, 1.0 at 25 °C, 0.87 at 85 °C). vccd sits at the other end of its range from vdda, and at 1.62 V where vdda is 1.8 V. The array is simulated from its schematic there, because the extracted netlist has fixed resistor lengths, so its wiring loads are missing from these figures. The table gives the worst of codes 0 and 255 for the loop.
+``make crossings`` (``crossings/run.sh``) extracts the drawn array once and runs the block benches at ten crossings, on copies of the leaf netlists and of the extracted array whose res_xhigh_po lengths are scaled by ``rtc`` (1.12 at −20 °C, 1.0 at 25 °C, 0.87 at 85 °C). signoff takes no expression in a drawn cell's lengths, so each factor gets its own copies and its own run. vccd sits at the other end of its range from vdda, and at 1.62 V where vdda is 1.8 V. On the repaired circuit ``fullscale`` and ``dac`` ran first, then ``loop`` and ``powerdown`` (``BENCHES="fullscale dac" make crossings``, then ``BENCHES="loop powerdown"``), and ``vccdoff`` was not run again at the crossings. The table gives the worst of codes 0 and 255 for the phase margin.
 
 .. list-table::
    :header-rows: 1
@@ -291,103 +404,112 @@ Crossings
      - PM (°)
      - Crossover at code 0 (kHz)
      - code_error (LSB)
-     - Step settling (µs)
+     - Slowest step (µs)
      - Lowest iout (µA)
      - Peak over full scale
+     - Carry up, down (LSB·µs)
    * - tt, 1.62 V
-     - −0.035
-     - 156
-     - 66.6
-     - 203
-     - 0.039
-     - 2.30
-     - −0.65
-     - 1.74
-   * - ff, 85 °C, 1.62 V, low R
-     - +0.007
-     - 101 (Msw)
-     - 61.1
-     - 291
-     - 0.005
-     - 1.54
-     - −1.02
-     - 1.83
-   * - ss, 85 °C, 1.62 V, high R
-     - +0.036
-     - 80 (Msw)
-     - 63.8
-     - 222
-     - 0.021
-     - 2.12
-     - −0.70
-     - 1.73
-   * - ff, −20 °C, 1.62 V, low R
-     - −0.105
-     - 179
-     - 68.5
-     - 193
-     - 0.056
-     - 2.40
-     - −0.66
-     - 1.81
-   * - tt, high R
-     - −0.071
-     - 184
-     - 67.8
-     - 180
-     - 0.106
-     - 2.58
-     - −0.68
-     - 1.86
-   * - tt, low R
-     - −0.040
-     - 183
-     - 64.6
-     - 239
-     - 0.010
-     - 1.95
-     - −0.95
+     - −0.039
+     - 166
+     - 69.1
+     - 199
+     - 0.049
      - 1.92
-   * - ss, −20 °C, 1.62 V, high R
-     - −0.232
-     - 112
-     - 71.3
-     - 141
-     - 0.502
-     - 3.12
-     - −0.44
-     - 1.66
-   * - ss, −20 °C, 1.62 V, low R
-     - −0.135
-     - 154
-     - 68.1
-     - 190
-     - 0.063
-     - 2.45
-     - −0.62
-     - 1.76
-   * - ff, 85 °C, 1.98 V, high R
-     - +0.078
-     - 158
-     - 64.0
-     - 230
-     - 0.023
-     - 2.07
-     - −1.03
+     - −0.49
+     - 1.17
+     - 28.9, 21.4
+   * - ff, 85 °C, 1.62 V, low R
+     - −0.022
+     - 113
+     - 63.0
+     - 270
+     - 0.056
+     - 1.44
+     - −0.69
+     - 1.20
+     - 16.8, 15.1
+   * - ss, 85 °C, 1.62 V, high R
+     - −0.030
+     - 103
+     - 66.4
+     - 212
+     - 0.058
+     - 1.84
+     - −0.52
+     - 1.05
+     - 24.1, 21.2
+   * - ff, −20 °C, 1.62 V, low R
+     - −0.048
+     - 173
+     - 70.7
+     - 196
+     - 0.042
      - 2.00
+     - −0.48
+     - 1.30
+     - 32.5, 22.4
+   * - tt, high R
+     - −0.075
+     - 174
+     - 70.9
+     - 177
+     - 0.049
+     - 2.03
+     - −0.54
+     - 1.15
+     - 24.2, 20.4
+   * - tt, low R
+     - −0.043
+     - 174
+     - 66.6
+     - 232
+     - 0.048
+     - 1.64
+     - −0.70
+     - 1.28
+     - 19.5, 17.1
+   * - ss, −20 °C, 1.62 V, high R
+     - −0.142
+     - 127
+     - 73.9
+     - 147
+     - 0.044
+     - 2.66
+     - −0.40
+     - 1.20
+     - 45.5, 30.9
+   * - ss, −20 °C, 1.62 V, low R
+     - −0.141
+     - 160
+     - 69.7
+     - 195
+     - 0.042
+     - 2.01
+     - −0.53
+     - 1.27
+     - 32.1, 21.8
+   * - ff, 85 °C, 1.98 V, high R
+     - +0.008
+     - 169
+     - 67.1
+     - 216
+     - 0.058
+     - 1.87
+     - −0.75
+     - 1.13
+     - 19.2, 19.2
    * - ff, 85 °C, 1.98 V, low R
-     - +0.084
-     - 158
-     - 60.8
-     - 297
-     - 0.005
-     - 1.56
-     - −1.44
-     - 2.06
+     - +0.039
+     - 169
+     - 62.7
+     - 275
+     - 0.057
+     - 1.46
+     - −0.97
+     - 1.29
+     - 19.6, 18.1
 
-With the ready mode and the 7 µs holds, ``dac`` was run once more at ss, −20 °C, 1.62 V, high R with the resistor factor (``signoff sim crossings/khaviq_crossings.toml dac --corner ss_cold_rhigh --samples 0`` after the length scaling of ``crossings/run.sh``). ready rose once for each of the six codes, 20 cycles after each change, and iout stayed within 0.098 LSB of the code in force while ready was high. The slowest step there, 0 to 127, settled in 3.42 µs. The table above comes from the earlier sequencer and code list, and the other crossings were not run again.
-
-Every block works at every crossing, and every locked row holds there (fs error, phase margin, wake-up from 11.8 to 12.9 µs, function, iq from 4.9 to 5.5 µA, ipd at most 1.9 nA). ``vccdoff`` keeps en and every switch off (en at most 23 nV, iout at most 0.007 LSB, 4.6 nA at most, of which the shifters take 0.61 nA). Two project rows are missed. Msw has 80 mV of V_DS above saturation at ss, 85 °C, where the headroom row asks 100 mV, and the ff crossings at 85 °C read a lowest iout of −1.02 to −1.44 µA on the schematic array. Both are listed as ``crossing_msw_headroom`` and ``crossing_iout_lowest``.
+Every block works at every crossing, and every locked row holds there: fs error from −0.142 to +0.039%, phase margin 62.7° or more, wake-up from 11.8 to 12.8 µs, function at most 0.058 LSB, iq from 7.40 to 8.21 µA, ipd at most 2.04 nA. ``powerdown`` keeps gbus within 1.3 µV of vdda with en low, the pull-up leaks at most 15 fA with en high, and stepping iref moves the core's current by at most 0.023 nA. The project rows of these benches hold too, but for the major carry's glitch impulse: Msw has 103 mV of V_DS above saturation at ss, 85 °C, 1.62 V (G5), the lowest iout is −0.97 µA at ff, 85 °C, 1.98 V, low R, the peak is at most 1.30 times full scale, the slowest step settles in 2.66 µs (64 to 191, ss, −20 °C, high R), and iout stays within 0.16 LSB of the code while ready is high. The crossover at code 0 falls to 147 kHz at ss, −20 °C, high R (``crossover_budget``).
 
 HOLD sweep
 ----------
@@ -418,7 +540,7 @@ HOLD sweep
      - 0.023
      - 1.68
 
-gbus has finished its slew and the loop has settled well before 24 cycles, so the recovery after release does not depend on HOLD in this range, and HOLD = 40 leaves a wide margin. SETTLE = 19 cycles (4.75 µs) covers the 2.89 µs recovery at ss_cold with 64% to spare.
+gbus has finished its slew and the loop has settled well before 24 cycles, so the recovery after release does not depend on HOLD in this range, and HOLD = 40 leaves a wide margin. SETTLE = 19 cycles (4.75 µs) covers the 2.89 µs recovery at ss_cold with 64% to spare. The sweep was not run again after the gate-bus repair, with which the release settles to 1 LSB in 2.05 µs at ss_cold and 2.37 µs at the crossing ss, −20 °C, 1.62 V, high R (``dac``, ``settle_after_release_us``).
 
 Release phase of pd
 -------------------

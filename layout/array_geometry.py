@@ -12,7 +12,7 @@ REPLICA_UNITS = 8
 GRADIENT = 0.01
 
 # Sheet and cut resistances (ohm), high-end corner of sky130A.tech's extract section
-SHEET = {"metal1": 0.145, "metal3": 0.056, "metal4": 0.056}
+SHEET = {"metal1": 0.145, "metal4": 0.056}
 CUT = {"via1": 15.0, "via2": 8.0, "via3": 8.0}
 
 LAYERS = {
@@ -158,55 +158,55 @@ def read_units(path):
 
 def strap_resistance(layout, top, units):
     """Resistance (ohm) of vdda from its pin to the unit farthest from it, with its parts."""
-    import klayout.db as db
-
     dbu = layout.dbu
 
-    def boxes(name):
+    def boxes(cell, name):
         index = layout.find_layer(*LAYERS[name])
-        return [shape.bbox() for shape in top.shapes(index).each() if not shape.is_text()]
-
-    def count_cuts(name, area):
-        index = layout.find_layer(*LAYERS[name])
-        return sum(1 for _ in top.begin_shapes_rec_touching(index, area).each())
+        if index is None:
+            return []
+        return [shape.bbox() for shape in cell.shapes(index).each() if not shape.is_text()]
 
     label_index = layout.find_layer(*TEXTS["metal4"])
     pins = [shape.text for shape in top.shapes(label_index).each() if shape.is_text() and shape.text.string == "vdda"]
     if not pins:
         raise GeometryError("no vdda label on metal4")
     pin = pins[0].trans.disp
-    bus = next((box for box in boxes("metal4") if box.contains(pin)), None)
+    bus = next((box for box in boxes(top, "metal4") if box.contains(pin)), None)
     if bus is None:
         raise GeometryError("vdda label is not on a metal4 shape")
 
-    # Farthest unit from the pin, and the strap above it
+    # Farthest unit from the pin, and the strap that runs from the bus down over it
     _, unit_x, unit_y = max(units, key=lambda unit: math.hypot(unit[1] - pin.x * dbu, unit[2] - pin.y * dbu))
     unit_cell = layout.cell(UNIT_CELL)
     half_width = unit_cell.bbox().width() * dbu / 2.0
-    straps = [box for box in boxes("metal3") if box.overlaps(bus)
+    straps = [box for box in boxes(top, "metal4") if box != bus and box.touches(bus) and box.top <= bus.bottom
               and box.left * dbu < unit_x + half_width and box.right * dbu > unit_x - half_width]
     if len(straps) != 1:
         raise GeometryError(f"{len(straps)} straps above the farthest unit at x = {unit_x:.2f} um")
     strap = straps[0]
 
-    # Cut arrays along the path: onto the strap, and the unit's stack onto its rail
-    origin_y = unit_y / dbu - unit_cell.bbox().height() / 2
-    unit_via2 = [shape.bbox() for shape in unit_cell.shapes(layout.find_layer(*LAYERS["via2"])).each()]
-    unit_via1 = [shape.bbox() for shape in unit_cell.shapes(layout.find_layer(*LAYERS["via1"])).each()]
-    if not unit_via2 or not unit_via1:
+    # The unit's stack is the cuts over the rail that its via3 cuts land on
+    unit_via3 = boxes(unit_cell, "via3")
+    if not unit_via3:
         raise GeometryError("unit has no vdda stack")
-    stack_top = max(box.top for box in unit_via2) + origin_y
-    stack_width = (max(box.right for box in unit_via1) - min(box.left for box in unit_via1)) * dbu
-    metal1 = layout.find_layer(*LAYERS["metal1"])
-    rails = [shape.bbox() for shape in unit_cell.shapes(metal1).each() if shape.bbox().contains(unit_via1[0].center())]
+    rails = [box for box in boxes(unit_cell, "metal1") if box.contains(unit_via3[0].center())]
     if not rails:
         raise GeometryError("unit's vdda stack does not land on metal1")
-    rail_width = min(box.height() for box in rails) * dbu
+    rail = min(rails, key=lambda box: box.height())
+    unit_via3 = [box for box in unit_via3 if rail.contains(box.center())]
+    unit_via2 = [box for box in boxes(unit_cell, "via2") if rail.contains(box.center())]
+    unit_via1 = [box for box in boxes(unit_cell, "via1") if rail.contains(box.center())]
+    if not unit_via2 or not unit_via1:
+        raise GeometryError("unit's vdda stack lacks via1 or via2 cuts")
+    origin_y = unit_y / dbu - unit_cell.bbox().height() / 2
+    stack_top = max(box.top for box in unit_via3) + origin_y
+    stack_width = (max(box.right for box in unit_via1) - min(box.left for box in unit_via1)) * dbu
+    rail_width = rail.height() * dbu
 
     parts = {
         "bus": SHEET["metal4"] * abs(unit_x - pin.x * dbu) / (bus.height() * dbu),
-        "via3": CUT["via3"] / max(1, count_cuts("via3", strap & bus)),
-        "strap": SHEET["metal3"] * (bus.bottom - stack_top) * dbu / (strap.width() * dbu),
+        "strap": SHEET["metal4"] * (bus.bottom - stack_top) * dbu / (strap.width() * dbu),
+        "via3": CUT["via3"] / len(unit_via3),
         "via2": CUT["via2"] / len(unit_via2),
         "via1": CUT["via1"] / len(unit_via1),
         "rail": SHEET["metal1"] * (stack_width / 2.0) / rail_width,

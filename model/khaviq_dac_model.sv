@@ -23,9 +23,11 @@ module khaviq_dac_model (
 
     // Tables and grids from the block runs
     localparam int DIODE_REP = 0, DIODE_REF = 1, OTA_OFFSET = 2, DRIVER_DIODE = 3,
-                   GBUS_CAP_ON = 4, GBUS_CAP_OFF = 5, ON_SHAPE = 6, OFF_SHAPE = 14,
-                   ON_CHARGE = 22, OFF_CHARGE = 30, TABLES = 38;
+                   GBUS_CAP_ON = 4, GBUS_CAP_OFF = 5, OUTPUT_CAP = 6, DRIVER_CAP = 7, ON_SHAPE = 8,
+                   OFF_SHAPE = 16, ON_CHARGE = 24, OFF_CHARGE = 32, TABLES = 40;
     localparam int REPLICA = 0, UNIT = 1, GRIDS = 2;
+    localparam int VDDA = 0, OTA_TAIL = 1, OTA_SUPPLY = 2, OTA_COUT = 3, UNIT_LEAK = 4, PD_SUPPLY = 5,
+                   LOOP_PM0 = 6, LOOP_PM255 = 7, LOOP_FC0 = 8, LOOP_FC255 = 9, SCALARS = 10;
 
     real table_x [0:TABLES-1][0:MAXPOINT-1];
     real table_y [0:TABLES-1][0:MAXPOINT-1];
@@ -36,9 +38,14 @@ module khaviq_dac_model (
     int  grid_nx [0:GRIDS-1];
     int  grid_ny [0:GRIDS-1];
 
+    real scalar_value [0:SCALARS-1];
+    bit  scalar_seen [0:SCALARS-1];
     real ota_tail, ota_supply, ota_cout, unit_leak, pd_supply, table_vdda;
     real loop_pm [0:1];
     real loop_fc [0:1];
+
+    // A static parameter file holds only what the loop's solution and the settled currents need
+    bit  static_only;
 
     // Sequencer, the same RTL as in the transistor runs
     logic       en;
@@ -65,11 +72,22 @@ module khaviq_dac_model (
     real edge_at [0:BITS-1];
     real share [0:BITS-1];
     real charge_taken [0:BITS-1];
+    bit  done [0:BITS-1];
+    int  moving;
+    real conducting_now;
+    real supply_on;
+    real zeta, omega, acceleration, slew, fraction, since, charge;
     bit  loaded;
 
     // Find the point below a value, on x or on a rising y
+    // The last bracket found is tried first, because successive steps rarely leave it.
+    int last_below [0:TABLES-1][0:1];
     function automatic int below(input int id, input real value, input bit on_y);
         int low, high, middle;
+        low = last_below[id][on_y];
+        if (low < table_size[id] - 1 && (on_y ? table_y[id][low] : table_x[id][low]) <= value
+            && (on_y ? table_y[id][low + 1] : table_x[id][low + 1]) > value)
+            return low;
         low = 0;
         high = table_size[id] - 1;
         while (high - low > 1) begin
@@ -77,7 +95,46 @@ module khaviq_dac_model (
             if ((on_y ? table_y[id][middle] : table_x[id][middle]) <= value) low = middle;
             else high = middle;
         end
+        last_below[id][on_y] = low;
         return low;
+    endfunction
+
+    function automatic real table_end(input int id);
+        return table_x[id][table_size[id] - 1];
+    endfunction
+
+    // Switching tables sampled at every step of the model from the edge on
+    // A switch edge falls on a clock edge, which is a whole number of steps from time zero, so the
+    // steps of a bit read these samples, which are the interpolated values at exactly those times.
+    real on_step [0:TABLES-1][0:MAXPOINT-1];
+    int  step_count [0:TABLES-1];
+    real table_stop [0:TABLES-1];
+
+    task automatic sample_switching;
+        for (int id = ON_SHAPE; id < TABLES; id++) begin
+            step_count[id] = 0;
+            if (table_size[id] > 0) begin
+                table_stop[id] = table_end(id);
+                while (step_count[id] < MAXPOINT
+                       && (STEP_NS * (step_count[id] - 1)) * 1e-9 < table_stop[id]) begin
+                    on_step[id][step_count[id]] = lookup(id, (STEP_NS * step_count[id]) * 1e-9);
+                    step_count[id]++;
+                end
+            end
+        end
+    endtask
+
+    // Interpolate a switching table at the time since its edge, from the point the last step reached
+    int cursor [0:TABLES-1];
+    function automatic real follow(input int id, input real x);
+        int i;
+        i = cursor[id];
+        while (i < table_size[id] - 2 && table_x[id][i + 1] <= x) i++;
+        cursor[id] = i;
+        if (x <= table_x[id][0]) return table_y[id][0];
+        if (x >= table_x[id][table_size[id] - 1]) return table_y[id][table_size[id] - 1];
+        return table_y[id][i] + (x - table_x[id][i])
+               * (table_y[id][i + 1] - table_y[id][i]) / (table_x[id][i + 1] - table_x[id][i]);
     endfunction
 
     // Interpolate a table, clamped at its ends
@@ -109,20 +166,34 @@ module khaviq_dac_model (
     endfunction
 
     // Interpolate a grid on its uniform x and y steps
+    // The two rows' values at x are kept for the next call, since the output iteration asks again
+    // at the same x and mostly between the same rows.
+    int  kept_id, kept_j;
+    real kept_x, kept_low, kept_high;
     function automatic real grid(input int id, input real x, input real y);
         real fx, fy, low, high;
         int  i, j;
-        fx = (x - grid_x[id][0]) / (grid_x[id][1] - grid_x[id][0]);
         fy = (grid_ny[id] > 1) ? (y - grid_y[id][0]) / (grid_y[id][1] - grid_y[id][0]) : 0.0;
-        fx = (fx < 0.0) ? 0.0 : (fx > grid_nx[id] - 1) ? grid_nx[id] - 1 : fx;
         fy = (fy < 0.0) ? 0.0 : (fy > grid_ny[id] - 1) ? grid_ny[id] - 1 : fy;
-        i = (fx >= grid_nx[id] - 1) ? grid_nx[id] - 2 : $rtoi(fx);
         j = (grid_ny[id] < 2) ? 0 : (fy >= grid_ny[id] - 1) ? grid_ny[id] - 2 : $rtoi(fy);
-        fx = fx - i;
         fy = fy - j;
-        low = between(grid_z[id][j][i], grid_z[id][j][i + 1], fx);
+        if (id == kept_id && x == kept_x && j == kept_j) begin
+            low = kept_low;
+            high = kept_high;
+        end else begin
+            fx = (x - grid_x[id][0]) / (grid_x[id][1] - grid_x[id][0]);
+            fx = (fx < 0.0) ? 0.0 : (fx > grid_nx[id] - 1) ? grid_nx[id] - 1 : fx;
+            i = (fx >= grid_nx[id] - 1) ? grid_nx[id] - 2 : $rtoi(fx);
+            fx = fx - i;
+            low = between(grid_z[id][j][i], grid_z[id][j][i + 1], fx);
+            high = (grid_ny[id] < 2) ? low : between(grid_z[id][j + 1][i], grid_z[id][j + 1][i + 1], fx);
+            kept_id = id;
+            kept_x = x;
+            kept_j = j;
+            kept_low = low;
+            kept_high = high;
+        end
         if (grid_ny[id] < 2) return low;
-        high = between(grid_z[id][j + 1][i], grid_z[id][j + 1][i + 1], fx);
         return low + fy * (high - low);
     endfunction
 
@@ -138,10 +209,7 @@ module khaviq_dac_model (
         end
         for (int t = 0; t < TABLES; t++) table_size[t] = 0;
         for (int g = 0; g < GRIDS; g++) grid_nx[g] = 0;
-        ota_tail = 0.0;
-        table_vdda = 0.0;
-        loop_fc[0] = 0.0;
-        loop_fc[1] = 0.0;
+        for (int s = 0; s < SCALARS; s++) scalar_seen[s] = 0;
         forever begin
             if ($fscanf(fd, "%s", kind) != 1) begin
                 $display("model_error: '%s' ends before 'end'", path);
@@ -154,25 +222,23 @@ module khaviq_dac_model (
                 count = $fscanf(fd, "%s", name);
             end else if (kind == "scalar") begin
                 count = $fscanf(fd, "%s %f", name, value);
-                if (name == "vdda") table_vdda = value;
-                else if (name == "ota_supply_a") ota_supply = value;
-                else if (name == "ota_tail_a") ota_tail = value;
-                else if (name == "ota_cout_f") ota_cout = value;
-                else if (name == "unit_leak_a") unit_leak = value;
-                else if (name == "pd_supply_a") pd_supply = value;
-                else if (name == "loop_pm0_deg") loop_pm[0] = value;
-                else if (name == "loop_pm255_deg") loop_pm[1] = value;
-                else if (name == "loop_fc0_hz") loop_fc[0] = value;
-                else if (name == "loop_fc255_hz") loop_fc[1] = value;
-                else begin
+                id = (name == "vdda") ? VDDA : (name == "ota_tail_a") ? OTA_TAIL
+                   : (name == "ota_supply_a") ? OTA_SUPPLY : (name == "ota_cout_f") ? OTA_COUT
+                   : (name == "unit_leak_a") ? UNIT_LEAK : (name == "pd_supply_a") ? PD_SUPPLY
+                   : (name == "loop_pm0_deg") ? LOOP_PM0 : (name == "loop_pm255_deg") ? LOOP_PM255
+                   : (name == "loop_fc0_hz") ? LOOP_FC0 : (name == "loop_fc255_hz") ? LOOP_FC255 : -1;
+                if (id < 0 || count != 2) begin
                     $display("model_error: unknown scalar '%s' in '%s'", name, path);
                     $finish;
                 end
+                scalar_value[id] = value;
+                scalar_seen[id] = 1;
             end else if (kind == "table") begin
                 count = $fscanf(fd, "%s %d", name, nx);
                 id = (name == "diode_rep") ? DIODE_REP : (name == "diode_ref") ? DIODE_REF
                    : (name == "ota_offset") ? OTA_OFFSET : (name == "driver_diode") ? DRIVER_DIODE
-                   : (name == "gbus_cap_on") ? GBUS_CAP_ON : (name == "gbus_cap_off") ? GBUS_CAP_OFF : -1;
+                   : (name == "gbus_cap_on") ? GBUS_CAP_ON : (name == "gbus_cap_off") ? GBUS_CAP_OFF
+                   : (name == "output_cap") ? OUTPUT_CAP : (name == "driver_cap") ? DRIVER_CAP : -1;
                 if ($sscanf(name, "on_shape_%d", index) == 1) id = ON_SHAPE + index;
                 else if ($sscanf(name, "off_shape_%d", index) == 1) id = OFF_SHAPE + index;
                 else if ($sscanf(name, "on_charge_%d", index) == 1) id = ON_CHARGE + index;
@@ -215,8 +281,29 @@ module khaviq_dac_model (
             end
         end
         $fclose(fd);
-        // The switching tables may be absent while the bench finds the static solution
-        for (int t = 0; t < ON_SHAPE; t++)
+        check_loaded(path);
+        table_vdda = scalar_value[VDDA];
+        unit_leak  = scalar_value[UNIT_LEAK];
+        if (!static_only) begin
+            ota_tail   = scalar_value[OTA_TAIL];
+            ota_supply = scalar_value[OTA_SUPPLY];
+            ota_cout   = scalar_value[OTA_COUT];
+            pd_supply  = scalar_value[PD_SUPPLY];
+            loop_pm[0] = scalar_value[LOOP_PM0];
+            loop_pm[1] = scalar_value[LOOP_PM255];
+            loop_fc[0] = scalar_value[LOOP_FC0];
+            loop_fc[1] = scalar_value[LOOP_FC255];
+        end
+    endtask
+
+    // Refuse a file that lacks an entry the run needs
+    // The static solution needs the diodes, the OTA's offset, the replica and the unit. The loop,
+    // the output node and power-down need the rest, and the switching tables come for every bit or
+    // for none, in which case each bit switches at once.
+    task automatic check_loaded(input string path);
+        int last_table, switching;
+        last_table  = static_only ? DRIVER_DIODE : DRIVER_CAP;
+        for (int t = 0; t <= last_table; t++)
             if (table_size[t] == 0) begin
                 $display("model_error: table %0d missing from '%s'", t, path);
                 $finish;
@@ -226,8 +313,20 @@ module khaviq_dac_model (
                 $display("model_error: grid %0d missing from '%s'", g, path);
                 $finish;
             end
-        if (ota_tail <= 0.0 || loop_fc[0] <= 0.0 || loop_fc[1] <= 0.0 || table_vdda <= 0.0) begin
-            $display("model_error: OTA tail, loop crossover or supply missing from '%s'", path);
+        for (int s = 0; s < SCALARS; s++)
+            if (!scalar_seen[s] && (!static_only || s == VDDA || s == UNIT_LEAK)) begin
+                $display("model_error: scalar %0d missing from '%s'", s, path);
+                $finish;
+            end
+        if (scalar_value[VDDA] <= 0.0 || (!static_only && (scalar_value[OTA_TAIL] <= 0.0
+            || scalar_value[LOOP_FC0] <= 0.0 || scalar_value[LOOP_FC255] <= 0.0))) begin
+            $display("model_error: supply, OTA tail or loop crossover not positive in '%s'", path);
+            $finish;
+        end
+        switching = 0;
+        for (int t = ON_SHAPE; t < TABLES; t++) if (table_size[t] > 0) switching++;
+        if (switching != 0 && switching != TABLES - ON_SHAPE) begin
+            $display("model_error: %0d of %0d switching tables in '%s'", switching, TABLES - ON_SHAPE, path);
             $finish;
         end
     endtask
@@ -260,27 +359,70 @@ module khaviq_dac_model (
         end
         gbus_static = 0.5 * (low + high);
         vrep = vref + lookup(OTA_OFFSET, gbus_static);
+        supply_on = ota_supply + lookup(DIODE_REP, vrep);
     endtask
 
     // Sum the conducting units at the driver's V(iout)
-    // The driver's voltage found on the last call is left in solved_vout
+    // The driver's voltage found on the last call is left in solved_vout. The iteration stops once a
+    // pass moves the voltage by less than a picovolt, which moves iout by far less than a femtoampere.
     real solved_vout;
+
+    // Current that the units source into the output node, before the node's own capacitance
+    real sourced;
+
     function automatic real units_current(input real conducting, input real level, input real start);
-        real current, voltage;
+        real current, voltage, previous;
         voltage = start;
         for (int pass = 0; pass < 4; pass++) begin
+            previous = voltage;
             current = conducting * grid(UNIT, level, voltage) + (UNITS - conducting) * unit_leak;
             voltage = (current > table_y[DRIVER_DIODE][1]) ? inverse(DRIVER_DIODE, current) : 0.0;
+            if (voltage - previous < 1e-12 && previous - voltage < 1e-12) break;
         end
         solved_vout = voltage;
         return current;
     endfunction
 
+    // Advance V(iout) by one step on the capacitance of the array's output and the driver's diode
+    // With few units on, the node discharges through the diode in weak inversion, which sets the
+    // tail of iout after a turn-off. A step follows the diode's slope at the present voltage and
+    // stops at the balance, so that a time constant far below the step can't ring.
     function automatic real output_current(input real level);
-        real current;
-        current = units_current(units_on(), level, vout);
-        vout = solved_vout;
+        real current, units, diode, slope, array_part, total, balance, next, seconds;
+        int  low;
+        if (static_only) begin
+            current = units_current(conducting_now, level, vout);
+            vout = solved_vout;
+            sourced = current;
+            return current;
+        end
+        seconds = STEP_NS * 1e-9;
+        units = conducting_now * grid(UNIT, level, vout) + (UNITS - conducting_now) * unit_leak;
+        sourced = units;
+        diode = lookup(DRIVER_DIODE, vout);
+        low = (vout <= table_x[DRIVER_DIODE][0]) ? 0
+            : (vout >= table_end(DRIVER_DIODE)) ? table_size[DRIVER_DIODE] - 2 : below(DRIVER_DIODE, vout, 0);
+        slope = (table_y[DRIVER_DIODE][low + 1] - table_y[DRIVER_DIODE][low])
+                / (table_x[DRIVER_DIODE][low + 1] - table_x[DRIVER_DIODE][low]);
+        array_part = lookup(OUTPUT_CAP, vout);
+        total = array_part + lookup(DRIVER_CAP, vout);
+        balance = (units > table_y[DRIVER_DIODE][1]) ? inverse(DRIVER_DIODE, units) : 0.0;
+        if (slope > 0.0) next = vout + (units - diode) / slope * (1.0 - $exp(-slope * seconds / total));
+        else next = vout + (units - diode) * seconds / total;
+        if ((next - balance) * (vout - balance) < 0.0) next = balance;
+
+        // The pin carries what the units give less what charges the array's own side of the node
+        current = units - array_part * (next - vout) / seconds;
+        vout = next;
         return current;
+    endfunction
+
+    // Current still charging the output node, which falls to zero at the balance
+    function automatic real output_imbalance;
+        real charging;
+        charging = conducting_now * grid(UNIT, gbus, vout) + (UNITS - conducting_now) * unit_leak
+                   - lookup(DRIVER_DIODE, vout);
+        return (charging < 0.0) ? -charging : charging;
     endfunction
 
     // Settled current of a code, at the loop's solution
@@ -296,26 +438,31 @@ module khaviq_dac_model (
         return conducting;
     endfunction
 
-    function automatic real gbus_capacitance(input real level);
-        real fraction;
-        fraction = units_on() / UNITS;
-        return lookup(GBUS_CAP_OFF, level) + fraction * (lookup(GBUS_CAP_ON, level)
-               - lookup(GBUS_CAP_OFF, level)) + ota_cout;
+    // Largest gbus capacitance that any level can have with every switch between off and on
+    real capacitance_ceiling;
+    task automatic find_capacitance_ceiling;
+        capacitance_ceiling = 0.0;
+        for (int id = GBUS_CAP_ON; id <= GBUS_CAP_OFF; id++)
+            for (int i = 0; i < table_size[id]; i++)
+                if (table_y[id][i] > capacitance_ceiling) capacitance_ceiling = table_y[id][i];
+        capacitance_ceiling += ota_cout;
+    endtask
+
+    function automatic real capacitance_at(input real level, input real fraction);
+        real switches_off;
+        switches_off = lookup(GBUS_CAP_OFF, level);
+        return switches_off + fraction * (lookup(GBUS_CAP_ON, level) - switches_off) + ota_cout;
     endfunction
 
     // Damping of a two-pole loop from its phase margin
+    // This inverts PM = atan2(2 zeta, sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)), held to 0.01 to 5.
     function automatic real damping(input real margin_deg);
-        real low, high, middle, ratio, margin;
-        low = 0.01;
-        high = 5.0;
-        for (int i = 0; i < 50; i++) begin
-            middle = 0.5 * (low + high);
-            ratio = $sqrt($sqrt(1.0 + 4.0 * middle ** 4) - 2.0 * middle ** 2);
-            margin = $atan2(2.0 * middle, ratio) * 180.0 / 3.14159265358979;
-            if (margin < margin_deg) low = middle;
-            else high = middle;
-        end
-        return 0.5 * (low + high);
+        real margin, zeta_found;
+        margin = margin_deg * 3.14159265358979 / 180.0;
+        if (margin <= 0.0) return 0.01;
+        if (margin >= 3.14159265358979 / 2.0) return 5.0;
+        zeta_found = $sin(margin) / (2.0 * $sqrt($cos(margin)));
+        return (zeta_found < 0.01) ? 0.01 : (zeta_found > 5.0) ? 5.0 : zeta_found;
     endfunction
 
     // Crossover at the present share of conducting units
@@ -325,25 +472,47 @@ module khaviq_dac_model (
         return 1.0 / ((1.0 - fraction) / loop_fc[0] + fraction / loop_fc[1]);
     endfunction
 
+    // Distance of gbus from its solution, with its rate scaled by the loop's natural frequency
+    function automatic real loop_distance;
+        return $sqrt((gbus - gbus_static) ** 2 + (omega > 0.0 ? gbus_rate / omega : 0.0) ** 2);
+    endfunction
+
+    // Put the loop and the output node at their solution under the switches as they stand
+    // The step search calls this once iout has come within a small fraction of an LSB, so that every
+    // step starts from the same settled state whatever came before it.
+    task automatic settle_loop;
+        gbus = gbus_static;
+        gbus_rate = 0.0;
+        iout = units_current(conducting_now, gbus, vout);
+        vout = solved_vout;
+    endtask
+
     // Load and solve at time zero
     string params_path;
     initial begin
         loaded = 0;
+        static_only = $test$plusargs("khaviq_static");
         if (!$value$plusargs("khaviq_params=%s", params_path)) begin
             $display("model_error: no +khaviq_params=FILE given");
             $finish;
         end
         load(params_path);
+        kept_id = -1;
+        sample_switching();
+        if (!static_only) find_capacitance_ceiling();
         #0.001;
         solve_loop();
         gbus = vdda;
         gbus_rate = 0.0;
         vout = 0.0;
+        conducting_now = 0.0;
+        moving = 0;
         for (int k = 0; k < BITS; k++) begin
             on[k] = 0;
             share[k] = 0.0;
             edge_at[k] = -1.0;
             charge_taken[k] = 0.0;
+            done[k] = 1;
         end
         loaded = 1;
     end
@@ -359,49 +528,82 @@ module khaviq_dac_model (
                     on[k] = sw[k];
                     edge_at[k] = $realtime;
                     charge_taken[k] = 0.0;
+                    for (int id = ON_SHAPE + k; id < TABLES; id += BITS) cursor[id] = 0;
+                    if (done[k]) moving++;
+                    done[k] = 0;
                 end
             end
         end
     end
 
     // Advance the bits, gbus and iout
-    real zeta, omega, acceleration, slew, fraction, since, charge;
+    // A bit past the end of its tables keeps its last share and charge, so it is passed over until
+    // its next edge. The charge that the moving bits take in one step lands on gbus at once, over
+    // the capacitance of the step's new shares.
+    int  shape_id, charge_id, index;
+    real kick, elapsed;
     always #(STEP_NS) begin
         if (loaded) begin
-            for (int k = 0; k < BITS; k++) begin
-                if (edge_at[k] >= 0.0) begin
-                    since = ($realtime - edge_at[k]) * 1e-9;
-                    if (table_size[ON_SHAPE + k] == 0 || table_size[OFF_SHAPE + k] == 0) begin
-                        share[k] = on[k];
-                        charge = 0.0;
-                    end else begin
-                        share[k] = lookup((on[k] ? ON_SHAPE : OFF_SHAPE) + k, since);
-                        charge = lookup((on[k] ? ON_CHARGE : OFF_CHARGE) + k, since);
+            if (static_only && en) begin
+                $display("model_error: the loop can't run on the static parameters");
+                $finish;
+            end
+            if (moving > 0) begin
+                kick = 0.0;
+                for (int k = 0; k < BITS; k++) begin
+                    if (!done[k]) begin
+                        since = ($realtime - edge_at[k]) * 1e-9;
+                        if (table_size[ON_SHAPE + k] == 0) begin
+                            share[k] = on[k];
+                            charge = 0.0;
+                            done[k] = 1;
+                        end else begin
+                            shape_id = (on[k] ? ON_SHAPE : OFF_SHAPE) + k;
+                            charge_id = (on[k] ? ON_CHARGE : OFF_CHARGE) + k;
+                            elapsed = $realtime - edge_at[k];
+                            index = $rtoi(elapsed / STEP_NS);
+                            if (STEP_NS * index == elapsed && index < step_count[shape_id]
+                                && index < step_count[charge_id]) begin
+                                share[k] = on_step[shape_id][index];
+                                charge = on_step[charge_id][index];
+                            end else begin
+                                share[k] = follow(shape_id, since);
+                                charge = follow(charge_id, since);
+                            end
+                            done[k] = since >= table_stop[shape_id] && since >= table_stop[charge_id];
+                        end
+                        kick += charge - charge_taken[k];
+                        charge_taken[k] = charge;
+                        if (done[k]) moving--;
                     end
-                    if (en) gbus += (charge - charge_taken[k]) / gbus_capacitance(gbus);
-                    charge_taken[k] = charge;
                 end
+                conducting_now = units_on();
+                if (en && kick != 0.0) gbus += kick / capacitance_at(gbus, conducting_now / UNITS);
             end
 
             // Draw the OTA's current and the replica's from vdda, or the core's power-down current
-            supply = en ? ota_supply + lookup(DIODE_REP, vrep) : pd_supply;
+            supply = en ? supply_on : pd_supply;
 
             if (!en) begin
                 gbus = vdda;
                 gbus_rate = 0.0;
             end else begin
-                fraction = units_on() / UNITS;
-                // Settle with the crossover's time constant and the overshoot of the phase margin
-                // The slowest closed-loop pole sits at the crossover, as in a loop with one
-                // dominant pole, and the damping of the pair follows the phase margin.
+                fraction = conducting_now / UNITS;
+                // Settle as the two-pole loop that has this crossover and phase margin
+                // Its natural frequency is the crossover over sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2).
                 zeta = damping(loop_pm[0] + fraction * (loop_pm[1] - loop_pm[0]));
                 omega = 2.0 * 3.14159265358979 * crossover(fraction) * 1e-9
-                        / ((zeta < 1.0) ? zeta : zeta - $sqrt(zeta * zeta - 1.0));
+                        / $sqrt($sqrt(1.0 + 4.0 * zeta ** 4) - 2.0 * zeta * zeta);
                 acceleration = -2.0 * zeta * omega * gbus_rate - omega * omega * (gbus - gbus_static);
                 gbus_rate += acceleration * STEP_NS;
-                slew = ota_tail / gbus_capacitance(gbus) * 1e-9;
-                if (gbus_rate > slew) gbus_rate = slew;
-                if (gbus_rate < -slew) gbus_rate = -slew;
+                // A rate below the slew of the largest capacitance needs no look-up
+                if (fraction < 0.0 || fraction > 1.0 || capacitance_ceiling <= 0.0
+                    || gbus_rate * capacitance_ceiling > ota_tail * 1e-9
+                    || -gbus_rate * capacitance_ceiling > ota_tail * 1e-9) begin
+                    slew = ota_tail / capacitance_at(gbus, fraction) * 1e-9;
+                    if (gbus_rate > slew) gbus_rate = slew;
+                    if (gbus_rate < -slew) gbus_rate = -slew;
+                end
                 gbus += gbus_rate * STEP_NS;
             end
             iout = output_current(gbus);

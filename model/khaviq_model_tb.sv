@@ -11,7 +11,9 @@ module khaviq_model_tb;
     localparam real STOP_NS    = 60000.0;
     localparam real AFTER_NS   = 1000.0;
     localparam real WAKE_NS    = 40000.0;
-    localparam int  CODES      = 6;
+    localparam int  CODES      = 8;
+    localparam int  MAX_STEPS  = 65536;
+    localparam int  MAX_TRACE  = 5000;
 
     real        vdda, iref, iout, lsb, final_current, last_outside, released, error;
     real        ready_at, deviation;
@@ -19,7 +21,7 @@ module khaviq_model_tb;
     logic [7:0] code;
     int         rows;
     string      mode, path;
-    logic [7:0] sequence_codes [0:CODES-1] = '{8'd255, 8'd0, 8'd127, 8'd128, 8'd63, 8'd192};
+    logic [7:0] sequence_codes [0:CODES-1] = '{8'd255, 8'd0, 8'd255, 8'd127, 8'd128, 8'd127, 8'd64, 8'd191};
 
     khaviq_dac_model dut (
         .vdda (vdda), .vssa (0.0), .vccd (1.8), .vssd (0.0), .iref (iref), .iout (iout),
@@ -81,7 +83,7 @@ module khaviq_model_tb;
             end
             begin
                 #1;
-                while ($realtime < FIRST_NS + (CODES - 1) * HOLD_NS) begin
+                while ($realtime < FIRST_NS + (CODES - 1) * HOLD_NS + PERIOD_NS) begin
                     $fwrite(rows, "%.9e %g %g", $realtime * 1e-9, pd * vdda, ready * vdda);
                     for (int bit_index = 0; bit_index < 8; bit_index++)
                         $fwrite(rows, " %g", dut.sw[bit_index] * vdda);
@@ -138,18 +140,170 @@ module khaviq_model_tb;
         end
     endtask
 
+    // Static solution alone, for parameter files without the loop and switching entries
+    task automatic static_solution;
+        #1;
+        $display("model_fs_a = %.9g", dut.settled_current(8'd255));
+        $display("model_gbus_v = %.9g", dut.gbus_static);
+    endtask
+
+    // Gain from gbus to iout at a code, at the loop's solution, in LSB per volt
+    function automatic real lsb_per_volt(input logic [7:0] value);
+        return (dut.units_current(value, dut.gbus_static - 1e-3, 0.5)
+                - dut.units_current(value, dut.gbus_static + 1e-3, 0.5)) / 2e-3 / lsb;
+    endfunction
+
+    // Trace iout until the switches have finished turning, the loop is within settled_lsb of the
+    // code's settled current and the output node's charging current is below settled_lsb, then
+    // settle both
+    // Once the switches stop, the loop's distance from its solution, with its rate over its natural
+    // frequency, and the output node's charging current can only shrink, so iout never again strays
+    // further than the check found. The check runs every 100 ns, which only lengthens a hold.
+    real gain, settled_lsb;
+    real trace [0:MAX_TRACE-1];
+    task automatic hold_settled(output int held, output bit settled);
+        settled = 0;
+        trace[0] = iout;
+        held = 1;
+        while (held < MAX_TRACE && !settled) begin
+            #10;
+            trace[held] = iout;
+            held++;
+            if (held % 10 == 0)
+                settled = dut.moving == 0 && dut.en && dut.sw === code
+                          && gain * dut.loop_distance() < settled_lsb
+                          && dut.output_imbalance() < settled_lsb * lsb;
+        end
+        dut.settle_loop();
+    endtask
+
+    // Step from each code of a list to the next, each step from the settled state of the one before
+    // Each record gives the time from the switch edge to the last entry into 1 LSB of the new code's
+    // settled iout, the highest iout over the settled full scale, and the area of iout above the
+    // higher and below the lower of the two settled currents.
+    task automatic code_steps;
+        int         fd, count, value, steps, held, last_outside, failures;
+        int         list [0:MAX_STEPS];
+        bit         settled;
+        real        full, start_current, higher, lower, peak, area, edge_time;
+        logic [7:0] from_code, to_code, changed;
+        string      list_path;
+        if (!$value$plusargs("codes=%s", list_path)) begin
+            $display("search_error: no +codes=FILE given");
+            return;
+        end
+        fd = $fopen(list_path, "r");
+        if (fd == 0) begin
+            $display("search_error: code list '%s' can't be opened", list_path);
+            return;
+        end
+        steps = 0;
+        while ($fscanf(fd, "%d", value) == 1) begin
+            if (value < 0 || value > 255 || steps > MAX_STEPS) begin
+                $display("search_error: entry %0d of '%s' is not a code or is one too many", steps, list_path);
+                return;
+            end
+            list[steps] = value;
+            steps++;
+        end
+        $fclose(fd);
+        if (steps < 2) begin
+            $display("search_error: '%s' holds %0d codes, and a step needs two", list_path, steps);
+            return;
+        end
+
+        // Take full scale from the loop's solution once the model has loaded
+        #1;
+        full = dut.settled_current(8'd255);
+        lsb = full / 255.0;
+        $fwrite(rows, "from to settle_us peak_ratio glitch_lsb_us\n");
+
+        // Wake up at the first code
+        code = list[0];
+        gain = lsb_per_volt(code);
+        // The sequencer passes the code at the end of its hold, so wait for ready before judging
+        #(PERIOD_NS * 2.5 - 1.0) pd = 0;
+        count = 0;
+        while (!ready && count < MAX_TRACE) begin
+            #10;
+            count++;
+        end
+        hold_settled(held, settled);
+        if (!ready || !settled || dut.sw !== code) begin
+            $display("search_error: no settled wake-up at code %0d", list[0]);
+            return;
+        end
+        start_current = iout;
+
+        failures = 0;
+        for (int index = 1; index < steps; index++) begin
+            from_code = list[index - 1];
+            to_code = list[index];
+            changed = from_code ^ to_code;
+            if (changed == 0) begin
+                $display("search_error: step %0d repeats code %0d", index, to_code);
+                return;
+            end
+
+            // Change the code between edges and wait for the switches to take it
+            // Samples fall 5 ns after each step of the model, so the first one after the edge is 5 ns
+            // after it.
+            code = to_code;
+            gain = lsb_per_volt(code);
+            count = 0;
+            while (dut.sw !== to_code && count < 100) begin
+                #10;
+                count++;
+            end
+            for (int k = 0; k < 8; k++) if (changed[k]) edge_time = dut.edge_at[k];
+            if (dut.sw !== to_code || $realtime != edge_time + 5.0) begin
+                $display("search_error: the switches took code %0d at %g ns, not as expected", to_code,
+                         edge_time);
+                return;
+            end
+
+            hold_settled(held, settled);
+            if (!settled) begin
+                $display("search_error: step %0d to %0d not settled after %0d ns", from_code, to_code,
+                         held * 10);
+                failures++;
+            end
+
+            // Measure against the settled currents of both codes
+            higher = (iout > start_current) ? iout : start_current;
+            lower = (iout > start_current) ? start_current : iout;
+            peak = 0.0;
+            area = 0.0;
+            last_outside = -1;
+            for (int sample = 0; sample < held; sample++) begin
+                if (trace[sample] > peak) peak = trace[sample];
+                if (trace[sample] > higher) area += trace[sample] - higher;
+                if (trace[sample] < lower) area += lower - trace[sample];
+                if (trace[sample] > iout + lsb || trace[sample] < iout - lsb) last_outside = sample;
+            end
+            $fwrite(rows, "%0d %0d %.2f %.6f %.6g\n", from_code, to_code, (last_outside + 1) * 0.01,
+                    peak / full, area / lsb * 0.01);
+            start_current = iout;
+        end
+        $display("search_steps = %0d", steps - 1);
+        $display("search_unsettled = %0d", failures);
+    endtask
+
     // Set the supply, reference and clock, then run the mode asked for
     initial begin
         if (!$value$plusargs("vdda=%f", vdda)) vdda = 1.8;
         if (!$value$plusargs("iref=%f", iref)) iref = 1e-6;
         if (!$value$plusargs("mode=%s", mode)) mode = "fullscale";
         if (!$value$plusargs("out=%s", path)) path = "model_out.txt";
+        if (!$value$plusargs("settled_lsb=%f", settled_lsb)) settled_lsb = 0.05;
         clk = 1;
         pd = 1;
         code = (mode == "fullscale" || mode == "dac") ? 8'd255 : 8'd0;
-        if (mode != "fullscale") rows = $fopen(path, "w");
+        if (mode != "fullscale" && mode != "static") rows = $fopen(path, "w");
 
         if (mode == "fullscale") fullscale();
+        else if (mode == "static") static_solution();
+        else if (mode == "steps") code_steps();
         else if (mode == "dac") code_sequence();
         else if (mode == "transfer") begin
             #(PERIOD_NS * 2.5);
@@ -159,7 +313,7 @@ module khaviq_model_tb;
             wakeup();
         end else $display("model_error: unknown mode '%s'", mode);
 
-        if (mode != "fullscale") $fclose(rows);
+        if (mode != "fullscale" && mode != "static") $fclose(rows);
         $finish;
     end
 

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -19,12 +20,25 @@ BLOCKS = ROOT / "model" / "blocks"
 IREF = 1e-6
 FULL_SCALE = 255
 CAP_LEVELS = np.round(np.arange(0.2, 1.75, 0.1), 3)
+OUTPUT_LEVELS = np.round(np.arange(0.0, 1.25, 0.1), 3)
 SWITCH_FIRST = 1e-6
 SWITCH_SLOT = 4e-6
 SWITCH_ON = 2.5e-6
 SWITCH_WINDOW = 0.2e-6
 SWITCH_SAMPLE = 20e-9
 NGSPICE_MINUTES = 10
+REPLICA_UNITS = 8
+
+# Sweep lattices of the OTA's held output and the replica's gbus, and how far each reaches past the
+# estimate of the solution
+OTA_LEVEL_START = 0.25
+OTA_LEVEL_STEP = 0.05
+OTA_LEVEL_STOP = 1.7
+OTA_WINDOW = 0.1
+REPLICA_GBUS_START = 0.1
+REPLICA_GBUS_STEP = 0.01
+REPLICA_WINDOW = 0.05
+ESTIMATE_PASSES = 6
 
 
 # Simulation
@@ -62,6 +76,13 @@ def render(template, values):
     return text
 
 
+def corner_supply(header, body):
+    # Drop the deck's own supply, because a later .param wins in ngspice and the corner's header sets vdd
+    if not re.search(r"^[ \t]*\.param[ \t]+vdd[ \t]*=", Path(header).read_text(), re.M | re.I):
+        raise FigureError(f"{header}: no .param vdd")
+    return re.sub(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[^\n]*\n", "", body, flags=re.M | re.I)
+
+
 def run_deck(settings, name, text, includes=()):
     folder = settings["folder"]
     title, _, body = text.partition("\n")
@@ -70,19 +91,23 @@ def run_deck(settings, name, text, includes=()):
 
     # Solve with KLU on one thread, a few times faster than SPARSE on the extracted array
     lines.append(".option klu reltol=1e-4")
+
+    body = corner_supply(settings["header"], body)
     if ".control" not in body:
         raise FigureError(f"{name}: deck has no control section")
     body = body.replace(".control", ".control\nset num_threads=1", 1)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n" + body)
     log = folder / f"{name}.log"
-    print(f"model_bench: running {name}", file=sys.stderr)
+    print(f"model_bench: running {name}", file=sys.stderr, flush=True)
+    start = time.monotonic()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                                 text=True, timeout=NGSPICE_MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise FigureError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
     log.write_text(result.stdout + result.stderr)
+    print(f"model_bench: {name} took {time.monotonic() - start:.1f} s", file=sys.stderr, flush=True)
     if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
                                            result.stdout + result.stderr, re.M | re.I):
         raise FigureError(f"{name}: ngspice failed, see {log}")
@@ -148,19 +173,35 @@ def diodes(settings):
     return {"diode_rep": (vrep, irep[0]), "diode_ref": (vref, iref[0])}
 
 
+def levels_text(levels):
+    return " ".join(f"{level:g}" for level in levels)
+
+
 def driver(settings):
-    run_deck(settings, "driver", block("driver"))
+    run_deck(settings, "driver", render(block("driver"), {"IOUT_LEVELS": levels_text(OUTPUT_LEVELS)}))
     voltage, current = read_pairs(settings["folder"] / "driver_diode.txt", "v-sweep", "idrv")
-    return {"driver_diode": (voltage, current)}
+    table = figures.read_table(settings["folder"] / "driver_cap.txt", required=("drv_v", "driver_f"))
+    return {"driver_diode": (voltage, current), "driver_cap": (table["drv_v"], table["driver_f"])}
 
 
-def ota(settings, vref):
+def lattice_window(center, start, step, stop, window):
+    # The points of a sweep lattice within a window about a centre, clipped to the lattice's ends
+    low = max(start, start + np.floor((center - window - start) / step + 1e-9) * step)
+    high = min(stop, start + np.ceil((center + window - start) / step - 1e-9) * step)
+    if high - low < 2 * step - 1e-9:
+        raise FigureError(f"window about {center:.4g} V leaves the sweep from {start} to {stop} V")
+    return np.round(np.arange(low, high + step / 2, step), 6)
+
+
+def ota(settings, vref, gbus):
+    # Only the output levels about the estimate of gbus, since the loop's solution is all that the
+    # model takes from the offset
+    levels = lattice_window(gbus, OTA_LEVEL_START, OTA_LEVEL_STEP, OTA_LEVEL_STOP, OTA_WINDOW)
     values = {"VREF": f"{vref:.6f}", "INP_START": f"{vref - 0.08:.6f}",
-              "INP_STOP": f"{vref + 0.08:.6f}"}
+              "INP_STOP": f"{vref + 0.08:.6f}", "OUT_START": f"{levels[0]:.6g}", "OUT_STOP": f"{levels[-1]:.6g}"}
     run_deck(settings, "ota", render(block("ota"), values))
     folder = settings["folder"]
     inp, current = read_pairs(folder / "ota_offset.txt", "v-sweep", "iota")
-    levels = np.round(np.arange(0.25, 1.7 + 1e-9, 0.05), 3)
     inp, current = split_sweep(inp, current, len(levels))
 
     # Keep the output levels where the OTA can balance: below its floor it can't sink enough
@@ -169,21 +210,37 @@ def ota(settings, vref):
         if np.any(row > 0) and np.any(row < 0):
             kept.append(level)
             offsets.append(crossing(inp, row, 0.0, f"OTA output held at {level} V") - vref)
-    if len(kept) < 3 or np.any(np.diff(kept) > 0.051):
+    if len(kept) < 3 or np.any(np.diff(kept) > OTA_LEVEL_STEP + 1e-3):
         raise FigureError(f"OTA balances at output levels {kept} only")
     bias = read_keyed(folder / "ota_bias.txt")
     return {"ota_offset": (np.array(kept), np.array(offsets)), "ota_tail_a": bias["tail_a"],
             "ota_supply_a": bias["supply_a"], "ota_cout_f": bias["cout_f"]}
 
 
-def replica(settings, vrep):
+def replica(settings, vrep, gbus):
+    # gbus about the estimate of the solution, on the lattice of a sweep from 0.1 V
+    levels = lattice_window(gbus, REPLICA_GBUS_START, REPLICA_GBUS_STEP, settings["vdd"], REPLICA_WINDOW)
     start, stop, step = vrep - 0.03, vrep + 0.03, 0.03
     values = {"VREP": f"{vrep:.6f}", "VDD": settings["vdd"], "REP_START": f"{start:.6f}",
-              "REP_STOP": f"{stop + 1e-6:.6f}", "REP_STEP": step}
+              "REP_STOP": f"{stop + 1e-6:.6f}", "REP_STEP": step, "GBUS_START": f"{levels[0]:.6g}",
+              "GBUS_STOP": f"{levels[-1] + 1e-6:.6f}"}
     run_deck(settings, "replica", render(block("replica"), values))
-    gbus, current = read_pairs(settings["folder"] / "replica.txt", "v-sweep", "irep")
-    gbus, current = split_sweep(gbus, current, 3)
-    return {"replica": (gbus, np.array([start, vrep, stop]), current)}
+    swept, current = read_pairs(settings["folder"] / "replica.txt", "v-sweep", "irep")
+    swept, current = split_sweep(swept, current, 3)
+    if len(swept) != len(levels) or not np.allclose(swept, levels, atol=1e-6):
+        raise FigureError(f"replica swept gbus over {len(swept)} points, expected {len(levels)}")
+    return {"replica": (swept, np.array([start, vrep, stop]), current)}
+
+
+def replica_estimate(unit_grid, diode_rep, vrep):
+    # gbus at which eight units with their outputs at V(rep) carry Dr's current there
+    gbus, outputs, current = unit_grid
+    at_rep = np.array([np.interp(vrep, outputs, current[:, column]) for column in range(len(gbus))])
+    needed = float(np.interp(vrep, *diode_rep))
+    if needed <= 0:
+        raise FigureError(f"Dr carries {needed:.4g} A at {vrep:.4g} V")
+    return crossing(gbus, np.log(np.maximum(REPLICA_UNITS * at_rep, 1e-30) / needed), 0.0,
+                    "unit estimate of the replica's gbus")
 
 
 def unit(settings):
@@ -196,14 +253,16 @@ def unit(settings):
     return {"unit": (gbus, outputs, current), "unit_leak_a": leak}
 
 
-def gbus_capacitance(settings, vrep, viout):
-    values = {"VREP": f"{vrep:.6f}", "VIOUT": f"{viout:.6f}", "VDD": settings["vdd"],
-              "GBUS_LEVELS": " ".join(f"{level:g}" for level in CAP_LEVELS)}
+def capacitance(settings, gbus, vrep, viout):
+    values = {"VREP": f"{vrep:.6f}", "VIOUT": f"{viout:.6f}", "VDD": settings["vdd"], "GBUS": f"{gbus:.6f}",
+              "GBUS_LEVELS": levels_text(CAP_LEVELS), "IOUT_LEVELS": levels_text(OUTPUT_LEVELS)}
     run_deck(settings, "gbuscap", render(block("gbuscap"), values))
     table = figures.read_table(settings["folder"] / "gbus_cap.txt",
                                required=("gbus_v", "switch_on_f", "switch_off_f"))
+    output = figures.read_table(settings["folder"] / "output_cap.txt", required=("iout_v", "output_f"))
     return {"gbus_cap_on": (table["gbus_v"], table["switch_on_f"]),
-            "gbus_cap_off": (table["gbus_v"], table["switch_off_f"])}
+            "gbus_cap_off": (table["gbus_v"], table["switch_off_f"]),
+            "output_cap": (output["iout_v"], output["output_f"])}
 
 
 def switching(settings, gbus, vrep, viout):
@@ -297,39 +356,70 @@ def write_parameters(path, settings, scalars, tables, grids):
     return path
 
 
-def static_parameters(settings, core):
-    tables, grids = {}, {}
+def static_parameters(settings):
+    # What the model's static solution needs: the diodes, the driver's diode, one unit, the OTA's
+    # offset and the replica, the last two about an estimate of gbus from the unit
+    scalars, tables, grids = {"vdda": settings["vdd"]}, {}, {}
 
     found = diodes(settings)
     tables.update(found)
     vref = crossing(*found["diode_ref"], IREF, "Dref at iref")
 
-    found = ota(settings, vref)
-    tables["ota_offset"] = found["ota_offset"]
-    scalars = {"vdda": settings["vdd"], "ota_tail_a": found["ota_tail_a"],
-               "ota_supply_a": found["ota_supply_a"], "ota_cout_f": found["ota_cout_f"]}
-    vrep = vref + float(np.median(found["ota_offset"][1]))
-
     found = driver(settings)
-    tables.update(found)
+    tables["driver_diode"] = found["driver_diode"]
+    driver_cap = found["driver_cap"]
     viout = crossing(*found["driver_diode"], FULL_SCALE * IREF / 8, "driver diode at full scale")
 
-    grids.update(replica(settings, vrep))
     found = unit(settings)
     grids["unit"] = found["unit"]
     scalars["unit_leak_a"] = found["unit_leak_a"]
-    tables.update(gbus_capacitance(settings, vrep, viout))
+    guess = replica_estimate(grids["unit"], tables["diode_rep"], vref)
+    print(f"model_bench: gbus estimate {guess:.4f} V at V(ref) {vref:.4f} V", file=sys.stderr, flush=True)
 
+    # Estimate gbus again at V(rep) until it stands still, moving the OTA's levels with it so that
+    # they span the replica's window, where the model's bisection reads the offset
+    def spanned(center, levels):
+        window = lattice_window(center, REPLICA_GBUS_START, REPLICA_GBUS_STEP, settings["vdd"], REPLICA_WINDOW)
+        return levels[0] <= window[0] and window[-1] <= levels[-1]
+
+    estimate, found = guess, None
+    for _ in range(ESTIMATE_PASSES):
+        if found is None or not spanned(estimate, found["ota_offset"][0]):
+            found = ota(settings, vref, estimate)
+        levels, offsets = found["ota_offset"]
+        vrep = vref + float(np.interp(estimate, levels, offsets))
+        previous, estimate = estimate, replica_estimate(grids["unit"], tables["diode_rep"], vrep)
+        print(f"model_bench: gbus estimate {estimate:.4f} V at V(rep) {vrep:.4f} V", file=sys.stderr, flush=True)
+        if abs(estimate - previous) < 1e-3 and spanned(estimate, levels):
+            break
+    else:
+        raise FigureError(f"gbus estimate still moves after {ESTIMATE_PASSES} passes")
+    tables["ota_offset"] = found["ota_offset"]
+    carried = {"bias": {name: found[name] for name in ("ota_tail_a", "ota_supply_a", "ota_cout_f")},
+               "driver_cap": driver_cap, "vrep": vrep, "viout": viout}
+
+    grids.update(replica(settings, vrep, estimate))
+    return scalars, tables, grids, carried
+
+
+def dynamic_parameters(settings, core, carried, gbus):
+    # What the loop, power-down, wake-up and the output's tail need beyond the static solution
+    scalars = dict(carried["bias"])
+    tables = capacitance(settings, gbus, carried["vrep"], carried["viout"])
+    tables["driver_cap"] = carried["driver_cap"]
     scalars.update(powerdown(settings, core))
     found = loop(settings, core)
     scalars["loop_pm0_deg"], scalars["loop_pm255_deg"] = found["loop_pm_deg"]
     scalars["loop_fc0_hz"], scalars["loop_fc255_hz"] = found["loop_crossover_hz"]
-    return scalars, tables, grids, vrep, viout
+    return scalars, tables
 
 
 # Model run
 
-def run_model(folder, params, iref, vdda, name="model_fs"):
+STATIC_FIGURES = ("model_fs_a", "model_gbus_v")
+
+
+def run_model(folder, params, iref, vdda, name="model_fs", static=False):
     binary = folder / f"{name}.vvp"
     sources = [ROOT / "rtl" / "khaviq_seq.sv", ROOT / "model" / "khaviq_dac_model.sv",
                ROOT / "model" / "khaviq_model_tb.sv"]
@@ -338,21 +428,23 @@ def run_model(folder, params, iref, vdda, name="model_fs"):
     if compile_run.returncode != 0:
         raise FigureError(f"iverilog failed: {compile_run.stderr.strip()}")
     print(f"model_bench: running the model ({name})", file=sys.stderr)
+    mode = ["+mode=static", "+khaviq_static"] if static else []
     result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", f"+iref={iref:.9g}",
-                             f"+vdda={vdda:.6g}"],
+                             f"+vdda={vdda:.6g}"] + mode,
                             capture_output=True, text=True, timeout=600)
     log = folder / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "model_error" in result.stdout:
         raise FigureError(f"model run failed, see {log}")
     values = {}
-    for name in ("model_fs_a", "model_gbus_v", "model_wakeup_us", "model_iq_a", "model_ipd_a"):
+    names = STATIC_FIGURES if static else STATIC_FIGURES + ("model_wakeup_us", "model_iq_a", "model_ipd_a")
+    for name in names:
         values[name] = echoed(result.stdout, name, "model run")[0]
     return values
 
 
 def agreement(model, core, iref):
-    return {
+    figures = {
         "fs_agree_pct": abs(model["model_fs_a"] / core["core_fs_a"] - 1) * 100,
         "fs_signed_pct": (model["model_fs_a"] / core["core_fs_a"] - 1) * 100,
         "fs_error_pct": (model["model_fs_a"] / (FULL_SCALE * iref / 8) - 1) * 100,
@@ -360,33 +452,41 @@ def agreement(model, core, iref):
         "fs_core_ua": core["core_fs_a"] * 1e6,
         "gbus_model_v": model["model_gbus_v"],
         "gbus_core_v": core["core_gbus_v"],
-        "model_wakeup_us": model["model_wakeup_us"],
-        "model_iq_ua": model["model_iq_a"] * 1e6,
-        "model_ipd_na": model["model_ipd_a"] * 1e9,
     }
+    if "model_wakeup_us" in model:
+        figures.update(model_wakeup_us=model["model_wakeup_us"], model_iq_ua=model["model_iq_a"] * 1e6,
+                       model_ipd_na=model["model_ipd_a"] * 1e9)
+    return figures
 
 
 def main():
-    argparse.ArgumentParser(description="Make the model's parameters from block runs at the "
-                                        "sign-off corner and compare its full scale with the core.").parse_args()
+    parser = argparse.ArgumentParser(description="Make the model's parameters from block runs at the "
+                                                 "sign-off corner and compare its full scale with the core.")
+    parser.add_argument("--static", action="store_true",
+                        help="only the static solution's block runs, the model's static mode and the core")
+    arguments = parser.parse_args()
     try:
         settings = corner_settings()
         folder = settings["folder"]
         core = core_copy(folder)
-        scalars, tables, grids, vrep, viout = static_parameters(settings, core)
+        scalars, tables, grids, carried = static_parameters(settings)
 
         # Feed the model the reference current that reaches the core past the source's resistance
         whole = whole_core(settings, core)
         iref = whole["core_iref_a"]
-
-        # Switch each bit at the model's own gbus, then run the model with its kicks
-        path = folder / "khaviq_model_static.txt"
-        write_parameters(path, settings, scalars, tables, grids)
-        static = run_model(folder, path, iref, settings["vdd"], "model_static")
-        tables.update(switching(settings, static["model_gbus_v"], vrep, viout))
-        path = write_parameters(folder / "khaviq_model_params.txt", settings, scalars, tables, grids)
-        model = run_model(folder, path, iref, settings["vdd"])
-        text = figures.format_figures(agreement(model, whole, iref))
+        path = write_parameters(folder / "khaviq_model_static.txt", settings, scalars, tables, grids)
+        static = run_model(folder, path, iref, settings["vdd"], "model_static", static=True)
+        if arguments.static:
+            text = figures.format_figures(agreement(static, whole, iref))
+        else:
+            # Switch each bit at the model's own gbus, then run the model with its kicks
+            more, found = dynamic_parameters(settings, core, carried, static["model_gbus_v"])
+            scalars.update(more)
+            tables.update(found)
+            tables.update(switching(settings, static["model_gbus_v"], carried["vrep"], carried["viout"]))
+            path = write_parameters(folder / "khaviq_model_params.txt", settings, scalars, tables, grids)
+            model = run_model(folder, path, iref, settings["vdd"])
+            text = figures.format_figures(agreement(model, whole, iref))
     except FigureError as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

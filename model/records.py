@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import khaviq_figures as figures  # noqa: E402
 import model_bench  # noqa: E402
+import step_search  # noqa: E402
 from khaviq_figures import FigureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -113,7 +114,16 @@ def write_record(rows, path):
                      f"{row['wakeup']} | {row['ready']} | {row['ready_error']} | {wake} | {step} |")
     problems = [f"- {row['corner']}: {problem}" for row in rows for problem in row["problems"]]
     lines += ["", "Sweep errors reported by the model runs:", ""] + (problems or ["- none"])
-    path.write_text("\n".join(lines) + "\n")
+
+    # Keep the code-step search's section, which make model-search writes
+    text = "\n".join(lines) + "\n"
+    old = path.read_text() if path.exists() else ""
+    if step_search.SECTION_START in old:
+        kept = old[old.index(step_search.SECTION_START):]
+        if step_search.SECTION_END not in kept:
+            raise FigureError(f"{path}: step-search section has no end marker")
+        text += "\n" + kept[:kept.index(step_search.SECTION_END) + len(step_search.SECTION_END)] + "\n"
+    path.write_text(text)
 
 
 def main():

@@ -48,6 +48,9 @@ xbit5 vdda vssa gbus swb5 iout khaviq_units32
 xbit6 vdda vssa gbus swb6 iout khaviq_units64
 xbit7 vdda vssa gbus swb7 iout khaviq_units128
 
+* gbus held to vdda: 22 lvt MOS capacitors, inverted with gbus 0.6 to 1.1 V below vdda, about 10 pF at tt
+xcgbus vdda gbus vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=8 m=22
+
 * Replica, switches held on
 xreplica vdda vssa gbus vssa rep khaviq_units8
 

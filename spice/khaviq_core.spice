@@ -7,7 +7,7 @@ xarray vdda vssa gbus rep iout swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 khaviq_ar
 xota vdda vssa sense iref gbus iref en khaviq_ota
 xdiodes vssa rep iref khaviq_diodes
 xpullup vdda gbus en khaviq_pdswitch
-xdriver vdda vssa sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 khaviq_driver
+xdriver vdda vssa sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 gbus khaviq_driver
 
 * Wire loads, estimated until the core is drawn
 cwire_vdda vdda vssa 1p

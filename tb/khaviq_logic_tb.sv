@@ -160,8 +160,9 @@ module khaviq_logic_tb;
                     miss(IOUT, $sformatf("code %0d, iout %.4g A, %.3f LSB from settled", sw, iout, error));
             end
         end
-        if (expect_en === 1'b0 && $realtime - pd_rise_at >= LEAK_NS && iout > LEAK_LSB * lsb)
-            miss(LEAK, $sformatf("iout %.4g A, %.3f LSB", iout, iout / lsb));
+        // The units' own current: iout itself decays for microseconds as the output node discharges
+        if (expect_en === 1'b0 && $realtime - pd_rise_at >= LEAK_NS && dut.sourced > LEAK_LSB * lsb)
+            miss(LEAK, $sformatf("units source %.4g A, %.3f LSB", dut.sourced, dut.sourced / lsb));
 
         // Record transitions
         if (ready_before === 1'b0 && ready === 1'b1 && rises < MAXEVENT) begin
@@ -291,7 +292,7 @@ module khaviq_logic_tb;
         if (width > 1.0) #(width - 1.0);
         pd = 0;
         if ($realtime < rise + LEAK_NS) #(rise + LEAK_NS - $realtime);
-        check(iout <= LEAK_LSB * lsb, $sformatf("iout %.4g A 50 ns after pd rose", iout));
+        check(dut.sourced <= LEAK_LSB * lsb, $sformatf("units source %.4g A 50 ns after pd rose", dut.sourced));
 
         // Next wake-up
         after_edge(first_ready(2 + hold) + 10);
@@ -313,8 +314,8 @@ module khaviq_logic_tb;
             #(PERIOD_NS * 2.5);
             code = 8'(37 * index + 11);
         end
-        check(clk === 1'b0 && en === 1'b0 && sw === 8'd0 && ready === 1'b0 && iout <= LEAK_LSB * lsb,
-              $sformatf("with the clock stopped en %b sw %h ready %b iout %.4g A", en, sw, ready, iout));
+        check(clk === 1'b0 && en === 1'b0 && sw === 8'd0 && ready === 1'b0 && dut.sourced <= LEAK_LSB * lsb,
+              $sformatf("with the clock stopped en %b sw %h ready %b units %.4g A", en, sw, ready, dut.sourced));
         code = 8'd255;
         if (release_while_stopped) begin
             to_phase(HALF_NS);

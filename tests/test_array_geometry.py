@@ -74,3 +74,58 @@ def test_garbled_layout_fails(tmp_path):
     garbled.write_text("not a layout\n")
     sys.argv = ["array_geometry.py", str(garbled)]
     assert geometry.main() == 1
+
+
+def strap_layout():
+    """Two units under metal4 straps from a bus, each with a via stack onto its rail."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("khaviq_array")
+    unit = layout.create_cell(geometry.UNIT_CELL)
+    layer = {name: layout.layer(*spec) for name, spec in geometry.LAYERS.items()}
+
+    # Rail, stack cuts and a shield cut that the strap path must leave out
+    unit.shapes(layer["metal1"]).insert(db.DBox(0, 0, 10, 1))
+    unit.shapes(layer["metal1"]).insert(db.DBox(0, 19, 10, 20))
+    for index in range(4):
+        unit.shapes(layer["via1"]).insert(db.DBox(1 + 0.4 * index, 0.4, 1.15 + 0.4 * index, 0.55))
+    for index in range(3):
+        unit.shapes(layer["via2"]).insert(db.DBox(1 + 0.4 * index, 0.4, 1.2 + 0.4 * index, 0.6))
+    for index in range(2):
+        unit.shapes(layer["via3"]).insert(db.DBox(1 + 0.4 * index, 0.4, 1.2 + 0.4 * index, 0.6))
+    unit.shapes(layer["via2"]).insert(db.DBox(1, 5, 1.2, 5.2))
+
+    # Two units, a bus with its pin near the right end, and a strap over each unit
+    for x in (0, 10):
+        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(x, 0))))
+    top.shapes(layer["metal4"]).insert(db.DBox(0, 30, 20, 40))
+    top.shapes(layer["metal4"]).insert(db.DBox(1, 0, 4, 30))
+    top.shapes(layer["metal4"]).insert(db.DBox(11, 0, 14, 30))
+    top.shapes(layout.layer(*geometry.TEXTS["metal4"])).insert(db.DText("vdda", db.DTrans(db.DVector(18, 31))))
+    return layout, top, [("bit0", 5.0, 10.0), ("bit1", 15.0, 10.0)]
+
+
+def test_strap_runs_down_metal4_to_the_farthest_stack():
+    pytest.importorskip("klayout.db")
+    layout, top, units = strap_layout()
+    total, parts = geometry.strap_resistance(layout, top, units)
+    assert parts["bus"] == pytest.approx(0.056 * 13 / 10)
+    assert parts["strap"] == pytest.approx(0.056 * 29.4 / 3)
+    assert parts["via3"] == pytest.approx(8.0 / 2)
+    assert parts["via2"] == pytest.approx(8.0 / 3)
+    assert parts["via1"] == pytest.approx(15.0 / 4)
+    assert parts["rail"] == pytest.approx(0.145 * 0.675 / 1.0)
+    assert total == pytest.approx(sum(parts.values()))
+
+
+def test_missing_strap_fails():
+    pytest.importorskip("klayout.db")
+    layout, top, units = strap_layout()
+    index = layout.layer(*geometry.LAYERS["metal4"])
+    for shape in list(top.shapes(index).each()):
+        if shape.bbox().left == 1000:
+            top.shapes(index).erase(shape)
+    with pytest.raises(geometry.GeometryError):
+        geometry.strap_resistance(layout, top, units)

@@ -318,14 +318,15 @@ class Run:
 
     def __init__(self, **changes):
         self.sequence = [(0, 3, 0.3), (37, 4, 0.4), (255, 3, 0.0), (200, 3, -0.7),
-                         (0, 3, 0.0)]
+                         (0, 3, 0.0), (127, 3, 0.2), (128, 3, -0.3), (127, 3, 0.0)]
         self.first_code = 255
-        self.step_ready = 2.0
+        self.step_ready = 1.0
         self.ready_fall = 2 * NS
         self.dead = False
         self.late_ramp = False
         self.ramps = {}
         self.spike = None
+        self.pulses = {}
         for name, value in changes.items():
             setattr(self, name, value)
 
@@ -363,15 +364,19 @@ class Run:
                      (self.fullscale_end - 0.01 * US, final + 3 * band)]
         previous = iout[-1][1]
         when = self.fullscale_end
+        pulses = []
         for index, (code, length, error) in enumerate(self.sequence):
             settled = self.code_current(code, error)
             ramp = self.ramps.get(index, 0.5) * US
             iout += [(when + 30 * NS, previous), (when + ramp, settled)]
+            if index in self.pulses:
+                pulses += pulse_points(when, settled, final, *self.pulses[index])
             previous = settled
             when += length * US
         iout.append((end, previous))
         if self.spike:
-            iout = sorted(iout + [self.spike])
+            pulses.append(self.spike)
+        iout = sorted(iout + pulses)
         if self.dead:
             iout = [(0, 0.0), (end, 0.0)]
 
@@ -413,6 +418,17 @@ class Run:
         return figures.read_waveform(path)
 
 
+PULSE_EDGE = 2 * NS
+
+
+def pulse_points(when, settled, final, delay, width, offset):
+    # Flat pulse of offset LSB from the settled current, edges centred on its ends
+    start, stop = when + delay * US, when + (delay + width) * US
+    level = settled + offset * final / 255
+    return [(start - PULSE_EDGE / 2, settled), (start + PULSE_EDGE / 2, level),
+            (stop - PULSE_EDGE / 2, level), (stop + PULSE_EDGE / 2, settled)]
+
+
 def test_dac_figures_known_answers(tmp_path):
     result = figures.dac_figures(Run().wave(tmp_path))
     print("dac figures:", result)
@@ -436,11 +452,16 @@ def test_dac_figures_known_answers(tmp_path):
     expected.update({f"settle_step{number}_us": settle for number, settle in enumerate(settles, 1)})
     expected.update({"step_settle_us": max(settles), "worst_step_from": 255, "worst_step_to": 0})
 
-    # ready rises 2 us after each change, timed from the change's first bit edge (3 ns a bit),
+    # Monotonic ramps between settled currents leave no glitch
+    expected.update({f"glitch_step{number}_lsb_us": 0.0 for number in range(1, 9)})
+    expected.update({"glitch_carry_up_lsb_us": 0.0, "glitch_carry_down_lsb_us": 0.0,
+                     "glitch_carry_lsb_us": 0.0})
+
+    # ready rises 1 us after each change, timed from the change's first bit edge (3 ns a bit),
     # and falls 2 ns after the change
-    first_bits = [0, 0, 1, 0, 3]
-    expected["ready_rises"] = 6
-    expected.update({f"ready_cycles_{number}": (2000 - 3 * bit) / 250
+    first_bits = [0, 0, 1, 0, 3, 0, 0, 0]
+    expected["ready_rises"] = 9
+    expected.update({f"ready_cycles_{number}": (1000 - 3 * bit) / 250
                      for number, bit in enumerate(first_bits, 1)})
     expected["ready_fall_ns"] = 7.0
     expected["ready_error_lsb"] = expected.pop("ready_error_lsb")
@@ -509,6 +530,59 @@ def test_iout_extremes(tmp_path, spike, ratio, step_ratio, lowest):
     assert result["iout_lowest_ua"] == pytest.approx(lowest, rel=1e-6, abs=1e-9)
 
 
+def test_area_beyond_crossings():
+    # A triangle to 2 and back crosses 1 inside both segments: 0.5 above and 0.5 below
+    points, values = np.array([0.0, 1.0, 2.0]), np.array([0.0, 2.0, 0.0])
+    assert figures.area_beyond(points, values, 1.0) == pytest.approx(0.5, rel=1e-12)
+    assert figures.area_beyond(points, -values, -1.0) == pytest.approx(0.5, rel=1e-12)
+    assert figures.area_beyond(points, values, -1.0) == pytest.approx(4.0, rel=1e-12)
+    assert figures.area_beyond(points, values, 2.0) == 0.0
+
+
+def pulse_impulse(run, index, width, offset):
+    # A flat pulse beyond the far settled current loses the part of its edges inside the band
+    (code_before, _, error_before), (code_after, _, error_after) = run.sequence[index - 1:index + 1]
+    before = run.code_current(code_before, error_before)
+    after = run.code_current(code_after, error_after)
+    lsb = run.final / 255
+    size = abs(offset) * lsb
+    gap = abs(after - before) if (offset < 0) == (before < after) else 0.0
+    return (size - gap) * (width * US - PULSE_EDGE * gap / size) / lsb / US
+
+
+@pytest.mark.parametrize("pulses, worst", [
+    ({6: (1.0, 0.5, 12.0), 7: (1.0, 0.25, -8.0)}, "up"),
+    ({6: (1.0, 0.4, -10.0), 7: (1.0, 0.5, 20.0)}, "down"),
+], ids=["overshoot-up-dip-down", "dip-up-overshoot-down"])
+def test_carry_glitch_known_answers(tmp_path, pulses, worst):
+    # Steps 7 and 8 are 127 to 128 and 128 to 127, with settled currents 0.5 and 0.7 LSB apart
+    run = Run(pulses=pulses)
+    result = figures.dac_figures(run.wave(tmp_path))
+    up, down = (pulse_impulse(run, index, *pulses[index][1:]) for index in (6, 7))
+    print(f"carry glitch: up {up:.6f}, down {down:.6f} LSB*us")
+
+    # Beyond the settled current of the step's own code the area is height times width
+    if worst == "up":
+        assert (up, down) == (pytest.approx(12 * 0.5), pytest.approx(8 * 0.25))
+    else:
+        assert (up, down) == (pytest.approx(9.5 * 0.4, rel=1e-3), pytest.approx(19.3 * 0.5, rel=1e-3))
+
+    assert result["glitch_step7_lsb_us"] == pytest.approx(up, rel=1e-5)
+    assert result["glitch_step8_lsb_us"] == pytest.approx(down, rel=1e-5)
+    assert result["glitch_carry_up_lsb_us"] == pytest.approx(up, rel=1e-5)
+    assert result["glitch_carry_down_lsb_us"] == pytest.approx(down, rel=1e-5)
+    assert result["glitch_carry_lsb_us"] == result[f"glitch_carry_{worst}_lsb_us"]
+    for number in range(1, 7):
+        assert result[f"glitch_step{number}_lsb_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_glitch_below_code_zero(tmp_path):
+    # A dip 300 LSB below code 0 for 0.1 us during 255 to 0, and the step after it clean
+    result = figures.dac_figures(Run(pulses={0: (1.0, 0.1, -300.0)}).wave(tmp_path))
+    assert result["glitch_step1_lsb_us"] == pytest.approx(30.0, rel=1e-5)
+    assert result["glitch_step2_lsb_us"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_step_not_settled_reads_whole_interval(tmp_path):
     # Code 37 runs from its bit 0 edge to 50 ns before the next step's bit 1 edge, 3 ns
     # after the next step starts, so a ramp that is still moving reads 3.953 us
@@ -533,7 +607,7 @@ def test_timeline_skips_bit_skew(tmp_path):
     assert line.release == pytest.approx(7 * US, abs=1e-15)
     assert line.fullscale.start == pytest.approx(7 * US + 21 * NS, rel=1e-9)
     assert line.fullscale.stop == pytest.approx(17 * US - 50 * NS, rel=1e-9)
-    assert [interval.code for interval in line.later] == [0, 37, 255, 200, 0]
+    assert [interval.code for interval in line.later] == [0, 37, 255, 200, 0, 127, 128, 127]
 
 
 @pytest.mark.parametrize("errors", [(0.4, -0.7), (-0.7, 0.4)])
@@ -568,7 +642,7 @@ def test_code_error_takes_full_scale_from_wake_up(tmp_path):
 
 @pytest.mark.parametrize("step_ready, fall, error_above, fall_ns", [
     (0.3, 2 * NS, 1.0, 7.0),
-    (2.0, 500 * NS, 1.0, 500.0),
+    (1.0, 500 * NS, 1.0, 500.0),
 ])
 def test_ready_short_step_or_late_fall(tmp_path, step_ready, fall, error_above, fall_ns):
     # A ready before the 0.5 us ramps end, or one that stays high 500 ns into a new code,
@@ -600,6 +674,10 @@ def test_code_error_needs_rising_line():
     ({"sequence": [(37, 4, 0.4), (255, 3, 0.0), (200, 3, 0.0)]}, "no settled code 0"),
     ({"sequence": [(0, 3, 0.0), (37, 1.5, 0.4), (255, 3, 0.0)]}, "less than 2 us"),
     ({"sequence": [(0, 3, 0.0), (37, 4, 0.4), (255, 1.5, 0.0)]}, "less than 2 us"),
+    ({"sequence": [(0, 3, 0.0), (128, 3, 0.0), (127, 3, 0.0)]}, "no step from 127 to 128"),
+    ({"sequence": [(0, 3, 0.0), (127, 3, 0.0), (128, 3, 0.0)]}, "no step from 128 to 127"),
+    ({"step_ready": 1.2}, "code 0 holds 1.8 us after ready rises, less than 2 us"),
+    ({"ready": 15.2 * US}, "code 255 holds 1.8 us after ready rises"),
 ])
 def test_dac_figures_fail(tmp_path, changes, message):
     with pytest.raises(FigureError, match=message):
@@ -624,6 +702,26 @@ def test_dac_post_cli(tmp_path):
     assert printed["code_error_lsb"] == pytest.approx(0.7, rel=1e-5)
     assert printed["gbus_dip_mv"] == pytest.approx(180, rel=1e-5)
     assert printed["rail_excursion_mv"] == 0
+    assert printed["glitch_carry_lsb_us"] == pytest.approx(0.0, abs=1e-6)
+    assert printed["glitch_step8_lsb_us"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_dac_post_prints_carry_glitch(tmp_path):
+    write_op(tmp_path / "op.txt", rep=0.8)
+    write_wrdata(tmp_path / "dac_wave.txt", Run(pulses={7: (1.0, 0.25, -8.0)}).build())
+    result, printed = run_post("dac_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed["glitch_carry_down_lsb_us"] == pytest.approx(2.0, rel=1e-5)
+    assert printed["glitch_carry_lsb_us"] == pytest.approx(2.0, rel=1e-5)
+
+
+def test_dac_post_needs_both_carries(tmp_path):
+    sequence = [(0, 3, 0.0), (255, 3, 0.0), (127, 3, 0.0), (128, 3, 0.0)]
+    write_op(tmp_path / "op.txt", rep=0.8)
+    write_wrdata(tmp_path / "dac_wave.txt", Run(sequence=sequence).build())
+    result, _ = run_post("dac_post.py", tmp_path)
+    assert_fails(result)
+    assert "no step from 128 to 127" in result.stderr
 
 
 def test_dac_post_zero_output_fails(tmp_path):

@@ -55,6 +55,7 @@ PATCHES = {
         "ready <= settle_done && (ready || quiet_next == QUIET_WIDTH'(STEP));",
     ),
     "step_12": ("parameter int STEP   = 20", "parameter int STEP   = 12"),
+    "step_8": ("parameter int STEP   = 20", "parameter int STEP   = 8"),
     "quiet_outside_reset": (
         "    always_ff @(posedge clk or posedge pd) begin\n"
         "        if (pd)\n"
@@ -97,8 +98,10 @@ def runs(tmp_path_factory):
         cases[name] = ["--rtl", patched_rtl(top / name, *PATCHES[name]), "--params", TT, "--part", "logic"]
     cases["planted_fault"] = ["--rtl", faulted(top / "fault"), "--params", TT, "--part", "logic"]
     # The bench is told STEP = 12, so only the iout checks can fail
-    cases["step_12"] = ["--rtl", patched_rtl(top / "step_12", *PATCHES["step_12"]), "--params", SS_COLD,
-                        "--part", "logic", "--plusarg", "step=12"]
+    for count in (12, 8):
+        name = f"step_{count}"
+        cases[name] = ["--rtl", patched_rtl(top / name, *PATCHES[name]), "--params", SS_COLD,
+                       "--part", "logic", "--plusarg", f"step={count}"]
     cases["quiet_outside_reset"] = ["--rtl", patched_rtl(top / "quiet", *PATCHES["quiet_outside_reset"]),
                                     "--params", TT, "--part", "reset"]
     cases["missing_params"] = ["--params", top / "absent.txt"]
@@ -127,13 +130,24 @@ def test_bench_fails_on_a_slip(runs, name):
     assert figures["failures"] > 0
 
 
-def test_short_step_shows_in_iout_at_ss_cold(runs):
-    code, figures, progress = runs["step_12"]
+def short_step_fails(runs, count):
+    code, figures, progress = runs[f"step_{count}"]
     assert code == 0
     largest = LARGEST.search(progress)
     assert largest, "no iout distance in the bench's progress"
-    print(f"iout furthest from settled while ready at STEP = 12, ss_cold: {largest.group(1)} LSB")
+    print(f"iout furthest from settled while ready at STEP = {count}, ss_cold: {largest.group(1)} LSB")
     assert figures["failures"] > 0
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss: with the stiff gate bus the model settles every "
+                   "step of the bench within 3 us at ss_cold, so STEP = 12 is no longer short there")
+def test_short_step_shows_in_iout_at_ss_cold(runs):
+    short_step_fails(runs, 12)
+
+
+def test_shorter_step_shows_in_iout_at_ss_cold(runs):
+    # STEP = 8 (2 us) is shorter than the slowest step of the bench on the model at ss_cold
+    short_step_fails(runs, 8)
 
 
 def test_reset_test_counts_quiet_left_out_of_reset(runs):

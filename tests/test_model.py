@@ -17,9 +17,9 @@ SOURCES = [ROOT / "rtl" / "khaviq_seq.sv", ROOT / "model" / "khaviq_dac_model.sv
            ROOT / "model" / "khaviq_model_tb.sv"]
 TT_PARAMS = ROOT / "model" / "params" / "khaviq_tt.txt"
 
-# Whole core at tt with the extracted array, from the run that wrote khaviq_tt.txt
-# (signoff sim signoff/khaviq.toml model --corner tt): core_fs_a and core_iref_a.
-CORE_FS_TT = 31.615e-6
+# Whole core at tt with the extracted array, from the model bench run that wrote khaviq_tt.txt:
+# core_fs_a and core_iref_a.
+CORE_FS_TT = 31.6137e-6
 CORE_IREF_TT = 0.992048e-6
 
 UNIT = 125e-9
@@ -47,9 +47,10 @@ def run_model(binary, params, iref=1e-6):
     return result, {name: float(value) for name, value in figures.items()}
 
 
-def synthetic(path, replica_units=8, offset=0.0):
+def synthetic(path, replica_units=8, offset=0.0, static=False, output_cap=1.2e-12, driver_cap=0.3e-12):
     # Diodes linear from 0.5 V, 10 uA/V; replica and unit exponential in gbus with 0.1 V a decade of e;
     # the unit's current rises by 1% a volt of V(iout); the driver's diode is 10 kohm.
+    # A static set holds only what the loop's solution and the settled currents need.
     gbus = np.round(np.arange(0.2, 1.8001, 0.01), 4)
     outputs = np.round(np.arange(0.0, 1.2001, 0.1), 4)
     volts = np.round(np.arange(0.3, 1.2001, 0.002), 4)
@@ -62,6 +63,8 @@ def synthetic(path, replica_units=8, offset=0.0):
                          np.round(np.arange(0.0, 1.2001, 0.002), 4) * DRIVER_GAIN),
         "gbus_cap_on": (np.array([0.2, 1.8]), np.array([10e-12, 10e-12])),
         "gbus_cap_off": (np.array([0.2, 1.8]), np.array([20e-12, 20e-12])),
+        "output_cap": (np.array([0.0, 1.2]), np.array([output_cap, output_cap])),
+        "driver_cap": (np.array([0.0, 1.2]), np.array([driver_cap, driver_cap])),
     }
     grids = {
         "replica": (gbus, np.array([0.6, 0.7]), np.array([replica_units * unit] * 2)),
@@ -70,6 +73,10 @@ def synthetic(path, replica_units=8, offset=0.0):
     scalars = {"vdda": 1.8, "ota_tail_a": 3e-6, "ota_supply_a": 4e-6, "ota_cout_f": 0.0,
                "unit_leak_a": 0.0, "pd_supply_a": 2e-9, "loop_pm0_deg": 80.0, "loop_pm255_deg": 65.0,
                "loop_fc0_hz": 200e3, "loop_fc255_hz": 400e3}
+    if static:
+        scalars = {name: scalars[name] for name in ("vdda", "unit_leak_a")}
+        tables = {name: value for name, value in tables.items()
+                  if name not in ("gbus_cap_on", "gbus_cap_off", "output_cap", "driver_cap")}
     model_bench.write_parameters(path, {"corner": "synthetic"}, scalars, tables, grids)
     return path
 
@@ -110,6 +117,75 @@ def test_synthetic_follows_iref(binary, tmp_path, iref):
 def test_synthetic_seven_unit_replica(binary, tmp_path):
     _, printed = run_model(binary, synthetic(tmp_path / "params.txt", replica_units=7))
     assert printed["model_fs_a"] == pytest.approx(expected_full_scale(1e-6, replica_units=7), rel=1e-4)
+
+
+def test_output_tail_known_answer(binary, tmp_path):
+    # With every unit off the node decays through the 10 kohm diode with R (Ca + Cd) = 1 us, and the
+    # pin carries the array's share Ca / (Ca + Cd) = 0.8 of the diode's current
+    params = synthetic(tmp_path / "params.txt", output_cap=80e-12, driver_cap=20e-12)
+    wave = tmp_path / "wave.txt"
+    print("running the model through the dac sequence")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", "+mode=dac", f"+out={wave}"],
+                            capture_output=True, text=True, timeout=300)
+    assert "model_error" not in result.stdout, result.stdout
+    table = model_bench.figures.read_table(wave, required=("time", "sw7", "iout"))
+    time, current = table["time"], table["iout"]
+    # The sample that shows the switches off may still hold the step before, so start one later
+    edge = int(np.flatnonzero((table["sw7"][:-1] > 0.9) & (table["sw7"][1:] < 0.9))[0]) + 1
+    start = edge + 1
+    later = start + int(round(1e-6 / (time[start + 1] - time[start])))
+    assert current[start] / current[edge - 1] == pytest.approx(0.8, rel=0.03)
+    assert current[start] / current[later] == pytest.approx(math.e, rel=0.01)
+
+
+def run_static(folder, params, iref=1e-6):
+    print("running the model's static mode on", Path(params).name)
+    return model_bench.run_model(folder, params, iref, 1.8, "static", static=True)
+
+
+def test_static_known_answer(tmp_path):
+    # The bench's own compile and run of the static mode, on a set without loop or switching entries
+    printed = run_static(tmp_path, synthetic(tmp_path / "static.txt", static=True))
+    assert printed["model_fs_a"] == pytest.approx(expected_full_scale(1e-6), rel=1e-4)
+    assert printed["model_gbus_v"] == pytest.approx(0.8, abs=1e-4)
+    assert "model_wakeup_us" not in printed
+
+
+def test_static_matches_full_model(binary, tmp_path):
+    # Both modes solve the same loop, so the loop's entries must not move the full scale
+    static = run_static(tmp_path, synthetic(tmp_path / "static.txt", static=True, offset=1e-3))
+    _, full = run_model(binary, synthetic(tmp_path / "full.txt", offset=1e-3))
+    assert static["model_fs_a"] == pytest.approx(full["model_fs_a"], rel=1e-6)
+
+
+def test_static_offset_fails_error_row(tmp_path):
+    # A 40 mV OTA offset puts 40% more current through Dr, far outside the row's 3%
+    printed = run_static(tmp_path, synthetic(tmp_path / "static.txt", static=True, offset=40e-3))
+    core = {"core_fs_a": expected_full_scale(1e-6), "core_gbus_v": 0.8, "core_iref_a": 1e-6}
+    figures = model_bench.agreement(printed, core, 1e-6)
+    print(f"fs_error_pct = {figures['fs_error_pct']:.3f}")
+    assert figures["fs_error_pct"] > 3.0
+    assert "model_wakeup_us" not in figures
+
+
+@pytest.mark.parametrize("drop", ["grid replica", "table ota_offset", "scalar unit_leak_a"])
+def test_static_refuses_incomplete_set(tmp_path, drop):
+    lines = synthetic(tmp_path / "static.txt", static=True).read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(drop))
+    stop = start + 1
+    while stop < len(lines) and lines[stop].split()[0] not in ("table", "grid", "scalar", "end"):
+        stop += 1
+    path = tmp_path / "short.txt"
+    path.write_text("\n".join(lines[:start] + lines[stop:]) + "\n")
+    with pytest.raises(model_bench.FigureError, match="model run failed"):
+        run_static(tmp_path, path)
+    assert "model_error" in (tmp_path / "static.log").read_text()
+
+
+def test_full_mode_refuses_static_set(binary, tmp_path):
+    result, printed = run_model(binary, synthetic(tmp_path / "static.txt", static=True))
+    assert "model_error: table 4 missing" in result.stdout
+    assert "model_fs_a" not in printed
 
 
 def scaled_replica(source, target, factor):
@@ -176,6 +252,26 @@ def test_bench_agreement_figures():
     flipped = model_bench.agreement({**model, "model_fs_a": 31.36e-6}, core, 1e-6)
     assert flipped["fs_agree_pct"] == pytest.approx(1.0101, rel=1e-4)
     assert flipped["fs_signed_pct"] < 0
+
+
+def test_block_deck_runs_at_the_corner_supply(tmp_path):
+    # Every block deck sets vdd=1.8 for its own runs, which must not override the corner's header
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.62\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    deck = ("Supply check\n.param vdd=1.8\nvdda vdda 0 {vdd}\nrload vdda 0 1k\n"
+            ".control\nop\nlet supply = v(vdda)\necho \"supply = $&supply\"\n.endc\n.end\n")
+    settings = {"header": header, "netlist": netlist, "folder": tmp_path}
+    stdout = model_bench.run_deck(settings, "supply", deck)
+    assert model_bench.echoed(stdout, "supply", "supply check") == [pytest.approx(1.62)]
+
+
+def test_block_deck_needs_the_header_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vccd=1.8\n")
+    with pytest.raises(model_bench.FigureError, match="no .param vdd"):
+        model_bench.corner_supply(header, ".param vdd=1.8\n")
 
 
 def test_crossing_needs_one_crossing():

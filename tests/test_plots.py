@@ -20,7 +20,8 @@ from test_figures import Run, write_wrdata  # noqa: E402
 
 UNIT = 125e-9
 CORNERS = ("tt", "ss_cold", "ff_hot")
-PICTURES = ("wakeup_corners.png", "linearity_worst.png", "fullscale_supply.png", "loop_bode.png")
+PICTURES = ("wakeup_corners.png", "linearity_worst.png", "fullscale_supply.png", "loop_bode.png",
+            "psrr.png", "noise.png")
 
 
 def binary_bits(unit=UNIT):
@@ -162,11 +163,35 @@ def write_runs(root):
             write_wrdata(folder / f"bode_{code}.txt", bode)
         (folder / "cells.spice").write_text(view)
 
+        folder = root / "psrr" / corner
+        folder.mkdir(parents=True)
+        frequency = np.logspace(4, 8, 161)
+        ripple = 0.5 + 8.0 * frequency / 1e6
+        columns = {"frequency": frequency, "ripple_255_uav": ripple, "gbus_ratio_255": 1 - 0.01 * ripple,
+                   "ripple_128_uav": ripple / 2, "gbus_ratio_128": 1 - 0.02 * ripple}
+        write_columns(folder / "psrr_curves.txt", columns)
+        (folder / "cells.spice").write_text(view)
+
+    folder = root / "noise" / "tt"
+    folder.mkdir(parents=True)
+    frequency = np.logspace(2, 8, 121)
+    write_columns(folder / "noise_curves.txt", {"frequency": frequency,
+                                                "density_255_pa": 60 / np.sqrt(1 + frequency / 1e4),
+                                                "density_128_pa": 30 / np.sqrt(1 + frequency / 1e4)})
+    (folder / "cells.spice").write_text(view)
+
     for number in (1, 2):
         folder = root / "linearity" / f"tt_sample_{number}"
         folder.mkdir(parents=True)
         shutil.copy(CASES / "bits_echo.txt", folder / "bits.txt")
         (folder / "cells.spice").write_text(view)
+
+
+def write_columns(path, columns):
+    # Space-separated table with a header line, as the benches write their curves
+    rows = np.column_stack(list(columns.values()))
+    lines = [" ".join(columns)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def run_script(runs, output):
@@ -186,7 +211,8 @@ def test_script_draws_every_plot(tmp_path):
 
 @pytest.mark.parametrize("missing", ["dac/ss_cold/dac_wave.txt", "linearity/tt_sample_2/bits.txt",
                                      "fullscale/ff_hot/supply.txt", "loop/tt/bode_255.txt",
-                                     "loop/ss_cold/cells.spice", "dac/ff_hot"])
+                                     "loop/ss_cold/cells.spice", "dac/ff_hot", "psrr/ss_cold/psrr_curves.txt",
+                                     "noise/tt/noise_curves.txt"])
 def test_script_names_missing_input(tmp_path, missing):
     write_runs(tmp_path / "runs")
     path = tmp_path / "runs" / missing

@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {Khaviq loop amplifier} -230 -880 0 0 0.5 0.5 {}
-T {Unit's I*R at 16 units' current,} 480 -720 0 0 0.2 0.2 {}
-T {2.85 um wide for matching} 480 -700 0 0 0.2 0.2 {}
-T {Unit-like diode, 72 um2 for matching,} 540 -510 0 0 0.2 0.2 {}
+T {Unit's I*R at 28.8 units' current,} 480 -720 0 0 0.2 0.2 {}
+T {5.73 um wide for matching} 480 -700 0 0 0.2 0.2 {}
+T {Unit-like diode, 130 um2 for matching,} 540 -510 0 0 0.2 0.2 {}
 T {its voltage tracks gbus at every corner} 540 -490 0 0 0.2 0.2 {}
 T {Same as xrm1} 1180 -690 0 0 0.2 0.2 {}
 T {Same as xm3 to cancel the systematic offset} 1160 -515 0 0 0.2 0.2 {}
 T {96 um2 for offset; W/L 6 keeps} 560 -360 0 0 0.2 0.2 {}
 T {the output floor low at ss_cold} 560 -340 0 0 0.2 0.2 {}
 T {Matched to xm1} 1100 -440 0 0 0.2 0.2 {}
-T {8x the bias diode, low overdrive} 1000 -260 0 0 0.2 0.2 {}
-T {Tail switch, W/L 8 for a small drop} 1000 -150 0 0 0.2 0.2 {}
+T {14.4x the bias diode: tail scaled with gbus's 10 pF} 1000 -260 0 0 0.2 0.2 {}
+T {Tail switch, W/L 14.4 for a small drop} 1000 -150 0 0 0.2 0.2 {}
 T {Copies half of Dref's current} -180 -420 0 0 0.2 0.2 {}
 T {Cuts the bias branch in power-down} -240 -240 0 0 0.2 0.2 {}
 T {1:1 mirror of the bias current} -230 -600 0 0 0.2 0.2 {}
@@ -91,25 +91,25 @@ C {devices/ipin.sym} 1150 -400 2 0 {name=p4 lab=inn}
 C {devices/opin.sym} 1210 -480 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} 0 -400 0 0 {name=p6 lab=ref}
 C {devices/ipin.sym} 800 -170 0 0 {name=p7 lab=en}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 750 -680 2 1 {name=xrm1
-L=68.66
-model=res_xhigh_po_2p85
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 750 -680 2 1 {name=xrm1
+L=76.7
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 770 -550 0 1 {name=xm3
-W=96
+W=172.8
 L=0.75
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1050 -680 2 0 {name=xrm2
-L=68.66
-model=res_xhigh_po_2p85
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} 1050 -680 2 0 {name=xrm2
+L=76.7
+model=res_xhigh_po_5p73
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1030 -550 0 0 {name=xm4
-W=96
+W=172.8
 L=0.75
 nf=1
 mult=1
@@ -130,14 +130,14 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -280 0 0 {name=xm5
-W=32
+W=57.6
 L=1
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -170 0 0 {name=xm6
-W=4
+W=7.2
 L=0.5
 nf=1
 mult=1

@@ -9,7 +9,7 @@ T {I*R near 0.1 V at 125 nA} 600 -310 0 0 0.25 0.25 {}
 T {W/L 16 for weak inversion and gbus headroom} 600 -220 0 0 0.25 0.25 {}
 T {16 um2 of gate area: about 1.2% sigma(I)/I} 600 -195 0 0 0.25 0.25 {}
 T {Long and narrow to double as the cascode} 600 -130 0 0 0.25 0.25 {}
-T {Minimum W keeps W/L at 1/8 with a sixth of the channel charge} 600 -105 0 0 0.25 0.25 {}
+T {Minimum W at W/L 1/18 keeps 100 mV of V_DS above saturation at ss 85 C 1.62 V} 600 -105 0 0 0.25 0.25 {}
 N 400 -400 400 -330 {lab=vdda}
 N 320 -300 380 -300 {lab=vssa}
 N 400 -270 400 -240 {lab=s}
@@ -38,7 +38,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -120 0 0 {name=xmsw
 W=0.42
-L=3.36
+L=7.5
 nf=1
 mult=1
 model=pfet_01v8

@@ -13,7 +13,7 @@ set wr_vecnames
 set wr_singlescale
 
 * Output current over in+ at each held output voltage
-dc vinp @INP_START@ @INP_STOP@ 200u vout 0.25 1.7 0.05
+dc vinp @INP_START@ @INP_STOP@ 200u vout @OUT_START@ @OUT_STOP@ 0.05
 let iota = i(vout)
 wrdata ota_offset.txt iota
 

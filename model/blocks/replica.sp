@@ -12,7 +12,7 @@ vswb swb 0 {vdd}
 .control
 set wr_vecnames
 set wr_singlescale
-dc vgbus 0.1 @VDD@ 10m vrep @REP_START@ @REP_STOP@ @REP_STEP@
+dc vgbus @GBUS_START@ @GBUS_STOP@ 10m vrep @REP_START@ @REP_STOP@ @REP_STEP@
 let irep = i(vrep)
 wrdata replica.txt irep
 .endc

@@ -4,8 +4,9 @@ Khaviq model block: each bit switched alone through its driver, gbus held
 .param ton=2.5u
 
 * Array with its drivers, gbus, rep and iout held by sources
+* The drivers' cancelling capacitors sit on the held gbus, so each bit's charge includes theirs.
 xarray vdda 0 gbus rep iout swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 khaviq_array
-xdriver vdda 0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 khaviq_driver
+xdriver vdda 0 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 swb0 swb1 swb2 swb3 swb4 swb5 swb6 swb7 gbus khaviq_driver
 vdda vdda 0 {vdd}
 vgbus gbus 0 @GBUS@
 vrep rep 0 @VREP@

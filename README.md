@@ -7,7 +7,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
                R            R               R        res_xhigh_po, I·R ≈ 0.1 V
         gbus ─┤ Ms (x8)  ──┤ Ms (bit k,   ─┤ Ms      pfet_01v8 W/L = 16/1
    pull-up    │ replica     │  2^k units)   │ dummies
-   (en low) ─►├┤ Msw on     ├┤ Msw ◄─ swb[k]            pfet_01v8 0.42/3.36, cascode
+   (en low) ─►├┤ Msw on     ├┤ Msw ◄─ swb[k]            pfet_01v8 0.42/7.5, cascode
               │             └──────┬────────┘
               rep ──┬──► OTA in+   └──────────────► iout ──► driver mirror (outside)
                     Dr                 OTA (5T, lvt pair) drives gbus
@@ -17,7 +17,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
                                                                 └─► ready          └─► switch drivers ──► swb[7:0]
 ```
 
-You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met yet. Every row of the specification is met, and the two that fail are the project's own aims for the release peak and the slowest code step. CI (`.ci/run`) took 26 and 30 minutes on 8 cores in its last two runs, with the unit tests taking 3 to 4 of them and the planted faults 12 to 13.
+You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met yet. Every row of the specification is met, and the three that fail are the project's own aims for the major carry's glitch impulse, both ways, and for the supply rejection. @CI@
 
 ## Results
 
@@ -26,19 +26,19 @@ Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signo
 | Row | Limit | Value | Where |
 |---|---|---|---|
 | Full-scale error, nominal sample | within ±3% | −0.11% | ss_cold |
-| Full-scale error, mean ± 3σ over 30 samples | within ±3% | −2.47% to +2.36% | tt |
-| Full-scale error, σ over 30 samples (reported) | | 0.80% | tt |
-| Full-scale change, 1.62 to 1.98 V (stretch) | 0.5% | 0.079% | ff_hot |
-| DNL, worst of 30 samples | 0.8 LSB | 0.47 LSB | tt |
-| INL (endpoint), worst of 30 samples | 1.5 LSB | 0.29 LSB | tt |
-| Active current, analog blocks | 10 µA | 5.14 µA | tt |
-| Power-down current, analog blocks, iref on | 100 nA | 1.89 nA | ff_hot |
-| Wake-up, pd release to 1 LSB of full scale | 20 µs | 13.3 µs | ss_cold |
-| Bias-loop phase margin, codes 0 and 255 | 55° | 61.6° | ff_hot |
-| Whole macro, settled codes against their endpoint line | 1.5 LSB | 0.051 LSB | tt |
-| Whole macro, the same at every corner | 1.5 LSB | 0.061 LSB | ff_hot |
-| Model's full scale against the transistors | 1% | 0.0077% | ss_cold |
-| Sequencer's self-checking bench, failed checks | 0 | 0 of 1220 | RTL and model, tt and ss_cold parameters |
+| Full-scale error, mean ± 3σ over 30 samples | within ±3% | −2.91% to +2.72% | tt |
+| Full-scale error, σ over 30 samples (reported) | | 0.94% | tt |
+| Full-scale change, 1.62 to 1.98 V (stretch) | 0.5% | 0.057% | ss_cold |
+| DNL, worst of 30 samples | 0.8 LSB | 0.37 LSB | tt |
+| INL (endpoint), worst of 30 samples | 1.5 LSB | 0.19 LSB | tt |
+| Active current, analog blocks | 10 µA | 7.77 µA | tt |
+| Power-down current, analog blocks, iref on | 100 nA | 2.03 nA | ff_hot |
+| Wake-up, pd release to 1 LSB of full scale | 20 µs | 12.5 µs | ss_cold |
+| Bias-loop phase margin, codes 0 and 255 | 55° | 64.4° | ff_hot |
+| Whole macro, settled codes against their endpoint line | 1.5 LSB | 0.049 LSB | tt |
+| Whole macro, the same at every corner | 1.5 LSB | 0.057 LSB | ff_hot |
+| Model's full scale against the transistors | 1% | 0.0095% | ff_hot |
+| Sequencer's self-checking bench, failed checks | 0 | 0 | RTL and model, tt and ss_cold parameters |
 | Sequencer's reset test, unknown outputs | 0 | 0 | RTL and model |
 | Routed sequencer, worst setup slack (slow and fast, 5% derate) | 0 ns | 9.13 ns | Liberty |
 | Routed sequencer, worst hold slack (slow and fast, 5% derate) | 0 ns | 0.140 ns | Liberty |
@@ -46,35 +46,60 @@ Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signo
 | Sequencer active current at 4 MHz (reported) | | 7.21 µA | typical Liberty |
 | Sequencer leakage (reported) | | 812 nA | ff_100C_1v95 Liberty |
 
-The project's own rows hold the design's internal margins, the repairs of the second stage and the ready mode of the third.
+The mean − 3σ of the full-scale error sits 0.09% inside its limit. The OTA's tail current grew by 1.8 times in the gate-bus repair while its pair stayed at 24/4 µm, which raised σ from 0.80 to 0.94%. A pair scaled with the tail brought σ to 0.86% but cut the phase margin at ff_hot to 55.7°, so it was not taken (note on the full-scale spread).
+
+The project's own rows hold the design's internal margins, the repairs of the second stage, the ready mode of the third and the gate bus of the fourth.
 
 | Row | Limit | Value | Where |
 |---|---|---|---|
-| Headroom, smallest V_DS above saturation | 100 mV | 129 mV | ss_cold |
-| iout error against the code in force while `ready` is high | 1 LSB | 0.18 LSB | ss_cold |
+| Headroom, smallest V_DS above saturation | 100 mV | 141 mV | ss_cold |
+| iout error against the code in force while `ready` is high | 1 LSB | 0.13 LSB | tt |
 | Switch change to the fall of `ready` | 50 ns | 1.9 ns | ss_cold |
-| Highest iout over settled full scale, wake-up and code steps | 1.6 | 2.03 (open) | ff_hot |
-| Highest iout over settled full scale, code steps only | 1.6 | 1.44 | ff_hot |
-| Lowest iout, wake-up and code steps | −1 µA | −0.25 µA | ff_hot |
-| Longest code-step settling to 1 LSB | 3.5 µs | 3.85 µs (127 to 128, open) | ss_cold |
-| Model's own full-scale error | ±3% | −0.088% | ss_cold |
-| vccd at 0 V or ramping with pd high: highest iout | 1 LSB | 0.087 LSB | ff_hot |
-| vccd at 0 V or ramping with pd high: supply current | 100 nA | 11.7 nA | ff_hot |
+| Highest iout over settled full scale, wake-up and code steps | 1.6 | 1.33 | ff_hot |
+| Highest iout over settled full scale, code steps only | 1.6 | 1.33 | ff_hot |
+| Lowest iout, wake-up and code steps | −1 µA | −0.85 µA | ff_hot |
+| Longest code-step settling to 1 LSB | 3.5 µs | 2.33 µs (64 to 191) | ss_cold |
+| Major-carry glitch impulse, 127 to 128 | 16 LSB·µs | 39.3 LSB·µs (open) | ss_cold |
+| Major-carry glitch impulse, 128 to 127 | 16 LSB·µs | 27.3 LSB·µs (open) | ss_cold |
+| iout per volt of vdda, code 255 or 128, 100 kHz to 4 MHz | 8 µA/V | 14.8 µA/V (open) | ff_hot |
+| Direct capacitance from vdda to iout at 10 MHz (reported) | | 457 fF | tt |
+| iout noise, 1 kHz to 1 MHz, codes 255 and 128 (reported) | | 0.157 and 0.070 LSB | tt |
+| Model's own full-scale error | ±3% | −0.12% | ss_cold |
+| vccd at 0 V or ramping with pd high: highest iout | 1 LSB | 0.080 LSB | ff_hot |
+| vccd at 0 V or ramping with pd high: supply current | 100 nA | 7.9 nA | ff_hot |
 | Level shifters' own power-down current | 10 nA | 0.61 nA | ff_hot |
-| Array alone: full scale over replica against 255/8 | ±1% | 6e-9 % | ss_cold |
+| Array alone: full scale over replica against 255/8 | ±1% | 5e-9 % | tt |
 | Array alone: worst bit weight | 0.2 LSB | 0.0036 LSB | ss_cold |
 | Array: bit and replica centroid offsets | 0.01 µm | 0 µm | drawn |
-| Array: vdda from pin to farthest unit | 10 Ω | 5.86 Ω | drawn |
+| Array: vdda from pin to farthest unit | 10 Ω | 6.43 Ω | drawn |
 
-The highest iout at release is 1.7 to 2.0 times full scale and stays on the pending list, as does the slowest code step, which STEP = 20 cycles covers with 30% margin. The sequencer's leakage from the fast hot Liberty is far above the analog blocks' power-down current. It is reported apart, as the specification asks, because the analog blocks need no vccd in power-down.
+Three project rows stay on the pending list with the analysis and attempts of their notes: the major carry's glitch impulse both ways (note on the carry glitch) and the supply rejection between 1 and 2 MHz (note on supply rejection). The sequencer's leakage from the fast hot Liberty is far above the analog blocks' power-down current. It is reported apart, as the specification asks, because the analog blocks need no vccd in power-down.
 
 ## Running
 
-The main job is the whole macro at tt on the extracted array: power-down, release of `pd` between clock edges, wake-up at code 255, then the codes 0, 127, 128, 63 and 192, each held 7 µs. It takes about seven minutes of one core and writes `doc/dac_wakeup.png`.
+The main job is the whole macro at tt on the extracted array: power-down, release of `pd` between clock edges, wake-up at code 255, then the codes 0, 255, 127, 128, 127, 64 and 191, each held 7 µs. It takes about six minutes of one core and writes `doc/dac_wakeup.png`.
 
 ```
 make dac
 ```
+
+Each bench's CPU time at tt on one core, from `signoff sim signoff/khaviq.toml BENCH --corner tt -j 1` (user plus system time of the whole command, which includes about 28 s for the array's extraction in every bench that simulates the array):
+
+| Bench | CPU time | Runs in it |
+|---|---|---|
+| dac | 343 s | whole-macro transient, 70 µs simulated |
+| linearity | 508 s | 30 mismatch samples |
+| model | 250 s | block runs, core operating point, model runs |
+| flow | 102 s | OpenROAD flow of the sequencer |
+| vccdoff | 72 s | power-down with vccd absent and ramping |
+| modelfs | 61 s | static block runs, core operating point, static model |
+| psrr | 57 s | two AC runs at each of codes 255 and 128 |
+| powerdown | 57 s | |
+| loop | 54 s | codes 0 and 255 |
+| fullscale | 47 s | |
+| noise | 42 s | .noise at codes 255 and 128 on plain resistors |
+| unitmatch | 16 s | 30 samples, unit alone |
+| logic | 16 s | Icarus, no transistors |
 
 The test command builds the leaf netlists, the sequencer and the array's layout, runs the unit tests, runs `signoff run` on each configuration in `signoff/`, and prints the pending list. CI runs exactly this.
 
@@ -92,22 +117,24 @@ After `make check` (or `signoff run signoff/khaviq.toml`), `make plots` draws th
 | `doc/linearity_worst.png` | linearity, tt mismatch samples | DNL and INL at every code of the sample with the largest DNL magnitude |
 | `doc/fullscale_supply.png` | fullscale at tt, ss_cold, ff_hot | full-scale iout at the corner's vdda, 1.62 V and 1.98 V (`supply.txt`) against 255/8 × iref and its limits |
 | `doc/loop_bode.png` | loop at tt, ss_cold, ff_hot | loop gain and phase at codes 0 and 255 (`bode_0.txt`, `bode_255.txt`) with crossover and phase margin |
+| `doc/psrr.png` | psrr at tt, ss_cold, ff_hot | iout per volt of vdda ripple and gbus's departure from vdda at codes 255 and 128 (`psrr_curves.txt`) |
+| `doc/noise.png` | noise at tt | iout noise density at codes 255 and 128 (`noise_curves.txt`) |
 
 `make model-params` runs the model bench at tt and ss_cold and keeps its parameter files in `model/params/` for the logic bench. `make model-records` runs the 256-code transfer curve and a wake-up at every code on the model at every corner and writes `doc/model_records.md`. `make flow` runs the sequencer through the stock OpenROAD flow into `build/flow`.
 
-Two more records are too long for CI and are run by hand. `make crossings` runs the block benches at the ten crossings of process, supply, temperature and resistance, with the resistor temperature factor that ngspice drops, and `make hold-sweep` runs the whole macro at ss_cold for HOLD = 24, 32 and 40. Their results are in the design review (doc/design_review.rst).
+Four more records are too long for CI and are run by hand. `make crossings` runs the block benches at the ten crossings of process, supply, temperature and resistance, on the extracted array with the resistor temperature factor that ngspice drops, and `make hold-sweep` runs the whole macro at ss_cold for HOLD = 24, 32 and 40. `make model-search` steps the model between every pair of codes at tt and ss_cold and writes its section of `doc/model_records.md`, and `make slow-steps` runs the model's ten slowest steps on transistors at ss_cold and the cold crossings. Their results are in the design review (doc/design_review.rst).
 
 ## Design
 
 | Block | View | Contents |
 |---|---|---|
-| khaviq_unit | xschem | res_xhigh_po 0.35 × 108 µm, Ms pfet_01v8 16/1, Msw pfet_01v8 0.42/3.36 |
-| khaviq_ota | xschem | nfet_01v8_lvt pair 24/4, unit-like pfet_01v8 mirror 96/0.75 degenerated by res_xhigh_po 2.85 × 68.66 µm, 3.3 µA tail, bias branch from Dref, tail and bias cut when en is low |
+| khaviq_unit | xschem | res_xhigh_po 0.35 × 108 µm, Ms pfet_01v8 16/1, Msw pfet_01v8 0.42/7.5 |
+| khaviq_ota | xschem | nfet_01v8_lvt pair 24/4, unit-like pfet_01v8 mirror 172.8/0.75 degenerated by res_xhigh_po 5.73 × 76.7 µm, 6 µA tail, bias branch from Dref, tail and bias cut when en is low |
 | khaviq_diodes | xschem | Dr and Dref, nfet_01v8 2.5/20, at 8/255 of the driver's 4/1 density |
 | khaviq_pdswitch | xschem | pfet_01v8 1/0.5 pull-up of gbus, gate on en |
-| khaviq_driver | xschem | eight inverters (0.42/0.5), each driving its switch gates through 50 µm of res_xhigh_po, with pfet pads that give every bit the load of bit 7's gates and wiring |
+| khaviq_driver | xschem | eight inverters (0.42/0.5), each driving its switch gates through 11 µm of res_xhigh_po, with pfet pads that give every bit the load of bit 7's gates and wiring, and a second inverter per bit that drives 2^k MIM capacitors of 5.4 fF into gbus |
 | khaviq_levelshift | xschem | nine latch shifters from vccd to vdda (en, sw[7:0]) with pfet_01v8_hvt 0.42/1, and a detector of vccd on vdda that clears every output while vccd is absent |
-| khaviq_array | SPICE, drawn | 255 units in binary groups, 8 replica units with switches on, 82 dummies, one instance per unit |
+| khaviq_array | SPICE, drawn | 255 units in binary groups, 8 replica units with switches on, 82 dummies, one instance per unit, and 10 pF of pfet_01v8_lvt MOS capacitor from gbus to vdda |
 | khaviq_core | SPICE | array, OTA, diodes, pull-up and drivers; `khaviq_core_open` brings out the OTA's in+ gate for the loop benches |
 | khaviq_dac | SPICE | core, level shifters, sequencer through d_cosim, and kit output buffers for the sequencer |
 | khaviq_seq | SystemVerilog | synchroniser, HOLD = 40 and SETTLE = 19 cycles, code release, ready with STEP = 20 cycles after each code change |
@@ -117,11 +144,11 @@ The loop holds the replica's drain voltage, loaded by Dr, equal to the reference
 
 The sequencer runs from vccd and the analog blocks from vdda, and either supply can sit anywhere from 1.62 to 1.98 V. The level shifters give the pull-up and the switch drivers full vdda swings. While vccd is absent, a detector on vdda clears every shifter, so en and every switch stay off and the macro stays in power-down whatever the sequencer's side holds.
 
-Each switch gate is driven through a resistor, so that a switch turns on and off over about a microsecond, with the same edge for every bit. The slow edge spreads the switch's channel charge and the kick of the units' sources on gbus, so iout neither spikes nor reverses when units switch. The edge is fast enough that the switches conduct fully at ss_cold within the hold of a code.
+Each switch gate is driven through an 11 µm resistor, so that a switch turns on and off over a few hundred nanoseconds, with the same edge for every bit. The edge spreads the switch's channel charge, so iout neither spikes nor reverses far when units switch. gbus holds still at a code step for two reasons. It has 10 pF of MOS capacitance to vdda in the array, with the OTA's tail and mirror scaled by 1.8 so that its slew and crossover keep pace. And each bit's driver has a second inverter, on the bit's own input, that drives 2^k MIM capacitors of 5.4 fF into gbus and returns the charge that the bit's units take from gbus through their gate-drain capacitance as their drains fall. What is left at a step is the charge of the units' source nodes, which passes into iout as they turn on (1.33 times full scale at most, at ff_hot), and at the major carry the gap between the units that stop and those that start (note on the carry glitch).
 
 ### Array layout
 
-`layout/khaviq_array.tcl` draws the array in Magic with the PDK's own device generators and writes `build/layout/khaviq_array.gds` (`make layout`). One unit cell, 17.22 × 22.93 µm, holds the resistor as a six-finger snake, Ms, and Msw turned upright beside it in the same n-well. The cell is placed on a grid of 23 columns by 15 rows, 414 × 361 µm with the trunk channel and the vdda bus. The inner 21 × 13 cells hold the 263 active units and 10 dummies, and a ring of 72 dummies surrounds them. Every device size is a variable at the top of the script.
+`layout/khaviq_array.tcl` draws the array in Magic with the PDK's own device generators and writes `build/layout/khaviq_array.gds` (`make layout`). One unit cell, 15.14 × 22.93 µm, holds the resistor as a six-finger snake, Ms, and Msw turned upright beside it in the same n-well. The cell is placed on a grid of 23 columns by 15 rows, 366.0 × 361.0 µm with the trunk channel and the vdda bus (the script prints the cell and the bounding box, −17.8, −4 to 348.22, 356.95 µm, and signoff gives an area of 132115 µm²). The inner 21 × 13 cells hold the 263 active units and 10 dummies, and a ring of 72 dummies surrounds them. The gbus capacitor, 22 gates of pfet_01v8_lvt 8/8 µm in one device, lies under the vdda bus with its channel and ring on vdda. Every device size is a variable at the top of the script.
 
 Every group is point-symmetric about the centre cell, which holds bit 0, so a linear gradient in x or y changes no bit's weight and not the replica's ratio to the array. The pairs are handed out from the centre outwards by largest deficit, so each group spreads over every radius. The outermost inner pairs are the dummies. In the map below, digits are bits, R is a replica unit and a dot is a dummy.
 
@@ -143,11 +170,11 @@ Every group is point-symmetric about the centre cell, which holds bit 0, so a li
 . . . . . . . . . . . . . . . . . . . . . . .
 ```
 
-Each row of cells is crossed by a band of metal2 tracks (rep, an empty slot, iout, an empty slot, vssa, swb0 to swb7), and a via1 on each unit's out or swb strip picks its net. gbus has a track of its own above the band, over each cell's gate route, so that it crosses no switch line. A track runs only as far as the last unit that uses it, and each strip spans only the tracks it can take. A dummy shorts its out, swb and gate strips to the vdda rail. The tracks end on metal3 trunks at the left edge, which carry the pins.
+Each row of cells is crossed by a band of metal2 tracks (rep, an empty slot, iout, an empty slot, vssa, swb0 to swb7), and a via1 on each unit's out or swb strip picks its net. gbus has a metal2 track of its own above Ms, over a metal1 vdda strip tied to the Ms guard ring, so that gbus's wiring capacitance goes to vdda and it crosses no switch line. A track runs only as far as the last unit that uses it, and each strip spans only the tracks it can take. A dummy shorts its out, swb and gate strips to the vdda rail. The tracks end on metal3 trunks at the left edge, which carry the pins, and the gbus trunk runs over vdda metal1 as well.
 
-The extracted wiring is 1.55 pF on gbus, 1.18 pF on iout, 0.27 pF on rep, and from 0.06 pF on swb0 to 1.19 pF on swb7 (`signoff extract signoff/khaviq_array.toml khaviq_array`, with Msw at 0.42/3.36). The switch drivers' pads make up the difference between the switch lines.
+vdda runs on a metal4 bus along the top into one metal4 strap per column, and down to each unit's rail through via3, via2 and via1 arrays. Under each strap a metal3 vssa shield covers the track band, so that iout and the switch lines cross no vdda metal.
 
-vdda runs on a metal4 bus along the top into one metal3 strap per column, and down to each unit's rail through via2 and via1 arrays. The straps are 6 µm wide, well under the cell's width, because metal3 over the tracks adds to the load of every signal line.
+The extracted wiring (`signoff extract signoff/khaviq_array.toml khaviq_array`) is 1.93 pF on gbus, 1.20 pF of it to vdda and 0.13 pF to vssa, 1.22 pF on iout, of which 95 fF to vdda, 0.32 pF on rep, and from 75 fF on swb0 to 1.35 pF on swb7. The switch drivers' pads make up the difference between the switch lines.
 
 `layout/array_geometry.py` reads the built GDS, names each unit by the nets that its switch gate and output reach through the drawn metal, and prints each group's centroid offset, the bit weight and ratio errors under a gradient of 1% of the unit current across the array, and the vdda resistance from the pin to the farthest unit. It uses the high-end corner values of the PDK's Magic tech file (extract section): 0.145 Ω/sq for metal1, 0.056 Ω/sq for metal3 and metal4, and 15, 8 and 8 Ω per via1, via2 and via3 cut. `signoff/khaviq_array.toml` holds these figures, the array bench and the layout checks.
 
@@ -155,9 +182,9 @@ vdda runs on a metal4 bus along the top into one metal3 strap per column, and do
 |---|---|---|
 | Largest bit centroid offset | 0 µm | 0.01 µm |
 | Replica centroid offset | 0 µm | 0.01 µm |
-| Bit weight error under the gradient, x or y | 6e-14 LSB | 1e-6 LSB |
-| Ratio error under the gradient, x or y | 2e-14 % | 1e-6 % |
-| vdda, pin to farthest unit | 5.86 Ω | 10 Ω |
+| Bit weight error under the gradient, x or y | 1e-13 LSB | 1e-6 LSB |
+| Ratio error under the gradient, x or y | 4e-14 % | 1e-6 % |
+| vdda, pin to farthest unit | 6.43 Ω | 10 Ω |
 
 `make picture` draws `doc/khaviq_array.png` from the GDS.
 
@@ -176,9 +203,9 @@ vdda runs on a metal4 bus along the top into one metal3 strap per column, and do
 
 ### Wake-up and code changes
 
-When pd falls, en rises after two clock edges and closes the loop with the switches off. The sequencer passes the code to the switches after HOLD = 40 cycles. A HOLD sweep at ss_cold shows the loop settled well before 24 cycles, so HOLD leaves a wide margin. At release, iout overshoots to 1.7 to 2.0 times full scale for about a microsecond before it settles.
+When pd falls, en rises after two clock edges and closes the loop with the switches off. The sequencer passes the code to the switches after HOLD = 40 cycles. A HOLD sweep at ss_cold, before the gate-bus repair, showed the loop settled well before 24 cycles, so HOLD leaves a wide margin. At release, iout overshoots to 1.15 to 1.33 times full scale for about a microsecond before it settles, and gbus dips by 6 to 12 mV.
 
-A counter in the sequencer counts the clock edges since the switches last took a new code, and ready is high only when the wake-up count of HOLD + SETTLE cycles has ended and that counter has reached STEP = 20. With a code other than 0 at release, ready therefore rises 20 cycles after the release (15.4 µs after pd falls). SETTLE = 19 still covers the release kick at ss_cold, and with code 0 it sets the rise. ready falls on the edge that passes a new code to the switches and rises 20 cycles (5.0 µs) later. The slowest step, 127 to 128 at ss_cold on the extracted array, settles to 1 LSB in 3.85 µs, so STEP leaves 30% of margin. The counter leaves pd at STEP and holds that value until the switches change, so no flop but the synchroniser's first changes state on the first edges after pd falls. The flow relies on this to leave pd untimed against clk.
+A counter in the sequencer counts the clock edges since the switches last took a new code, and ready is high only when the wake-up count of HOLD + SETTLE cycles has ended and that counter has reached STEP = 20. With a code other than 0 at release, ready therefore rises 20 cycles after the release (15.4 µs after pd falls). SETTLE = 19 still covers the release kick at ss_cold, and with code 0 it sets the rise. ready falls on the edge that passes a new code to the switches and rises 20 cycles (5.0 µs) later. The slowest step found, 64 to 191, settles to 1 LSB in 2.33 µs at ss_cold and 2.66 µs at the crossing ss, −20 °C, 1.62 V, high R, so STEP leaves 88% of margin (design review, Slowest code steps). The counter leaves pd at STEP and holds that value until the switches change, so no flop but the synchroniser's first changes state on the first edges after pd falls. The flow relies on this to leave pd untimed against clk.
 
 ### Model
 
@@ -190,12 +217,25 @@ A counter in the sequencer counts the clock edges since the switches last took a
 | Loop | V(rep) = V(ref) + Vos(gbus), and gbus where I_replica(gbus, V(rep)) = I_Dr(V(rep)), by bisection | OTA alone, open loop, output held; replica alone from the array netlist with every switch off; Dr alone |
 | Output | iout = Σ share_k · 2^k · I_unit(gbus, V(iout)) + leakage, with V(iout) = Vd,drv(iout) by iteration | one unit alone over gbus and V(iout); the driver's diode alone |
 | Switching | share_k(t) and the charge that bit k takes from gbus, from the switch edge on | the drivers and the extracted array with gbus held at the model's solution, one bit at a time |
-| Loop settling | gbus slews at I_tail / C_gbus, then settles with its slowest pole at the crossover (1/fc interpolated between codes 0 and 255) and the damping of the phase margin | OTA tail; gbus capacitance of the array over gbus, switches on and off; the loop bench at codes 0 and 255 |
+| Loop settling | gbus slews at I_tail / C_gbus, then settles as a two-pole loop with the crossover (1/fc interpolated between codes 0 and 255) and the damping of the phase margin | OTA tail; gbus capacitance of the array, the drivers' cancelling capacitors and the pull-up over gbus, switches on and off; the loop bench at codes 0 and 255 |
+| Output node | V(iout) is a state on the array's output capacitance and the driver's diode and wiring; the pin carries the units' current less what charges the array's side | the array's capacitance on iout with the switches off; the driver's diode and wiring |
 | Power-down | gbus = vdda, every unit at its leakage | one unit alone, gate and switch at vdda |
 
-The model bench feeds the model the iref that reaches the core past the bench source's 100 MΩ, and prints `fs_agree_pct` against a whole-core operating point at code 255 with the same driver load. Agreement is 0.007% at every corner, and the model's code-step settling is within 20% of the transistors' for the slowest steps at tt and ss_cold (design review, M3). The planted fault `tests/faults/ota_mirror_resistor.patch`, a decimal slip in the OTA mirror's output-side resistor, moves the model's own full-scale error to −26% at tt, and the row `model_fs_error` catches it. `tests/test_model.py` checks the model on a synthetic parameter set with a known solution, and shows the agreement failing when the replica's current is scaled by 7/8, as a replica of seven units.
+The model bench feeds the model the iref that reaches the core past the bench source's 100 MΩ, and prints `fs_agree_pct` against a whole-core operating point at code 255 with the same driver load (row `model`, 0.0063 to 0.0095% over the corners). Every block deck runs at the corner's own vdda. The model's own full-scale solution is also a short bench of its own, `modelfs` (`model_bench.py --static`), which runs only the static block runs and the core's operating point and holds the row `model_fs_error`. The planted fault `tests/faults/ota_mirror_resistor.patch`, a decimal slip in the OTA mirror's output-side resistor (76.7 to 7.67 µm), moves that error to −26.5 to −31.0% over the corners, and the row catches it. `tests/test_model.py` checks the model on a synthetic parameter set with a known solution, shows the agreement failing when the replica's current is scaled by 7/8, as a replica of seven units, and checks the static mode.
 
-`make model-records` writes `doc/model_records.md`, which holds the model's 256-code transfer curve and a wake-up at every code at every corner. The model's static DNL and INL stay below 0.002 LSB, because it carries no mismatch. Its wake-up is longest at ss_cold, 15.53 µs at code 139, and at codes 137 to 144 there iout is still up to 1.19 LSB from its settled value when ready rises. The model errs long on this kick (13.85 µs against 13.34 µs on transistors at code 255), and the transistors, run once at ss_cold with code 139 at wake-up (the dac bench on a copy of the project), settle to 1 LSB 14.31 µs after pd falls, 1.1 µs before ready, and stay within 0.17 LSB after it.
+The model's code-step settling was held against the dac bench on the final circuit (`signoff sim signoff/khaviq.toml dac` at tt and ss_cold, and the model's own dac sequence on the parameter files of `make model-params`):
+
+| Step | tt, model | tt, transistors | ss_cold, model | ss_cold, transistors |
+|---|---|---|---|---|
+| 255 to 0 | 0.825 µs | 0.791 µs (+4.2%) | 0.819 µs | 0.774 µs (+5.9%) |
+| 0 to 255 | 1.651 µs | 1.731 µs (−4.6%) | 2.114 µs | 2.076 µs (+1.8%) |
+| 127 to 128 | 1.373 µs | 1.100 µs (+24.8%) | 1.967 µs | 1.699 µs (+15.7%) |
+| 128 to 127 | 1.470 µs | 1.484 µs (−0.9%) | 1.890 µs | 1.842 µs (+2.6%) |
+| 64 to 191 | 1.747 µs | 1.852 µs (−5.7%) | 2.237 µs | 2.327 µs (−3.9%) |
+
+Every step is within 20% but 127 to 128 at tt, where the model errs long by 0.27 µs. The model's peaks are higher than the transistors' (1.52 against 1.21 at tt), because its gbus dips about three times as far on a turn-on. `make model-search` steps the model between every pair of codes at tt and ss_cold and writes its slowest, highest and largest-glitch steps into `doc/model_records.md`, and `make slow-steps` runs the ten slowest of ss_cold on transistors (`Slowest code steps` in the design review).
+
+`make model-records` writes `doc/model_records.md`, which holds the model's 256-code transfer curve and a wake-up at every code at every corner. The model's static DNL and INL stay below 0.002 LSB, because it carries no mismatch. Its wake-up is longest at ss_cold, 12.64 µs at code 184, and no wake-up or step is more than 1 LSB from its code when ready rises (at most 0.85 LSB, ss_cold).
 
 ### Sequencer bench and reset test
 
@@ -276,8 +316,11 @@ The active current is that of a wake-up at 4 MHz and 1.8 V from the typical Libe
 | fullscale | core, driver load | `error_pct`, `supply_change_pct`, headroom margins (Ms and Msw on a unit copy at the array's bias) |
 | linearity | core, driver load | `dnl_lsb`, `inl_lsb` from the eight bit currents, each measured alone |
 | loop | core, loop broken at the OTA's in+ gate | `pm_deg`, `crossover_khz` at codes 0 and 255 |
-| dac | whole macro with the sequencer | `wakeup_us`, `code_error_lsb`, `iq_ua`, `ipd_na`, release dip and overshoot, `peak_ratio`, `step_peak_ratio`, `iout_lowest_ua`, each step's settling and the worst, `ready_rises` and `ready_cycles_N` for each change, `ready_fall_ns`, and `ready_error_lsb` wherever ready is high; it fails when a rise of ready is missing |
+| dac | whole macro with the sequencer, codes 255 at wake-up, then 0, 255, 127, 128, 127, 64, 191 | `wakeup_us`, `code_error_lsb`, `iq_ua`, `ipd_na`, release dip and overshoot, `peak_ratio`, `step_peak_ratio`, `iout_lowest_ua`, each step's settling and glitch impulse and the worst, `glitch_carry_up_lsb_us` and `glitch_carry_down_lsb_us`, `ready_rises` and `ready_cycles_N` for each change, `ready_fall_ns`, and `ready_error_lsb` wherever ready is high; it fails when a rise of ready is missing or a code is held too briefly after it |
 | model | block runs at the corner, the model in Icarus, the whole core at code 255 | `fs_agree_pct`, `fs_error_pct` (the model's own), the model's and the core's full scale and gbus, the model's wake-up |
+| modelfs | the static block runs, the model's static solution, the whole core at code 255 | `fs_error_pct` (the model's own), `fs_agree_pct` |
+| psrr | core at codes 255 and 128, loop closed, 1 V AC on vdda, then 1 nA AC into gbus | iout per volt at 100 kHz, 1, 4 and 10 MHz and the largest from 100 kHz to 4 MHz, v(gbus)/v(vdda), and the direct capacitance from vdda to iout once the gbus term is taken out |
+| noise | core at codes 255 and 128 with iout held at the driver's full-scale voltage, every res_xhigh_po made a plain resistor of its nominal value (`benches/plain_resistors.py`, also `make noise-netlists`) | noise density at 1 kHz, 100 kHz and 1 MHz, and its integral from 1 kHz to 1 MHz in nA and LSB |
 | logic | the sequencer and the model in Icarus | `failures` of the self-checking bench, `reset_unknowns`, `pd_low_unknowns` (information) |
 | flow | the sequencer through the stock OpenROAD flow (sky130hd) | `setup_slack_ns`, `hold_slack_ns`, `violations`, `seq_active_ua`, `seq_leakage_na` |
 | unitmatch | two units | `unit_mismatch_pct` (σ(I)/I over 30 samples) |
@@ -289,10 +332,12 @@ The active current is that of a wake-up at 4 MHz and 1.8 V from the typical Libe
 | codestep | core | overshoot, settling and the lowest iout voltage for a step from code 0 to 255, run by hand |
 | irefstep | core at code 0 or 255 | overshoot and settling of gbus and iout after a 2% step of iref, run by hand |
 | unitsweep | one unit at the corner's gbus | change of its current over V(iout) from 0.35 to 0.9 V, run by hand |
+| unitsupply | one unit with gbus riding on vdda's ripple | iout of 255 such units per volt of vdda at 1 and 4 MHz, run by hand |
+| slow_steps | whole macro, the model's ten slowest steps and the major carry | as dac, in `crossings/khaviq_crossings.toml`, run by `make slow-steps` |
 
 The DNL, INL, wake-up and step figures are computed by `benches/khaviq_figures.py`, which `tests/test_figures.py` checks on signals with known answers. Every bench fails when a node leaves the rails by more than 0.1 V. The switching benches integrate with gear.
 
-Single-thread ngspice times at tt on the extracted array, measured with `/usr/bin/time` on the decks that `signoff run` wrote: fullscale 17.7 s, linearity 16.4 s, loop 11.8 s, powerdown 15.6 s, vccdoff 59.7 s, unitmatch 0.2 s. In the CI run the dac bench took 394 to 422 s of wall-clock time a corner on one thread, under the 8 minutes that a whole-circuit transient may take, with every bench of the configuration sharing the machine's 8 cores. In the same run the model bench took 279 to 366 s a corner, most of it in the replica sweep and the switching run on the extracted array, the logic bench 124 s and the flow 94 s. signoff spends about 30 s on Magic's extraction of the array before the runs.
+The CPU time of each bench at tt is in the table under Running.
 
 ## Layout of the project
 

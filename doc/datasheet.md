@@ -55,19 +55,19 @@ Each figure is the worst over the three corners tt (vdda 1.8 V, vccd 1.8 V, 25 �
 | Parameter | Limit | Value | Corner | Mismatch run | View | Run |
 |---|---|---|---|---|---|---|
 | Full-scale current, code 255 | | 31.60 µA | tt | | extracted | fullscale |
-| Full-scale error against 255/8 × iref, untrimmed | ±3% | −0.11% | ss_cold | σ 0.80%, mean ± 3σ −2.47% to +2.36% | extracted | fullscale |
-| Full-scale change, vdda 1.62 to 1.98 V | 0.5% (goal) | 0.079% | ff_hot | | extracted | fullscale |
-| DNL from the eight bit currents | 0.8 LSB | | | 0.47 LSB at code 128, worst of 30 | extracted | linearity |
-| Endpoint INL from the eight bit currents | 1.5 LSB | | | 0.29 LSB at code 85, worst of 30 | extracted | linearity |
-| Settled code currents against their endpoint line, whole macro | 1.5 LSB | 0.061 LSB | ff_hot | | extracted | dac |
-| Active supply current, vdda and vccd, without iout | 10 µA | 5.14 µA | tt | | extracted | dac |
-| Power-down current, vdda and vccd, iref on | 100 nA | 1.89 nA | ff_hot | | extracted | dac |
-| Power-down current with vccd at 0 V or ramping | 100 nA | 11.7 nA | ff_hot | | extracted | vccdoff |
-| iout with vccd at 0 V or ramping, pd high | 1 LSB | 0.087 LSB | ff_hot | | extracted | vccdoff |
-| Wake-up, fall of pd to 1 LSB of full scale | 20 µs | 13.3 µs | ss_cold | | extracted | dac |
-| Bias-loop phase margin, codes 0 and 255 | 55° | 61.6° | ff_hot | | extracted | loop |
-| Loop crossover, code 0 to code 255 | | 148 to 432 kHz | ss_cold, ff_hot | | extracted | loop |
-| Model full scale against the transistors | 1% | 0.007% | every corner | | model and extracted | model |
+| Full-scale error against 255/8 × iref, untrimmed | ±3% | −0.11% | ss_cold | σ 0.94%, mean ± 3σ −2.91% to +2.72% | extracted | fullscale |
+| Full-scale change, vdda 1.62 to 1.98 V | 0.5% (goal) | 0.057% | ss_cold | | extracted | fullscale |
+| DNL from the eight bit currents | 0.8 LSB | | | 0.37 LSB at code 128, worst of 30 | extracted | linearity |
+| Endpoint INL from the eight bit currents | 1.5 LSB | | | 0.19 LSB at code 95, worst of 30 | extracted | linearity |
+| Settled code currents against their endpoint line, whole macro | 1.5 LSB | 0.057 LSB | ff_hot | | extracted | dac |
+| Active supply current, vdda and vccd, without iout | 10 µA | 7.77 µA | tt | | extracted | dac |
+| Power-down current, vdda and vccd, iref on | 100 nA | 2.03 nA | ff_hot | | extracted | dac |
+| Power-down current with vccd at 0 V or ramping | 100 nA | 7.9 nA | ff_hot | | extracted | vccdoff |
+| iout with vccd at 0 V or ramping, pd high | 1 LSB | 0.080 LSB | ff_hot | | extracted | vccdoff |
+| Wake-up, fall of pd to 1 LSB of full scale | 20 µs | 12.5 µs | ss_cold | | extracted | dac |
+| Bias-loop phase margin, codes 0 and 255 | 55° | 64.4° | ff_hot | | extracted | loop |
+| Loop crossover, code 0 to code 255 | | 163 to 343 kHz | ss_cold, ff_hot | | extracted | loop |
+| Model full scale against the transistors | 1% | 0.0095% | ff_hot | | model and extracted | model |
 | Sequencer active current, 4 MHz, 1.8 V | reported | 7.21 µA | typical Liberty | | library | flow |
 | Sequencer leakage | reported | 812 nA | ff_100C_1v95 Liberty | | library | flow |
 
@@ -93,10 +93,10 @@ When pd falls, en rises on the second rising clock edge and closes the loop with
 | pd fall to en | 2 clock edges | | RTL | dac, logic |
 | pd fall to release of the code | 42 cycles, 10.44 µs | every corner | extracted | dac |
 | pd fall to ready, code 255 | 15.44 µs | every corner | extracted | dac |
-| pd fall to iout within 1 LSB, code 255 | 13.3 µs | ss_cold | extracted | dac |
+| pd fall to iout within 1 LSB, code 255 | 12.5 µs | ss_cold | extracted | dac |
 | Code change to ready | 20 cycles, 5.0 µs | every corner | extracted | dac |
-| Slowest code step to 1 LSB (127 to 128) | 3.85 µs | ss_cold | extracted | dac |
-| Largest iout error while ready is high | 0.18 LSB | ss_cold | extracted | dac |
+| Slowest code step of the dac bench to 1 LSB (64 to 191) | 2.33 µs | ss_cold | extracted | dac |
+| Largest iout error while ready is high | 0.13 LSB | tt | extracted | dac |
 | Switch change to fall of ready | 1.9 ns | ss_cold | extracted | dac |
 
 Each STEP count starts again when the switches change. A code that changes every cycle keeps ready low until 20 cycles after its last change. A change during the SETTLE count moves the rise of ready to 20 cycles after that change if that is later than the end of the wake-up count.
@@ -105,16 +105,52 @@ The sequencer needs no clock in power-down. pd clears every flop at once, even a
 
 ## Glitches and settling
 
-At release every array unit's source has sat at vdda, and the units that turn on take their extra gate charge from gbus, which dips by up to 130 mV. iout overshoots for about a microsecond before the loop recovers. At a code change the units that turn off lift gbus and those that turn on pull it down, so iout can pass through both sides of its new value. The switch drivers turn every switch on and off through the same resistive edge, which spreads the charge of the switch channels so that iout never reverses by more than a fraction of a microampere.
+gbus, the gate line that every unit shares, carries 10 pF to vdda, and each bit's driver returns to gbus the charge that the bit's units take from it as they switch. A code step therefore barely moves gbus (a dip of 6 to 12 mV at release), and what iout does at a step comes from the switches themselves. Each switch gate moves through a resistor, so units turn on and off over a few hundred nanoseconds. Units that turn on pass the charge of their source nodes into iout, which lifts iout above the new code's current for about a microsecond, and units that turn off pull iout slightly below zero when every unit turns off. At the major carry (127 to 128 and back), the units that turn off stop conducting before those that turn on start, most at ss_cold, so iout dips as well as overshoots. The glitch impulse below is iout's area above the higher and below the lower of the step's two settled currents.
+
+The dac bench wakes the macro at code 255 and then steps through 0, 255, 127, 128, 127, 64 and 191: the step that turns every unit off and the one that turns every unit on, a step across the top bit, the major carry both ways, and the slowest step that the model's search found in the previous design. Each code is held 7 µs. Settling is the time from the switch edge until iout stays within 1 LSB of the new code's current. Figures are tt / ss_cold / ff_hot, from `signoff run signoff/khaviq.toml` (bench dac, extracted array).
+
+| Step | Settling to 1 LSB (µs) | Glitch impulse (LSB·µs) |
+|---|---|---|
+| 255 to 0 | 0.79 / 0.77 / 0.84 | 0.09 / 0.07 / 0.11 |
+| 0 to 255 | 1.73 / 2.08 / 1.52 | 18.9 / 22.1 / 21.4 |
+| 255 to 127 | 1.21 / 1.20 / 1.20 | 2.0 / 1.8 / 2.8 |
+| 127 to 128 | 1.10 / 1.70 / 0.69 | 21.9 / 39.3 / 20.0 |
+| 128 to 127 | 1.48 / 1.84 / 1.36 | 18.7 / 27.3 / 18.6 |
+| 127 to 64 | 0.37 / 0.35 / 1.01 | 0.8 / 0.8 / 1.1 |
+| 64 to 191 | 1.85 / 2.33 / 1.57 | 22.5 / 24.3 / 26.9 |
 
 | Figure | Value | Corner | View | Run |
 |---|---|---|---|---|
-| Highest iout at release, over settled full scale | 2.03 | ff_hot | extracted | dac |
-| Highest iout after the first code change, over settled full scale | 1.44 (63 to 192) | ff_hot | extracted | dac |
-| Lowest iout over the wake-up and every step | −0.25 µA | ff_hot | extracted | dac |
-| gbus dip at release | 130 mV | tt | extracted | dac |
+| Highest iout at release, over settled full scale | 1.33 | ff_hot | extracted | dac |
+| Highest iout after the first code change, over settled full scale | 1.33 (0 to 255) | ff_hot | extracted | dac |
+| Lowest iout over the wake-up and every step | −0.85 µA | ff_hot | extracted | dac |
+| gbus dip at release | 12.5 mV | ss_cold | extracted | dac |
+| Major-carry glitch impulse, 127 to 128 (aim 16 LSB·µs) | 39.3 LSB·µs | ss_cold | extracted | dac |
+| Major-carry glitch impulse, 128 to 127 (aim 16 LSB·µs) | 27.3 LSB·µs | ss_cold | extracted | dac |
+| Slowest code step over every pair of codes, model | 2.27 µs (0 to 182) | ss_cold | model | make model-search |
+| Slowest of the model's ten slowest steps, transistors (0 to 191) | 2.54 µs | ss, −20 °C, 1.62 V, high R, resistor factor | extracted | make slow-steps |
+| Slowest step found, transistors (64 to 191) | 2.66 µs | ss, −20 °C, 1.62 V, high R, resistor factor | extracted | make crossings |
 
-If your driver must never see more than full scale, keep its enable off until ready rises after a wake-up.
+If your driver must never see more than full scale, keep its enable off until ready rises after a wake-up. If you ramp the code through the major carry, expect one glitch of up to 40 LSB·µs there.
+
+After pd rises, or after any step that turns units off, the units stop within 50 ns, but iout then decays as the macro's own 1.2 pF on iout discharges into your diode. After 255 to 0, iout is within 1 LSB of zero 0.8 µs after the switches change (dac bench), and a scratch run of the core at tt, not kept, took about 4 µs to fall below 0.1 LSB. The model carries this tail.
+
+## Supply rejection and noise
+
+Below the loop's crossover the loop holds the replica's current, and with it every unit's, against vdda ripple. Above it, gbus follows vdda through its 10 pF capacitor, and what is left moves iout. The worst lies between 1 and 2 MHz, where the loop's correction has faded and its phase has turned, and above 5 MHz, where vdda reaches iout through the units' drain capacitance (reported as a capacitance from vdda to iout).
+
+| Figure | Value | Corner | View | Run |
+|---|---|---|---|---|
+| iout per volt of vdda, code 255, largest from 100 kHz to 4 MHz (aim 8 µA/V) | 14.8 µA/V (1 to 2 MHz) | ff_hot | extracted | psrr |
+| iout per volt of vdda, code 255, at 100 kHz, 1 MHz, 4 MHz, 10 MHz | 0.32, 11.8, 5.7, 25.7 µA/V | tt | extracted | psrr |
+| Direct capacitance from vdda to iout, code 255, 10 MHz (reported) | 510 fF | ss_cold | extracted | psrr |
+| iout noise density at code 255, 1 kHz, 100 kHz, 1 MHz | 58.0, 26.5, 8.7 pA/√Hz | tt | extracted | noise |
+| iout noise from 1 kHz to 1 MHz, code 255 (reported) | 19.7 nA, 0.157 LSB | tt | extracted | noise |
+| iout noise from 1 kHz to 1 MHz, code 128 (reported) | 8.8 nA, 0.070 LSB | tt | extracted | noise |
+
+Filter vdda for the macro above 500 kHz. 10 mV of ripple from a switching regulator between 1 and 2 MHz moves iout by up to about 1 LSB without filtering.
+
+The noise figures are a .noise estimate with iout held at the driver's full-scale voltage. ngspice gives the kit's res_xhigh_po no noise, so the noise bench runs on copies of the netlists in which each of these resistors is a plain resistor of its nominal value, which restores their thermal noise but not their flicker noise.
 
 ## Feeding iref and sizing the driver's mirror
 
@@ -124,15 +160,15 @@ Size the driver's mirror input as an nfet_01v8 diode at W/L = 4/1 µm for full s
 
 ## Layout
 
-The source array with its replica and resistors is drawn in Magic (`layout/khaviq_array.tcl`) and is 414 × 361 µm, including a ring of dummy units, the trunk channel and the vdda bus. The units sit on a 23 × 15 grid of 17.22 × 22.93 µm cells, with every bit and the replica point-symmetric about the centre cell. vdda enters on metal4 at the middle of the top edge and reaches every unit within 5.9 Ω. The signal pins are metal3 trunks at the bottom of the left channel: rep, iout, vssa, swb0 to swb7 and gbus. The OTA, diodes, pull-up, drivers, level shifters and sequencer are not drawn yet. The sequencer alone was placed and routed by the PDK's stock OpenROAD flow on sky130hd in a die of about 66 × 66 µm (`flow/`), with no routing or antenna violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate.
+The source array with its replica, resistors and gbus capacitor is drawn in Magic (`layout/khaviq_array.tcl`) and is 366.0 × 361.0 µm (132115 µm²), including a ring of dummy units, the trunk channel and the vdda bus. The units sit on a 23 × 15 grid of 15.14 × 22.93 µm cells, with every bit and the replica point-symmetric about the centre cell. vdda enters on metal4 at the middle of the top edge and reaches every unit within 6.4 Ω, on metal4 straps over a vssa shield, so that iout and the switch lines cross no vdda metal (95 fF from iout to vdda in the extraction). gbus runs over vdda metal, and the 10 pF gbus capacitor lies under the vdda bus. The signal pins are metal3 trunks at the bottom of the left channel: rep, iout, vssa, swb0 to swb7 and gbus. The OTA, diodes, pull-up, drivers, level shifters and sequencer are not drawn yet. The sequencer alone was placed and routed by the PDK's stock OpenROAD flow on sky130hd in a die of about 66 × 66 µm (`flow/`), with no routing or antenna violation and positive setup and hold slack at the slow and fast Liberty corners with a 5% derate.
 
 ![Source array layout](khaviq_array.png)
 
 ## Real-number model
 
-`model/khaviq_dac_model.sv` has the ports of khaviq_dac, with supplies and iref as real values and iout as a real current, and instantiates the same sequencer RTL. It solves the loop from block runs of the replica, one unit, the OTA, the diodes and the driver's diode, each made at the corner, and adds the release and code-step kicks from a run of the switch drivers on the extracted array. Give it its parameter file with `+khaviq_params=FILE`. `signoff sim signoff/khaviq.toml model --corner CORNER` writes that file in its run folder, and `make model-params` keeps the tt and ss_cold files in `model/params/`. The model's full scale agrees with the transistors within 0.01% at every corner. Its settling after the slowest code steps (0 to 127, 127 to 128, 63 to 192) is within 20% of the transistors' at tt and ss_cold. Its supply current is that of the OTA and the replica while the loop runs, and the core's power-down current from the powerdown bench, so it leaves out the level shifters and the drivers. It carries no noise and no mismatch.
+`model/khaviq_dac_model.sv` has the ports of khaviq_dac, with supplies and iref as real values and iout as a real current, and instantiates the same sequencer RTL. It solves the loop from block runs of the replica, one unit, the OTA, the diodes and the driver's diode, each made at the corner, and adds the release and code-step kicks from a run of the switch drivers on the extracted array. Give it its parameter file with `+khaviq_params=FILE`. `signoff sim signoff/khaviq.toml model --corner CORNER` writes that file in its run folder, and `make model-params` keeps the tt and ss_cold files in `model/params/`. The model's full scale agrees with the transistors within 0.01% at every corner. Its settling after the steps that turn every unit on and off, the major carry both ways and 64 to 191 is within 20% of the transistors' at tt and ss_cold, except 127 to 128 at tt, where it errs long by 25%. It carries the output node's discharge after a turn-off, and its peaks are higher than the transistors' (1.52 against 1.21 times full scale at tt). Its supply current is that of the OTA and the replica while the loop runs, and the core's power-down current from the powerdown bench, so it leaves out the level shifters and the drivers. It carries no noise and no mismatch.
 
-`make model-records` runs the 256-code transfer curve and a wake-up at every code on the model at every corner, and writes `doc/model_records.md`.
+`make model-records` runs the 256-code transfer curve and a wake-up at every code on the model at every corner, and `make model-search` steps it between every pair of codes at tt and ss_cold. Both write `doc/model_records.md`.
 
 ## Verification status
 
@@ -140,14 +176,13 @@ Every row of the specification is met: on transistors at every corner, by the mo
 
 | Open item | Best figure | Aim |
 |---|---|---|
-| Highest iout at release over full scale | 2.03 (ff_hot) | 1.6 |
-| Slowest code step to 1 LSB | 3.85 µs (ss_cold) | 3.5 µs |
-| Loop crossover at code 0 | 148 kHz (ss_cold) | 250 kHz in the plan |
-| Msw margin at the crossing ss, 85 °C, 1.62 V | 80 mV | 100 mV |
-| Lowest iout at the ff, 85 °C crossings, schematic array | −1.44 µA | −1 µA |
+| Major-carry glitch impulse, 127 to 128 | 39.3 LSB·µs (ss_cold) | 16 LSB·µs |
+| Major-carry glitch impulse, 128 to 127 | 27.3 LSB·µs (ss_cold) | 16 LSB·µs |
+| iout per volt of vdda, 100 kHz to 4 MHz | 14.8 µA/V (ff_hot, 1 to 2 MHz) | 8 µA/V |
+| Loop crossover at code 0 | 163 kHz (ss_cold) | 250 kHz in the plan |
 | Power-up with pd low | unknown sequencer state | pd must be high while vccd ramps |
 
-ngspice ignores the temperature coefficient of res_xhigh_po. The crossings were run with the resistor lengths scaled by the coefficient (design review, Crossings), with the sequencer and code sequence of the previous stage.
+ngspice ignores the temperature coefficient of res_xhigh_po. The crossings were run on the extracted array with every resistor length scaled by the coefficient (design review, Crossings).
 
 ## Plots
 
@@ -160,3 +195,7 @@ Made by `make plots` from the run folders of `signoff run signoff/khaviq.toml`.
 ![Full-scale current over corners and supply](fullscale_supply.png)
 
 ![Loop gain and phase at codes 0 and 255](loop_bode.png)
+
+![iout per volt of vdda ripple at codes 255 and 128](psrr.png)
+
+![iout noise density at codes 255 and 128](noise.png)

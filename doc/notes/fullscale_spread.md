@@ -54,3 +54,7 @@ The matching and the loop compete for the capacitance on rep. For a given offset
 The crossover at ss_cold, code 0, is set by the pair's gm over the array's gate capacitance on gbus (about 31 pF with every switch off). The tail and its bias branch are already at the 4 µA budget, and the pair's gm/I is held near 22 by the headroom of the OTA's output at ss_cold. The crossover at ff_hot, code 255, is 3.1 times that at ss_cold, code 0. The array presents less capacitance while conducting (a factor of 2.2 between the codes at tt), and the fast, hot corner adds a factor of 1.7 at code 0. A crossover of 250 kHz at ss_cold therefore means about 780 kHz at ff_hot. By a rough estimate, 55° there needs a rep pole near 3 MHz, which allows about 0.36 pF on rep, the capacitance of the first sizes with their 1.85% spread. A MIM capacitor on gbus buys phase margin only by lowering every crossover, and it slows the slew of gbus at wake-up by C·ΔV/I_tail (an estimated 1 µs for 4 pF) while ready rises at a fixed count, so the kept design has none. No dac run was made with a capacitor on gbus.
 
 The 250 kHz budget needs less gate capacitance per unit on gbus, more tail current than the budget allows, or more current in Dr. None of these is in the OTA or the diodes.
+
+## After the gate-bus repair
+
+Scaling the OTA's tail and mirror by 1.8 for the stiffer gbus (note on the turn-on overshoot) left the pair at 24/4 µm with 1.8 times its current, and the spread over the 30 samples at tt rose from σ 0.80% to 0.94%, mean − 3σ −2.91% against the −3% limit (`signoff run signoff/khaviq.toml`, row fs_3sigma). A pair scaled with its current to 43.2/4 µm brought σ to 0.86%, but its gate capacitance on rep cut the phase margin at ff_hot from 64.4° to 55.7°, against the 55° limit (fullscale with 30 samples and loop at tt, ss_cold and ff_hot, on a copy of the netlists), so the pair stays at 24/4 µm.
