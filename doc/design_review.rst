@@ -315,7 +315,7 @@ A review of the landed waveforms, with stimulus that the benches of that stage d
      - CI took 29 min 38 s, of which the model's fault reran the whole model bench at three corners.
      - minor
      - The model's full-scale solution is a short bench of its own (``modelfs``), which the model's fault aims at.
-     - CI time in the README.
+     - ``.ci/run`` on a fresh clone took 11 min 48 s on 8 cores, the macro's three faults 73 s of it (README).
    * - B6
      - Msw had 80 mV of V_DS above saturation at the crossing ss, 85 °C, 1.62 V; the dac crossings ran on the schematic array; the README's layout sizes were stale.
      - minor

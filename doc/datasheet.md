@@ -180,6 +180,7 @@ Every row of the specification is met: on transistors at every corner, by the mo
 | Major-carry glitch impulse, 128 to 127 | 27.3 LSB·µs (ss_cold) | 16 LSB·µs |
 | iout per volt of vdda, 100 kHz to 4 MHz | 14.8 µA/V (ff_hot, 1 to 2 MHz) | 8 µA/V |
 | Loop crossover at code 0 | 163 kHz (ss_cold) | 250 kHz in the plan |
+| Model's settling against the transistors, 127 to 128 at tt | +24.8% (errs long) | within 20% |
 | Power-up with pd low | unknown sequencer state | pd must be high while vccd ramps |
 
 ngspice ignores the temperature coefficient of res_xhigh_po. The crossings were run on the extracted array with every resistor length scaled by the coefficient (design review, Crossings).
