@@ -330,7 +330,7 @@ A review of the landed waveforms, with stimulus that the benches of that stage d
      - STEP = 20 cycles had 20% margin over 64 to 191 at ss_cold, and the model's settling ranking was unchecked.
      - minor
      - The model's settling was held against the transistors on the turn-on, turn-off and major-carry steps, and the model's ten slowest pairs ran on transistors at ss_cold and the cold crossings.
-     - `Slowest code steps`_: the slowest step found, 64 to 191, settles in 2.66 µs at the crossing ss, −20 °C, 1.62 V, high R, and STEP = 20 cycles covers it with 88% margin.
+     - `Slowest code steps`_: the model is within 20% of the transistors but on 127 to 128 at tt (+24.8%, *open* as ``model_step_agreement``). The slowest step found, 64 to 191, settles in 2.66 µs at the crossing ss, −20 °C, 1.62 V, high R, and STEP = 20 cycles covers it with 88% margin.
    * - G1
      - With a fast cancelling edge and an 11 µm resistor, 255 to 128 and 0 to 255 peaked at 1.62 to 1.67 times full scale at ff_hot on the review's step bench.
      - major
