@@ -18,6 +18,8 @@ import model_bench  # noqa: E402
 import plain_resistors  # noqa: E402
 from khaviq_figures import FigureError  # noqa: E402
 
+# Code 255 puts every unit's noise on iout, the most there can be, and 128 is bit 7 alone,
+# the upper code of the major carry
 CODES = (255, 128)
 LSB_A = 125e-9
 FULL_SCALE_A = 255 / 8 * 1e-6

@@ -6,6 +6,10 @@ Khaviq supply rejection at codes 255 and 128
 .include khaviq_fixture.spice
 
 * Core, loop closed
+* Code 255 is the worst for the units' own path: every unit conducts, so the gain from gbus to iout
+* and the drain capacitance that passes vdda into iout are both largest. Code 128 is the worst for
+* gbus: bit 7 alone conducts while the cancelling capacitors of bits 0 to 6 sit at vssa, which gives
+* gbus its largest capacitance away from vdda.
 xcore vdda 0 iref iout en sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 khaviq_core
 ren vdda en 1k
 rsw7 vdda sw7 1k

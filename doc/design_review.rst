@@ -344,7 +344,7 @@ A review of the landed waveforms, with stimulus that the benches of that stage d
    * - G3
      - A short driver resistor holds swb at vssa while the n-well ripples, which the review's schematic run put at 22 µA/V at 4 MHz.
      - major
-     - Not taken as the cause here: on the extracted array, 30 and 50 µm resistors read 19.2 and 19.7 µA/V at 4 MHz at tt against 19.4 with 15 µm, before the redraw. gbus's capacitance to vssa fell from 331 to 134 fF in the redraw.
+     - On the array before its redraw, 30 and 50 µm resistors read 19.2 and 19.7 µA/V at 4 MHz at tt against 19.4 with 15 µm, so the resistor was not the cause there. On the redrawn array the resistor matters: 11 µm reads about 15% more than 15 µm (14.8 against 12.7 µA/V at ff_hot, worst from 100 kHz to 4 MHz). 11 µm was kept for the carry glitch (B2), and the row stays *open*. gbus's capacitance to vssa fell from 331 to 134 fF in the redraw.
      - ``psrr`` (note on supply rejection).
    * - G4
      - A cancelling buffer with minimum-length pfets leaks up to 95 nA each at ff_hot.

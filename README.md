@@ -335,7 +335,7 @@ The active current is that of a wake-up at 4 MHz and 1.8 V from the typical Libe
 | unitsupply | one unit with gbus riding on vdda's ripple | iout of 255 such units per volt of vdda at 1 and 4 MHz, run by hand |
 | slow_steps | whole macro, the model's ten slowest steps and the major carry | as dac, in `crossings/khaviq_crossings.toml`, run by `make slow-steps` |
 
-The DNL, INL, wake-up and step figures are computed by `benches/khaviq_figures.py`, which `tests/test_figures.py` checks on signals with known answers. Every bench fails when a node leaves the rails by more than 0.1 V. The switching benches integrate with gear.
+`benches/dac.sp` and `benches/slow_steps.sp` differ only in their code sequence, and share the timing, clock, power-down, macro and measurement of `benches/khaviq_steps.spice`. The DNL, INL, wake-up and step figures are computed by `benches/khaviq_figures.py`, which `tests/test_figures.py` checks on signals with known answers. Every bench fails when a node leaves the rails by more than 0.1 V. The switching benches integrate with gear.
 
 The CPU time of each bench at tt is in the table under Running.
 
