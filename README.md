@@ -17,7 +17,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
                                                                 └─► ready          └─► switch drivers ──► swb[7:0]
 ```
 
-You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met yet. Every row of the specification is met, and the three that fail are the project's own aims for the major carry's glitch impulse, both ways, and for the supply rejection. CI (`.ci/run`) took 11 min 48 s and 10 min 21 s on 8 cores in two runs on a fresh clone with an empty HOME, the first with about 1.3 minutes of unit tests, 7.6 minutes for the macro's rows and 1.2 for its three planted faults, and under 3 minutes for the array's configuration (checks running side by side).
+You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met yet. Every row of the specification is met, and the three that fail are the project's own aims for the major carry's glitch impulse, both ways, and for the supply rejection. CI (`.ci/run`) took 11 min 48 s, 10 min 21 s and 10 min 53 s on 8 cores in three runs on a fresh clone with an empty HOME, the first with about 1.3 minutes of unit tests, 7.6 minutes for the macro's rows and 1.2 for its three planted faults, and under 3 minutes for the array's configuration (checks running side by side).
 
 ## Results
 

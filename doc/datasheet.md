@@ -107,7 +107,7 @@ The sequencer needs no clock in power-down. pd clears every flop at once, even a
 
 gbus, the gate line that every unit shares, carries 10 pF to vdda, and each bit's driver returns to gbus the charge that the bit's units take from it as they switch. A code step therefore barely moves gbus (a dip of 6 to 12 mV at release), and what iout does at a step comes from the switches themselves. Each switch gate moves through a resistor, so units turn on and off over a few hundred nanoseconds. Units that turn on pass the charge of their source nodes into iout, which lifts iout above the new code's current for about a microsecond, and units that turn off pull iout slightly below zero when every unit turns off. At the major carry (127 to 128 and back), the units that turn off stop conducting before those that turn on start, most at ss_cold, so iout dips as well as overshoots. The glitch impulse below is iout's area above the higher and below the lower of the step's two settled currents.
 
-The dac bench wakes the macro at code 255 and then steps through 0, 255, 127, 128, 127, 64 and 191: the step that turns every unit off and the one that turns every unit on, a step across the top bit, the major carry both ways, and the slowest step that the model's search found in the previous design. Each code is held 7 µs. Settling is the time from the switch edge until iout stays within 1 LSB of the new code's current. Figures are tt / ss_cold / ff_hot, from `signoff run signoff/khaviq.toml` (bench dac, extracted array).
+The dac bench wakes the macro at code 255 and then steps through 0, 255, 127, 128, 127, 64 and 191: the step that turns every unit off and the one that turns every unit on, a step across the top bit, the major carry both ways, and 64 to 191, which turns bit 7 on across several lower bits and is the slowest step found on transistors (make crossings, make slow-steps). Each code is held 7 µs. Settling is the time from the switch edge until iout stays within 1 LSB of the new code's current. Figures are tt / ss_cold / ff_hot, from `signoff run signoff/khaviq.toml` (bench dac, extracted array).
 
 | Step | Settling to 1 LSB (µs) | Glitch impulse (LSB·µs) |
 |---|---|---|
