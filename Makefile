@@ -2,7 +2,7 @@
 
 SHELL := bash
 PYTHON ?= python3
-CELLS := khaviq_unit khaviq_ota khaviq_diodes khaviq_pdswitch khaviq_driver khaviq_levelshift
+CELLS := khaviq_unit khaviq_ota khaviq_diodes khaviq_pdswitch khaviq_driver khaviq_levelshift khaviq_por
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/rtl/khaviq_seq_cosim.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -612,6 +612,33 @@ def glitch_figures(glitches):
         figures[f"glitch_carry_{name}_lsb_us"] = max(found)
     figures["glitch_carry_lsb_us"] = max(figures["glitch_carry_up_lsb_us"],
                                          figures["glitch_carry_down_lsb_us"])
+    figures.update(worst_of_steps(glitches, "glitch", "lsb_us"))
+    return figures
+
+
+def worst_of_steps(steps, name, unit):
+    # The first of equal values wins, so a tie reads as the earlier step
+    if not steps:
+        raise FigureError(f"no code step for the worst {name}")
+    worst = max(range(len(steps)), key=lambda index: steps[index][2])
+    return {f"{name}_worst_{unit}": steps[worst][2], f"{name}_worst_from": steps[worst][0],
+            f"{name}_worst_to": steps[worst][1]}
+
+
+def step_dips(wave, line):
+    # Lowest iout below the lower of the step's two settled currents, 0 where it stays above
+    lsb = final_fs(wave, line) / FULL_SCALE
+    dips = []
+    for previous, interval, start in code_steps(line):
+        lower = min(settled_mean(wave, "iout", previous), settled_mean(wave, "iout", interval))
+        _, current = window(wave["time"], wave["iout"], start, interval.stop)
+        dips.append((previous.code, interval.code, max(lower - float(current.min()), 0.0) / lsb))
+    return dips
+
+
+def dip_figures(dips):
+    figures = {f"dip_step{number}_lsb": dip for number, (_, _, dip) in enumerate(dips, 1)}
+    figures.update(worst_of_steps(dips, "dip", "lsb"))
     return figures
 
 
@@ -658,6 +685,7 @@ def dac_figures(wave):
         **iout_extremes(wave, line),
         **step_figures(step_settling(wave, line)),
         **glitch_figures(step_glitches(wave, line)),
+        **dip_figures(step_dips(wave, line)),
         **ready_figures(wave, line),
     }
 

@@ -49,14 +49,14 @@ run
 let vsupply = v(vdda)
 
 * Analog nodes for the rail check, over the whole run
-let gbus = v(xdut.xcore.xloop.gbus)
-let rep = v(xdut.xcore.rep)
+let gbus = v(xdut.xcore.gbus)
+let rep = v(xdut.rep)
 let reference = v(iref)
 let output = v(iout)
-let tail = v(xdut.xcore.xloop.xota.tail)
-let mirror = v(xdut.xcore.xloop.xota.dm)
+let tail = v(xdut.xcore.xota.tail)
+let mirror = v(xdut.xcore.xota.dm)
 * The OTA mirror's resistor node stands for the array's, whose extracted names differ from the schematic's
-let source = v(xdut.xcore.xloop.xota.sm1)
+let source = v(xdut.xcore.xota.sm1)
 wrdata op.txt vsupply gbus rep reference output tail mirror source
 let iout = i(viout)
 let isupply = -i(vdda) - i(vccd)

@@ -21,6 +21,7 @@ LOOP_CODES = (0, FULL_SCALE)
 PSRR_CODES = (FULL_SCALE, 128)
 PSRR_BAND_HZ = (100e3, 4e6)
 NOISE_CODES = (FULL_SCALE, 128)
+COMPLIANCE_CODES = (FULL_SCALE, 128)
 
 # Full scale in units of iref
 FULL_SCALE_RATIO = FULL_SCALE / BITS
@@ -161,6 +162,33 @@ def read_curves(path, names):
     return table
 
 
+# Output compliance
+
+def read_compliance_points(path):
+    names = ("vfs", "start_255", "stop_255", "start_128", "stop_128") + tuple(
+        f"compliance_{code}" for code in COMPLIANCE_CODES)
+    table = figures.read_table(path, required=names)
+    points = {name: float(table[name][-1]) for name in names}
+    for code in COMPLIANCE_CODES:
+        if points[f"compliance_{code}"] <= points["vfs"]:
+            raise FigureError(f"{path}: compliance at code {code} is not above V_fs")
+        if points[f"stop_{code}"] <= points[f"start_{code}"]:
+            raise FigureError(f"{path}: ramp at code {code} ends before it starts")
+    return points
+
+
+def read_compliance_ramps(path, points):
+    table = figures.read_table(path, required=("time", "v(pin)", "i(vout)"))
+    ramps = {}
+    for code in COMPLIANCE_CODES:
+        rows = (table["time"] >= points[f"start_{code}"]) & (table["time"] <= points[f"stop_{code}"])
+        voltage = table["v(pin)"][rows]
+        if voltage.size < 2 or np.any(np.diff(voltage) <= 0):
+            raise FigureError(f"{path}: V(iout) of the ramp at code {code} is missing or not rising")
+        ramps[code] = (voltage, table["i(vout)"][rows])
+    return ramps
+
+
 # Input gathering
 
 def load_wakeup(runs):
@@ -228,6 +256,17 @@ def load_noise(runs):
     print(f"plot_datasheet: reading {path}")
     curves = read_curves(path, [f"density_{code}_pa" for code in NOISE_CODES])
     return curves, run_view(path.parent)
+
+
+def load_compliance(runs):
+    curves = {}
+    for corner in CORNERS:
+        folder = run_folder(runs, "compliance", corner)
+        for name in ("compliance.txt", "sweep.txt"):
+            print(f"plot_datasheet: reading {folder / name}")
+        points = read_compliance_points(folder / "compliance.txt")
+        curves[corner] = (read_compliance_ramps(folder / "sweep.txt", points), points)
+    return curves, joined_view(run_folder(runs, "compliance", corner) for corner in CORNERS)
 
 
 # Drawing
@@ -414,6 +453,26 @@ def draw_noise(curves, path):
     save(figure, path)
 
 
+def draw_compliance(curves, path):
+    curves, view = curves
+    figure, axes = new_figure(len(COMPLIANCE_CODES))
+    for axis, code in zip(axes, COMPLIANCE_CODES):
+        for corner in CORNERS:
+            sweeps, points = curves[corner]
+            voltage, current = sweeps[code]
+            vfs, compliance = points["vfs"], points[f"compliance_{code}"]
+            axis.plot(voltage, current * 1e6, color=COLORS[corner], linewidth=0.9,
+                      label=f"{corner}: V_fs {vfs:.3f} V, compliance {compliance:.3f} V")
+            axis.axvline(vfs, color=COLORS[corner], linestyle="--", linewidth=0.7)
+            axis.axvline(compliance, color=COLORS[corner], linestyle=":", linewidth=0.9)
+        axis.set_ylabel(f"iout at code {code} (uA)")
+        axis.legend(loc="lower left", frameon=False, fontsize=6)
+    axes[-1].set_xlabel("V(iout) (V)")
+    figure.suptitle(f"iout over V(iout), the 4/1 driver's V_fs dashed and the compliance dotted ({view})",
+                    fontsize=9)
+    save(figure, path)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from sign-off run folders.")
     parser.add_argument("--runs", default="build/signoff/khaviq/spec",
@@ -431,6 +490,7 @@ def main():
         loop = load_loop(options.runs)
         psrr = load_psrr(options.runs)
         noise = load_noise(options.runs)
+        compliance = load_compliance(options.runs)
     except FigureError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
@@ -443,6 +503,7 @@ def main():
     draw_loop(*loop, limits, output / "loop_bode.png")
     draw_psrr(psrr, output / "psrr.png")
     draw_noise(noise, output / "noise.png")
+    draw_compliance(compliance, output / "compliance.png")
     return 0
 
 

@@ -24,12 +24,12 @@ vccd_shift vccd_shift 0 pwl(0 0 {toff} 0 {toff + tramp} {vccd})
 xshift vdda_shift 0 vccd_shift 0 0 0 0 0 0 0 0 0 0 s0 s1 s2 s3 s4 s5 s6 s7 s8 khaviq_levelshift
 
 * Start every latch in the wrong state: output high
-.ic v(xdut.xshift.held0)=0 v(xdut.xshift.held1)=0 v(xdut.xshift.held2)=0
-+ v(xdut.xshift.held3)=0 v(xdut.xshift.held4)=0 v(xdut.xshift.held5)=0
-+ v(xdut.xshift.held6)=0 v(xdut.xshift.held7)=0 v(xdut.xshift.held8)=0
-+ v(xdut.xshift.cleared0)={vdd} v(xdut.xshift.cleared1)={vdd} v(xdut.xshift.cleared2)={vdd}
-+ v(xdut.xshift.cleared3)={vdd} v(xdut.xshift.cleared4)={vdd} v(xdut.xshift.cleared5)={vdd}
-+ v(xdut.xshift.cleared6)={vdd} v(xdut.xshift.cleared7)={vdd} v(xdut.xshift.cleared8)={vdd}
+.ic v(xdut.xcontrol.xshift.held0)=0 v(xdut.xcontrol.xshift.held1)=0 v(xdut.xcontrol.xshift.held2)=0
++ v(xdut.xcontrol.xshift.held3)=0 v(xdut.xcontrol.xshift.held4)=0 v(xdut.xcontrol.xshift.held5)=0
++ v(xdut.xcontrol.xshift.held6)=0 v(xdut.xcontrol.xshift.held7)=0 v(xdut.xcontrol.xshift.held8)=0
++ v(xdut.xcontrol.xshift.cleared0)={vdd} v(xdut.xcontrol.xshift.cleared1)={vdd} v(xdut.xcontrol.xshift.cleared2)={vdd}
++ v(xdut.xcontrol.xshift.cleared3)={vdd} v(xdut.xcontrol.xshift.cleared4)={vdd} v(xdut.xcontrol.xshift.cleared5)={vdd}
++ v(xdut.xcontrol.xshift.cleared6)={vdd} v(xdut.xcontrol.xshift.cleared7)={vdd} v(xdut.xcontrol.xshift.cleared8)={vdd}
 
 .option method=gear
 .tran 10n {tstop} 0 50n
@@ -39,7 +39,7 @@ set wr_vecnames
 set wr_singlescale
 run
 let vsupply = v(vdda)
-let gbus = v(xdut.xcore.xloop.gbus)
+let gbus = v(xdut.xcore.gbus)
 let output = v(iout)
 wrdata op.txt vsupply gbus output
 
@@ -54,7 +54,7 @@ echo "wrong_state_clear_ns = $&clear_ns"
 * taken from 6 us on, still 2 us before vccd starts to rise.
 let en = v(xdut.en)
 let sw = max(max(max(v(xdut.sw0), v(xdut.sw1)), max(v(xdut.sw2), v(xdut.sw3))), max(max(v(xdut.sw4), v(xdut.sw5)), max(v(xdut.sw6), v(xdut.sw7))))
-let gate = min(min(min(v(xdut.xcore.xloop.swb0), v(xdut.xcore.xloop.swb1)), min(v(xdut.xcore.xloop.swb2), v(xdut.xcore.xloop.swb3))), min(min(v(xdut.xcore.xloop.swb4), v(xdut.xcore.xloop.swb5)), min(v(xdut.xcore.xloop.swb6), v(xdut.xcore.xloop.swb7))))
+let gate = min(min(min(v(xdut.xcore.swb0), v(xdut.xcore.swb1)), min(v(xdut.xcore.swb2), v(xdut.xcore.swb3))), min(min(v(xdut.xcore.swb4), v(xdut.xcore.swb5)), min(v(xdut.xcore.swb6), v(xdut.xcore.swb7))))
 meas tran en_peak max en from=6u
 meas tran sw_peak max sw from=6u
 meas tran gate_low min gate from=6u

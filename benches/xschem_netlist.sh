@@ -2,7 +2,7 @@
 # Netlist the xschem leaf cells
 set -e
 
-cells="khaviq_unit khaviq_diodes khaviq_pdswitch khaviq_ota khaviq_driver khaviq_levelshift"
+cells="khaviq_unit khaviq_diodes khaviq_pdswitch khaviq_ota khaviq_driver khaviq_levelshift khaviq_por"
 
 # Resolve the paths
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)

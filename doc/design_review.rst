@@ -582,3 +582,108 @@ Reference step
      - 1.34 µs
 
 The overshoot ranks with the margin, the largest where the margin is smallest. A two-pole loop with these margins would overshoot by 4 to 9%, and the measured figures lie at or below that, because the loop's higher poles and zeros are not those of a pure two-pole loop. At code 0, where the margin is 76° or more, gbus settles without overshoot.
+
+Review of the power-up and the mixed-process crossings
+------------------------------------------------------
+
+A review of the built design with runs of its own found findings F1 to F4. The plan's review of the power-up adds T4 and U1 to U5, and the power-on reset and a biased on-level for the switch gates, in the form proposed for design, were reviewed once more against the specification and the plan with single-device and loop runs (P1 to P4 and G1 to G4). Unless a row names another run, figures come from ``signoff sim signoff/khaviq.toml BENCH --corner CORNER --samples 0`` with the array extracted, at tt, ss_cold and ff_hot in that order, and crossing figures from ``make crossings`` (``crossings/khaviq_crossings.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The crossings ran with the tt, ss and ff models only. In this kit's models fs has the slow nfet and the fast pfet. At fs, 1.62 V, 85 °C Msw keeps 32 mV above saturation against the 100 mV of the row ``headroom``, and at sf, 1.62 V, −20 °C Ms keeps about 100 mV.
+     - major
+     - The eight sf and fs crossings at both ends of the supply and of temperature, with the resistor factor, join ``make crossings``. Three attempts at a biased on-level for the switch gates did not mend Msw without costing another row (G1 to G4, note on the switch on-level), so the driver is unchanged. *open* as ``crossing_msw_headroom`` and ``crossing_ms_headroom``.
+     - Crossings (note on the mixed-process crossings): Msw 32.1 mV at fs, 85 °C, 1.62 V and 87.8 mV at fs, 85 °C, 1.98 V; Ms 91.9 mV at sf, −20 °C, 1.62 V. Every other margin is 135 mV or more. Full-scale error within 0.16%, phase margin 61.7° or more. ``dac`` at fs, −20 °C, 1.98 V and sf, −20 °C, 1.62 V: wake-up 12.61 and 12.88 µs, peak 1.29 and 1.18, carry glitch up 23.0 and 51.0 LSB·µs.
+   * - F2
+     - The output compliance was stated nowhere, though the user's driver sets V(iout).
+     - major
+     - ``compliance`` sweeps V(iout) from 0 V to vdda at codes 255 and 128 and prints the output resistance at the 4/1 driver's full-scale voltage and the compliance voltage. Row ``compliance`` holds 100 mV above that voltage.
+     - ``compliance``: margin 422, 355 and 427 mV; the lowest over the crossings is 240 mV at fs, 85 °C, 1.62 V (note on the compliance). A 2/1 driver keeps 100 mV at every corner and crossing (107 mV at fs, 85 °C, 1.62 V).
+   * - F3
+     - Steps that turn many units on while a few turn off are as large as the carry (18 to 205 and 37 to 246), and the model's search ranked no impulse or dip.
+     - major
+     - The search ranks impulse and dip. Its worst pairs and the review's steps ran on transistors at every corner, and the worst of them, 4 to 255, joined the ``dac`` list. Row ``glitch_worst`` holds the largest impulse of the list at 16 LSB·µs.
+     - ``glitch_steps`` at every corner (note on the worst glitch step): the worst impulse is 39.3 LSB·µs (127 to 128, ss_cold), the worst dip 110.7 LSB (127 to 128, ss_cold); outside the carry 24.5 LSB·µs (4 to 255) and 28.8 LSB (37 to 246). ``glitch_worst``: 22.5, 39.3 and 26.9 LSB·µs (*open*). The model overstates turn-on impulses about twice (note on the model's glitch agreement, *open* as ``model_glitch_agreement``).
+   * - F4
+     - 100 samples with other seeds put the full-scale error's mean ± 3σ at −2.71 to +2.84% (σ 0.92%).
+     - minor
+     - No change found restores margin without cutting the phase margin (note on the full-scale spread).
+     - ``fullscale``, 30 samples at tt: −2.91 to +2.72% (row ``fs_3sigma``).
+   * - T4
+     - A power-on reset released with pd low gives iref no edge, and ready rose at 15.25 µs with gbus at vdda and iref arriving at 40 µs.
+     - major
+     - khaviq_por holds the sequencer in reset until both supplies are up. After a reset released with pd low, the count waits for the regulation flag.
+     - ``por``, iref 40 µs after the supplies: ready 57.7, 58.6 and 62.1 µs after both supplies are valid, with iout within 0.0002 LSB of its settled value from every rise of ready (rows ``por_ready``, ``por_ready_error``).
+   * - U1
+     - A reset that waits for detectors biased only while the loop runs never releases.
+     - major
+     - Only the supply detectors hold the reset. The flag gates the count after en rises.
+     - ``por``: en rises two edges after the release in every order (row ``por_count``, 63 edges from the flag to ready or more).
+   * - U2
+     - With iref absent, rep and ref both sit near 0 V and "rep near ref" passes.
+     - major
+     - The flag is iref present and rep in its window and V(ref) above a floor, each checked on its own.
+     - ``por`` order 3, iref absent: ready never rises (row ``por_no_iref``). ``porblock``: the flag rises at iref 0.66, 0.61 and 0.69 µA (row ``por_iref_trip``).
+   * - U3
+     - A window of a few mV fails on the loop's own offset, and a level check re-arms at every release kick.
+     - major
+     - Window of ±51 to ±56 mV from a 1:4 lvt pair, latched by the sequencer from its first rise until pd or the reset.
+     - ``porblock``, 30 samples at tt: smaller half-width 34.9 to 66.5 mV at mean ± 3σ (row ``por_window``); σ about 5.3 mV, so the nominal 52 mV exceeds 20 mV plus 4σ. The logic bench's dip case checks the latch.
+   * - U4
+     - A wait in series with the count breaks the 20 µs wake-up.
+     - major
+     - The count waits only after a reset released with pd low. The fall of pd clears that mark with or without a clock.
+     - ``dac``: wake-up 12.2, 12.5 and 12.0 µs (row ``wakeup``). The logic bench wakes from pd with the clock stopped after a vccd dip and expects the fixed count.
+   * - U5
+     - The loop detectors have almost no room in the active budget.
+     - minor
+     - The flag's copies of Dref run at 1/20 of its current and the flag's supply is switched by en.
+     - ``porblock``: 0.168, 0.137 and 0.247 µA with the flag up (row ``por_flag_current`` at tt); ``dac`` iq 7.77 µA at tt.
+   * - P1
+     - At ss and sf, −20 °C, vdda 1.30 to 1.56 V, the OTA's output runs out of headroom while V(rep) stays within 39 mV of V(ref), so the flag rises with the replica 25% low to 18% high.
+     - critical
+     - A check that gbus sits 0.2 V above the OTA's tail is proposed. It is not built. *open* as ``flag_starved_loop``.
+     - None yet. The slow-ramp bench feeds the flag from sources, so it cannot show the case.
+   * - P2
+     - The power-up mark was cleared only by a clock edge while pd was high, so a host that stops the clock in power-down woke every time through the flag.
+     - major
+     - The fall of pd clears the mark.
+     - ``logic``: vccd dip in power-down with the clock stopped, then a release before the clock restarts, checked against the fixed count. ``tests/test_logic.py`` shows a copy with the clocked mark failing it.
+   * - P3
+     - A threshold detector at a fixed current spreads 466 mV over the corners, wider than any window below 1.62 V.
+     - major
+     - The detectors only keep the logic in reset, between the logic's reliable level and 1.62 V, and the flag judges the loop.
+     - ``porblock`` and ``por_ramps``: releases from 1.12 to 1.52 V over every order and ramp (rows ``por_release``, ``ramp_release``), falling trips from 0.77 to 1.02 V where the bench sees them (note on the power-on reset).
+   * - P4
+     - The sequencer's input bridge read por at half the nominal vccd, above the level at which the level shifters start to pass their inputs, so a ramping vccd could show en high before por.
+     - major
+     - por has its own bridge at 0.3 V.
+     - ``por``: en high for 0 µs before the first release in every order (row ``por_en_early``).
+   * - G1
+     - A pfet source follower can't hold the switch gates' on-level near vssa, and a step lifts it by 0.2 to 0.28 V.
+     - critical
+     - An nfet shunt in a loop was tried instead.
+     - Note on the switch on-level, three attempts.
+   * - G2
+     - The proposed target left Msw 67 mV at fs, 85 °C, 1.62 V.
+     - major
+     - A target 0.44 V above V(rep) was tried. No offset element tracked it: a resistor lifted the level by 46 mV at tt, an lvt copy overshot and left Ms 33.5 mV, an lvt offset gave three times too much or too little.
+     - Note on the switch on-level. The driver is unchanged.
+   * - G3
+     - The replica's switch gates stay at vssa, so a lifted on-level leaves an uncancelled full-scale term.
+     - minor
+     - Not needed while the driver is unchanged.
+     - None.
+   * - G4
+     - The on-level generator and the flag together push the active current past 8 µA.
+     - minor
+     - The generator was not taken.
+     - ``dac`` iq 7.77 µA at tt.

@@ -36,9 +36,15 @@ set_input_delay {*}$outside -min 0.2 $code_inputs
 set_output_delay {*}$outside -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
-# Asynchronous reset
-# pd is released at any time. sync takes the release, and every other flop holds D at its reset
+# Asynchronous resets
+# pd and por are released at any time. sync takes the release, and every other flop holds D at its reset
 # value for the first edges after it (en is still low), so a recovery or removal miss changes no
 # state. The reset net is therefore not timed against clk, but its spread is kept within 10 ns.
-set_max_delay 10.0 -ignore_clock_latency -from [get_ports pd]
-set_false_path -hold -from [get_ports pd]
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {pd por}]
+set_false_path -hold -from [get_ports {pd por}]
+
+# Power-on reset and regulation flag
+# por is released like pd, and the fall of pd also clocks the flop that marks a power-up; that
+# flop is read only after the synchroniser's two edges. flag is an analog level that only the
+# first flop of a two-flop synchroniser takes, so it is not timed against clk.
+set_false_path -from [get_ports flag]

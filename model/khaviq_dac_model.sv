@@ -21,6 +21,14 @@ module khaviq_dac_model (
     localparam int    MAXPOINT = 2048;
     localparam int    MAXGRID  = 16;
 
+    // Power-on reset thresholds and regulation flag limits
+    // They are those of the power-on reset block at tt, rounded (README, Power-up).
+    localparam real POR_RISE_V    = 1.45;
+    localparam real POR_FALL_V    = 1.35;
+    localparam real FLAG_IREF_A   = 0.5e-6;
+    localparam real FLAG_WINDOW_V = 0.04;
+    localparam real FLAG_FLOOR_V  = 0.5;
+
     // Tables and grids from the block runs
     localparam int DIODE_REP = 0, DIODE_REF = 1, OTA_OFFSET = 2, DRIVER_DIODE = 3,
                    GBUS_CAP_ON = 4, GBUS_CAP_OFF = 5, OUTPUT_CAP = 6, DRIVER_CAP = 7, ON_SHAPE = 8,
@@ -51,9 +59,14 @@ module khaviq_dac_model (
     logic       en;
     logic [7:0] sw;
 
+    logic       por;
+    logic       flag;
+
     khaviq_seq sequencer (
         .clk   (clk),
         .pd    (pd),
+        .por   (por),
+        .flag  (flag),
         .code  (code),
         .en    (en),
         .sw    (sw),
@@ -338,6 +351,27 @@ module khaviq_dac_model (
         return grid(REPLICA, level, rep) - lookup(DIODE_REP, rep);
     endfunction
 
+    function automatic bit within_window(input real drain);
+        return drain - vref < FLAG_WINDOW_V && vref - drain < FLAG_WINDOW_V;
+    endfunction
+
+    // Replica drain on Dr at a given gbus, or -1 V outside the replica grid's span
+    // The grid spans V(ref) +-30 mV, so the model's flag rises a little later than the circuit's.
+    function automatic real replica_drain(input real level);
+        real low, high, middle;
+        low  = grid_y[REPLICA][0];
+        high = grid_y[REPLICA][grid_ny[REPLICA] - 1];
+        if (level < grid_x[REPLICA][0] || level > grid_x[REPLICA][grid_nx[REPLICA] - 1]) return -1.0;
+        if (grid(REPLICA, level, low) <= lookup(DIODE_REP, low)) return -1.0;
+        if (grid(REPLICA, level, high) >= lookup(DIODE_REP, high)) return -1.0;
+        for (int i = 0; i < 40; i++) begin
+            middle = 0.5 * (low + high);
+            if (grid(REPLICA, level, middle) > lookup(DIODE_REP, middle)) low = middle;
+            else high = middle;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
     // Solve the loop: V(rep) = V(ref) + offset, Dr's current = the replica's
     task automatic solve_loop;
         real low, high, middle;
@@ -515,6 +549,28 @@ module khaviq_dac_model (
             done[k] = 1;
         end
         loaded = 1;
+    end
+
+    // Power-on reset and regulation flag
+    // por is raised at time zero and then follows the supplies every step, so that a model whose supplies
+    // start valid still sees one reset. The flag compares the replica's drain at the present gbus
+    // with the reference diode, so it rises as the loop reaches regulation. It is evaluated only while
+    // the sequencer waits for it, because the search for the drain costs more than the rest of a step.
+    initial begin
+        por = 1'b0;
+        flag = 1'b0;
+        #0.001 por = 1'b1;
+        forever begin
+            #(STEP_NS);
+            if (vdda < POR_FALL_V || vccd < POR_FALL_V)
+                por = 1'b1;
+            else if (vdda > POR_RISE_V && vccd > POR_RISE_V)
+                por = 1'b0;
+            if (!en || !loaded || static_only)
+                flag = 1'b0;
+            else if (sequencer.cold && !sequencer.regulated)
+                flag = iref > FLAG_IREF_A && vref > FLAG_FLOOR_V && within_window(replica_drain(gbus));
+        end
     end
 
     // Re-solve when the reference or supply moves

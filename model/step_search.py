@@ -21,16 +21,90 @@ from khaviq_figures import FigureError  # noqa: E402
 SOURCES = [ROOT / "rtl" / "khaviq_seq.sv", ROOT / "model" / "khaviq_dac_model.sv",
            ROOT / "model" / "khaviq_model_tb.sv"]
 IREF = 0.99206e-6
-COLUMNS = ("from", "to", "settle_us", "peak_ratio", "glitch_lsb_us")
+MODEL_COLUMNS = ("from", "to", "settle_us", "peak_ratio", "glitch_lsb_us")
+PROBE_COLUMNS = ("from", "to", "start_a", "lowest_a", "end_a", "lsb_a")
+COLUMNS = MODEL_COLUMNS + ("dip_lsb",)
 RANKED = (("settle_us", "Slowest settling to 1 LSB", "Settling (us)"),
           ("peak_ratio", "Highest iout over settled full scale", "Peak / full scale"),
-          ("glitch_lsb_us", "Largest glitch impulse", "Glitch (LSB us)"))
+          ("glitch_lsb_us", "Largest glitch impulse", "Glitch (LSB us)"),
+          ("dip_lsb", "Deepest dip below the lower settled current", "Dip (LSB)"))
 LISTED = 10
 SECTION_START = "<!-- step search: written by make model-search -->"
 SECTION_END = "<!-- end of step search -->"
 TITLE = "# Khaviq model records"
 CHUNK_MINUTES = 120
 CORNER_ORDER = ("tt", "ss_cold", "ff_hot")
+
+
+# The testbench writes no lowest current, so a second top-level module watches its code and iout.
+# It opens a step 1 ns after each code change, once the wake-up has raised ready, which is after the
+# testbench has put the model at its solution and before the switches move at the next clock edge.
+PROBE = """`timescale 1ns / 1ps
+
+module khaviq_step_probe;
+
+    string      path, trace_path;
+    int         rows, traces, number;
+    bit         woke, open;
+    logic [7:0] settled_code, step_from, step_to;
+    real        start_current, lowest;
+
+    initial begin
+        rows = 0;
+        traces = 0;
+        if ($value$plusargs("probe=%s", path)) begin
+            rows = $fopen(path, "w");
+            $fwrite(rows, "from to start_a lowest_a end_a lsb_a\\n");
+        end
+        if ($value$plusargs("probe_trace=%s", trace_path)) begin
+            traces = $fopen(trace_path, "w");
+            $fwrite(traces, "step time iout\\n");
+        end
+    end
+
+    always @(posedge khaviq_model_tb.ready) woke = 1;
+
+    // Close the step in force and open the next
+    always @(khaviq_model_tb.code) begin
+        if (woke && rows != 0) begin
+            #1;
+            if (open) close_step();
+            step_from = settled_code;
+            step_to = khaviq_model_tb.code;
+            settled_code = step_to;
+            start_current = khaviq_model_tb.iout;
+            lowest = start_current;
+            open = 1;
+            number++;
+            if (traces != 0) $fwrite(traces, "%0d %.6f %.12e\\n", number, $realtime, start_current);
+        end else begin
+            settled_code = khaviq_model_tb.code;
+        end
+    end
+
+    // Track the lowest iout of the step
+    always @(khaviq_model_tb.iout) begin
+        if (open) begin
+            if (khaviq_model_tb.iout < lowest) lowest = khaviq_model_tb.iout;
+            if (traces != 0) $fwrite(traces, "%0d %.6f %.12e\\n", number, $realtime, khaviq_model_tb.iout);
+        end
+    end
+
+    function automatic void close_step;
+        if (khaviq_model_tb.iout < lowest) lowest = khaviq_model_tb.iout;
+        if (traces != 0) $fwrite(traces, "%0d %.6f %.12e\\n", number, $realtime, khaviq_model_tb.iout);
+        $fwrite(rows, "%0d %0d %.12e %.12e %.12e %.12e\\n", step_from, step_to, start_current, lowest,
+                khaviq_model_tb.iout, khaviq_model_tb.lsb);
+    endfunction
+
+    final begin
+        if (open) close_step();
+        if (rows != 0) $fclose(rows);
+        if (traces != 0) $fclose(traces);
+    end
+
+endmodule
+"""
 
 
 def log(message):
@@ -85,8 +159,11 @@ def default_parameters():
 
 def compile_bench(folder):
     binary = folder / "steps.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "khaviq_model_tb", "-o", str(binary)]
-                            + [str(source) for source in SOURCES], capture_output=True, text=True)
+    probe = folder / "khaviq_step_probe.sv"
+    probe.write_text(PROBE)
+    result = subprocess.run(["iverilog", "-g2012", "-s", "khaviq_model_tb", "-s", "khaviq_step_probe",
+                             "-o", str(binary)] + [str(source) for source in SOURCES + [probe]],
+                            capture_output=True, text=True)
     if result.returncode != 0:
         raise FigureError(f"iverilog failed: {result.stderr.strip()}")
     return binary
@@ -100,37 +177,60 @@ def printed_count(stdout, name, where):
     return int(figures.parse_number(values[0], where))
 
 
-def read_records(path, codes):
-    table = figures.read_table(path, required=COLUMNS)
+def follows(table, path, codes):
     steps = len(codes) - 1
     if len(table["from"]) != steps:
         raise FigureError(f"{path}: {len(table['from'])} records for {steps} steps")
     if (list(table["from"].astype(int)) != codes[:-1] or list(table["to"].astype(int)) != codes[1:]
             or not np.array_equal(table["from"], np.round(table["from"]))):
         raise FigureError(f"{path}: records do not follow the code list")
+
+
+def dip_lsb(start, lowest, end, lsb):
+    # Depth of iout below the lower of the two settled currents
+    return np.maximum(np.minimum(start, end) - lowest, 0.0) / lsb
+
+
+def read_records(path, probe_path, codes):
+    table = figures.read_table(path, required=MODEL_COLUMNS)
+    follows(table, path, codes)
     if np.any(table["settle_us"] < 0) or np.any(table["peak_ratio"] <= 0) or np.any(table["glitch_lsb_us"] < 0):
         raise FigureError(f"{path}: negative settling or glitch, or a peak that is not positive")
+
+    # Add the probe's dip, checking that it saw the same steps and peak
+    probe = figures.read_table(probe_path, required=PROBE_COLUMNS)
+    follows(probe, probe_path, codes)
+    if np.any(probe["lowest_a"] > np.minimum(probe["start_a"], probe["end_a"])):
+        raise FigureError(f"{probe_path}: a lowest current above both settled currents")
+    table = {name: table[name] for name in MODEL_COLUMNS}
+    if np.any(probe["lsb_a"] <= 0):
+        raise FigureError(f"{probe_path}: an LSB that is not positive")
+    table["dip_lsb"] = dip_lsb(probe["start_a"], probe["lowest_a"], probe["end_a"], probe["lsb_a"])
     return table
 
 
-def run_piece(binary, params, vdda, codes, folder, reuse):
+def run_piece(binary, params, vdda, codes, folder, reuse, trace=False):
     # One vvp run over one piece of the tour
     folder.mkdir(parents=True, exist_ok=True)
     listing = folder / "codes.txt"
     output = folder / "steps.txt"
+    probe = folder / "probe.txt"
+    traces = folder / "trace.txt"
     stamp = folder / "run.txt"
-    source = f"{params} {vdda:.6g} {len(codes)}"
-    if reuse and stamp.exists() and listing.exists() and output.exists():
+    source = f"{params} {vdda:.6g} {len(codes)} probe"
+    if reuse and stamp.exists() and listing.exists() and output.exists() and probe.exists():
         kept = stamp.read_text().split("\n")
         if kept[0] == source and listing.read_text() == "".join(f"{code}\n" for code in codes):
-            return read_records(output, codes), figures.parse_number(kept[1], str(stamp)), True
+            return read_records(output, probe, codes), figures.parse_number(kept[1], str(stamp)), True
     stamp.unlink(missing_ok=True)
     listing.write_text("".join(f"{code}\n" for code in codes))
     output.unlink(missing_ok=True)
+    probe.unlink(missing_ok=True)
     start = time.monotonic()
     try:
         result = subprocess.run(["vvp", "-n", str(binary), f"+khaviq_params={params}", "+mode=steps",
-                                 f"+codes={listing}", f"+out={output}", f"+iref={IREF}", f"+vdda={vdda:.6g}"],
+                                 f"+codes={listing}", f"+out={output}", f"+iref={IREF}", f"+vdda={vdda:.6g}",
+                                 f"+probe={probe}"] + ([f"+probe_trace={traces}"] if trace else []),
                                 capture_output=True, text=True, timeout=CHUNK_MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise FigureError(f"{folder}: the model ran past {CHUNK_MINUTES} minutes") from None
@@ -143,7 +243,7 @@ def run_piece(binary, params, vdda, codes, folder, reuse):
     unsettled = printed_count(result.stdout, "search_unsettled", str(folder))
     if unsettled:
         raise FigureError(f"{folder}: {unsettled} steps never settled")
-    table = read_records(output, codes)
+    table = read_records(output, probe, codes)
     seconds = time.monotonic() - start
     stamp.write_text(f"{source}\n{seconds:.1f}\n")
     return table, seconds, False
@@ -194,6 +294,44 @@ def search(params_files, codes, jobs, pieces, build, reuse=False):
     return results, {"cpu_s": sum(done), "runs": len(work), "reused": sum(reused)}
 
 
+# Listed steps, with the impulse recomputed from the traced iout
+
+def trace_impulses(path, probe_path):
+    # The model holds iout between its 10 ns steps, and the testbench samples it 5 ns after each
+    trace = figures.read_table(path, required=("step", "time", "iout"))
+    probe = figures.read_table(probe_path, required=PROBE_COLUMNS)
+    impulses = []
+    for number in range(1, len(probe["from"]) + 1):
+        rows = trace["step"] == number
+        if np.count_nonzero(rows) < 2:
+            raise FigureError(f"{path}: step {number} has no trace")
+        changes, values = trace["time"][rows], trace["iout"][rows]
+        grid = np.arange(changes[0], changes[-1], 10.0)
+        held = values[np.searchsorted(changes, grid, side="right") - 1]
+        wave = {"time": np.append(grid, changes[-1]) * 1e-9, "iout": np.append(held, values[-1])}
+        impulse = figures.glitch_impulse(wave, wave["time"][0], wave["time"][-1], probe["start_a"][number - 1],
+                                         probe["end_a"][number - 1])
+        impulses.append(impulse / probe["lsb_a"][number - 1] * 1e6)
+    return np.array(impulses)
+
+
+def run_sequence(params_files, codes, build):
+    build.mkdir(parents=True, exist_ok=True)
+    binary = compile_bench(build)
+    for params in params_files:
+        corner = parameter_corner(params)
+        folder = build / corner
+        table, seconds, _ = run_piece(binary, params, model_bench.parameter_supply(params), codes, folder,
+                                      reuse=False, trace=True)
+        impulses = trace_impulses(folder / "trace.txt", folder / "probe.txt")
+        log(f"{corner}: {len(codes) - 1} steps in {seconds:.0f} s")
+        print(f"{corner}: from to settle_us peak_ratio glitch_lsb_us trace_glitch_lsb_us dip_lsb")
+        for row in range(len(table["from"])):
+            print(f"{corner}: {int(table['from'][row])} {int(table['to'][row])} {table['settle_us'][row]:.2f} "
+                  f"{table['peak_ratio'][row]:.4f} {table['glitch_lsb_us'][row]:.4g} {impulses[row]:.4g} "
+                  f"{table['dip_lsb'][row]:.4g}")
+
+
 # Ranking
 
 def ranked(table, column, count=LISTED):
@@ -217,23 +355,27 @@ def record_lines(results, run):
              "Settling is the time from the switch edge until iout is within 1 LSB of the new code's settled "
              "iout for good, to 10 ns. The peak is the highest iout over the model's settled full scale, and "
              "a step from 255 reads 1 at least. The glitch impulse is the area of iout above the higher and "
-             "below the lower of the two settled currents.", "",
-             "| Corner | Slowest settling | Highest peak | Largest glitch impulse |", "|---|---|---|---|"]
+             "below the lower of the two settled currents, as the transistor benches take it. The dip is the "
+             "distance of the lowest iout below the lower of the two settled currents, and 0 where iout never "
+             "falls below it.", "",
+             "| Corner | Slowest settling | Highest peak | Largest glitch impulse | Deepest dip |",
+             "|---|---|---|---|---|"]
     for corner, table in results.items():
         cells = []
         for column, _, _ in RANKED:
             top = ranked(table, column, 1)[0]
             cells.append((f"{top[column]:.4g}", f"{int(top['from'])} to {int(top['to'])}"))
         lines.append(f"| {corner} | {cells[0][0]} us, {cells[0][1]} | {cells[1][0]}, {cells[1][1]} | "
-                     f"{cells[2][0]} LSB us, {cells[2][1]} |")
+                     f"{cells[2][0]} LSB us, {cells[2][1]} | {cells[3][0]} LSB, {cells[3][1]} |")
 
     for corner, table in results.items():
         lines += ["", f"### {corner}"]
         for column, heading, _ in RANKED:
             lines += ["", f"{heading} at {corner}:", "",
-                      "| From | To | Settling (us) | Peak / full scale | Glitch (LSB us) |", "|---|---|---|---|---|"]
+                      "| From | To | Settling (us) | Peak / full scale | Glitch (LSB us) | Dip (LSB) |",
+                      "|---|---|---|---|---|---|"]
             lines += [f"| {int(row['from'])} | {int(row['to'])} | {row['settle_us']:.2f} | {row['peak_ratio']:.4f} | "
-                      f"{row['glitch_lsb_us']:.4g} |" for row in ranked(table, column)]
+                      f"{row['glitch_lsb_us']:.4g} | {row['dip_lsb']:.4g} |" for row in ranked(table, column)]
 
     lines += ["", "### Run", "",
               f"`{run['command']}`, with iref = {IREF * 1e6:.5f} uA and each file's own vdda:", "",
@@ -271,6 +413,16 @@ def parse_codes(text):
     return codes
 
 
+def parse_sequence(text):
+    try:
+        codes = [int(token) for token in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a comma-separated list of codes") from None
+    if len(codes) < 2 or min(codes) < 0 or max(codes) > 255 or any(a == b for a, b in zip(codes, codes[1:])):
+        raise argparse.ArgumentTypeError("give at least two codes from 0 to 255, none repeated at once")
+    return codes
+
+
 def main():
     parser = argparse.ArgumentParser(description="Step the model between every pair of codes at each "
                                                  "parameter file and record the slowest, highest and largest steps.")
@@ -281,6 +433,9 @@ def main():
                         help="comma-separated codes, for a shorter search (default every code)")
     parser.add_argument("--build", type=Path, default=Path("build/model_search"))
     parser.add_argument("--out", type=Path, default=Path("doc/model_records.md"))
+    parser.add_argument("--sequence", type=parse_sequence,
+                        help="comma-separated codes stepped in this order, printed with the impulse "
+                             "recomputed from the traced iout, and no records written")
     parser.add_argument("--reuse", action="store_true",
                         help="read the pieces of an earlier search with the same codes and parameter files")
     arguments = parser.parse_args()
@@ -293,6 +448,9 @@ def main():
         for path in params_files:
             if not path.is_file():
                 raise FigureError(f"{path}: missing")
+        if arguments.sequence:
+            run_sequence(params_files, arguments.sequence, (ROOT / arguments.build / "sequence").resolve())
+            return 0
         results, run = search(params_files, arguments.codes, arguments.jobs, arguments.pieces,
                               (ROOT / arguments.build).resolve(), arguments.reuse)
         files = [(parameter_corner(path), os.path.relpath(path, ROOT)) for path in params_files]

@@ -3,16 +3,18 @@
 `timescale 1ns / 1ps
 
 // The ivlng shim maps one input and one output vector, MSB first in the
-// XSPICE port list: din = {code[7:0], pd, clk}, dout = {sw[7:0], en, ready}.
+// XSPICE port list: din = {code[7:0], flag, por, pd, clk}, dout = {sw[7:0], en, ready}.
 module khaviq_seq_cosim (
-    input  logic [9:0] din,
-    output logic [9:0] dout
+    input  logic [11:0] din,
+    output logic [9:0]  dout
 );
 
     khaviq_seq seq (
         .clk   (din[0]),
         .pd    (din[1]),
-        .code  (din[9:2]),
+        .por   (din[2]),
+        .flag  (din[3]),
+        .code  (din[11:4]),
         .en    (dout[1]),
         .sw    (dout[9:2]),
         .ready (dout[0])

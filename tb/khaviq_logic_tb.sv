@@ -17,12 +17,12 @@ module khaviq_logic_tb;
     // Counts of the port table, overridden only to isolate the iout checks
     int hold, settle, step;
 
-    real        vdda, iref, iout;
+    real        vdda, vccd, iref, iout;
     logic       clk, pd, ready, running;
     logic [7:0] code;
 
     khaviq_dac_model dut (
-        .vdda (vdda), .vssa (0.0), .vccd (1.8), .vssd (0.0), .iref (iref), .iout (iout),
+        .vdda (vdda), .vssa (0.0), .vccd (vccd), .vssd (0.0), .iref (iref), .iout (iout),
         .clk (clk), .pd (pd), .code (code), .ready (ready)
     );
 
@@ -32,6 +32,7 @@ module khaviq_logic_tb;
     // Supply, reference and counts
     initial begin
         if (!$value$plusargs("vdda=%f", vdda)) vdda = 1.8;
+        vccd = 1.8;
         if (!$value$plusargs("iref=%f", iref)) iref = 0.99206e-6;
         if (!$value$plusargs("hold=%d", hold)) hold = 40;
         if (!$value$plusargs("settle=%d", settle)) settle = 19;
@@ -50,8 +51,12 @@ module khaviq_logic_tb;
         end
     end
 
-    // Reference sequencer, counted in rising edges since pd fell
+    // Reference sequencer, counted in rising edges since pd or the power-on reset fell
+    // After a power-on reset with pd low (cold), the count starts two edges after the edge that
+    // first sees the regulation flag, where the sequencer's synchroniser and latch hold it.
     int         edges;
+    bit         expect_cold;
+    int         flag_edge;
     logic       expect_en;
     logic [7:0] expect_sw;
     logic       expect_ready;
@@ -67,28 +72,40 @@ module khaviq_logic_tb;
         expect_ready = 0;
         changed = 0;
         pd_rise_at = 0.0;
+        expect_cold = 1;
+        flag_edge = -1;
     end
 
-    always @(posedge pd) begin
+    always @(negedge pd) if (dut.por === 1'b0) expect_cold = 0;
+
+    always @(posedge pd or posedge dut.por) begin
         edges = 0;
         expect_en = 0;
         expect_sw = 0;
         expect_ready = 0;
         changed = 0;
         pd_rise_at = $realtime;
+        flag_edge = -1;
+        if (dut.por === 1'b1) expect_cold = 1;
     end
 
+    function automatic int count_start;
+        if (!expect_cold) return 2;
+        return (flag_edge < 0) ? 1 << 30 : flag_edge + 2;
+    endfunction
+
     always @(posedge clk) begin
-        if (pd === 1'b0) begin
+        if (pd === 1'b0 && dut.por === 1'b0) begin
             edges++;
+            if (expect_cold && flag_edge < 0 && expect_en && dut.flag === 1'b1) flag_edge = edges;
             expect_en = edges >= 2;
-            next_sw = (edges >= 2 + hold) ? code : 8'd0;
+            next_sw = (edges >= count_start() + hold) ? code : 8'd0;
             if (next_sw !== expect_sw) begin
                 changed = 1;
                 last_change = edges;
             end
             expect_sw = next_sw;
-            expect_ready = edges >= 2 + hold + settle && (!changed || edges - last_change >= step);
+            expect_ready = edges >= count_start() + hold + settle && (!changed || edges - last_change >= step);
         end
     end
 
@@ -124,7 +141,7 @@ module khaviq_logic_tb;
     endtask
 
     initial clear_record();
-    always @(posedge pd) clear_record();
+    always @(posedge pd or posedge dut.por) clear_record();
 
     task automatic miss(input int group, input string detail);
         if (misses[group] == 0)
@@ -448,6 +465,63 @@ module khaviq_logic_tb;
         power_down();
     endtask
 
+    // Dip vccd while the macro runs with pd low, then wake up from the power-on reset
+    // The dip stands below the reset's falling threshold for 10 us. The wake-up that follows must
+    // wait for the regulation flag before it counts HOLD.
+    task automatic supply_dip_case;
+        int start;
+        open_case("vccd dip with pd low, then a wake-up on the regulation flag");
+        release_pd(8'd200);
+        after_edge(first_ready(2 + hold) + 5);
+        to_phase(60.0);
+        vccd = 0.8;
+        #(LEAK_NS + 20.0);
+        check(dut.por === 1'b1 && en === 1'b0 && sw === 8'd0 && ready === 1'b0,
+              $sformatf("in the dip por %b en %b sw %h ready %b", dut.por, en, sw, ready));
+        #(10000.0 - LEAK_NS - 20.0);
+        vccd = 1.8;
+        wait (dut.por === 1'b0);
+        after_edge(3);
+        check(en === 1'b1 && sw === 8'd0, $sformatf("after the dip en %b sw %h", en, sw));
+        wait (flag_edge > 0 || edges > 400);
+        check(flag_edge > 0, "the regulation flag never rose after the dip");
+        start = flag_edge + 2;
+        $display("bench: regulation flag first seen on edge %0d after the power-on reset", flag_edge);
+        after_edge(start + hold + settle + step + 10);
+        check(en_edge == 2, $sformatf("en rose on edge %0d, expected 2", en_edge));
+        check(release_edge == start + hold,
+              $sformatf("code released on edge %0d, expected %0d", release_edge, start + hold));
+        check(rises == 1 && rise_edge[0] == start + hold + (settle > step ? settle : step),
+              $sformatf("ready rose %0d times, first on edge %0d, expected once on %0d", rises,
+                        rises > 0 ? rise_edge[0] : -1, start + hold + (settle > step ? settle : step)));
+        power_down();
+    endtask
+
+    // Dip vccd in power-down with the clock stopped, then release pd before the clock restarts
+    // The power-on reset marks a power-up, and the fall of pd must clear the mark without a clock
+    // edge, so this wake-up keeps the fixed count.
+    task automatic stopped_dip_case;
+        open_case("vccd dip in power-down with the clock stopped, then a wake-up from pd");
+        to_phase(HALF_NS);
+        pd = 1;
+        code = 8'd255;
+        to_phase(60.0);
+        running = 0;
+        vccd = 0.8;
+        #(10000.0);
+        vccd = 1.8;
+        wait (dut.por === 1'b0);
+        #(PERIOD_NS * 4);
+        to_phase(HALF_NS);
+        pd = 0;
+        #(PERIOD_NS * 4);
+        to_phase(60.0);
+        running = 1;
+        after_edge(first_ready(2 + hold) + 10);
+        check_wakeup(8'd255, 2 + hold);
+        power_down();
+    endtask
+
     // Give up on a bench that never ends
     initial begin
         #(LIMIT_NS);
@@ -514,6 +588,9 @@ module khaviq_logic_tb;
         every_cycle_case(first_ready(2 + hold) + 5, 12);
         every_cycle_case(hold - 3, 12);
         after_ready_case();
+        supply_dip_case();
+        wake_case(8'd255);
+        stopped_dip_case();
 
         $display("bench: iout furthest from settled while ready, %.3f LSB (%s)", worst, worst_where);
         $display("bench: %0d checks, %0d failed", checks, failures);

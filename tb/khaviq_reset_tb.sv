@@ -13,7 +13,7 @@ module khaviq_reset_tb;
     localparam int  LAST_EDGE   = CHANGE_EDGE + STEP + 10;
     localparam int  RUN = 0, STOPPED = 1, LOW = 2, CASES = 3;
 
-    real        vdda, iref;
+    real        vdda, vccd, iref;
     real        iout [0:CASES-1];
     logic       ready [0:CASES-1];
     logic       pd [0:CASES-1];
@@ -23,17 +23,17 @@ module khaviq_reset_tb;
 
     // One model powered up each way
     khaviq_dac_model run_dut (
-        .vdda (vdda), .vssa (0.0), .vccd (1.8), .vssd (0.0), .iref (iref), .iout (iout[RUN]),
+        .vdda (vdda), .vssa (0.0), .vccd (vccd), .vssd (0.0), .iref (iref), .iout (iout[RUN]),
         .clk (clk), .pd (pd[RUN]), .code (code), .ready (ready[RUN])
     );
 
     khaviq_dac_model stopped_dut (
-        .vdda (vdda), .vssa (0.0), .vccd (1.8), .vssd (0.0), .iref (iref), .iout (iout[STOPPED]),
+        .vdda (vdda), .vssa (0.0), .vccd (vccd), .vssd (0.0), .iref (iref), .iout (iout[STOPPED]),
         .clk (clk_stopped), .pd (pd[STOPPED]), .code (code), .ready (ready[STOPPED])
     );
 
     khaviq_dac_model low_dut (
-        .vdda (vdda), .vssa (0.0), .vccd (1.8), .vssd (0.0), .iref (iref), .iout (iout[LOW]),
+        .vdda (vdda), .vssa (0.0), .vccd (vccd), .vssd (0.0), .iref (iref), .iout (iout[LOW]),
         .clk (clk), .pd (pd[LOW]), .code (code), .ready (ready[LOW])
     );
 
@@ -45,6 +45,16 @@ module khaviq_reset_tb;
         clock_on = 0;
     end
     always #(PERIOD_NS / 2) clk = ~clk;
+
+    // Ramp vccd from 0 V over the supply ramp, so that the power-on reset holds every model
+    // The model's analog side is solved at one vdda, so vdda stands at its value from the start.
+    initial begin
+        vccd = 0.0;
+        for (int point = 1; point <= 100; point++) begin
+            #(PD_HIGH_NS / 100);
+            vccd = 1.8 * point / 100;
+        end
+    end
 
     // Unknowns seen on each model
     int    unknowns [0:CASES-1];

@@ -455,7 +455,17 @@ def test_dac_figures_known_answers(tmp_path):
     # Monotonic ramps between settled currents leave no glitch
     expected.update({f"glitch_step{number}_lsb_us": 0.0 for number in range(1, 9)})
     expected.update({"glitch_carry_up_lsb_us": 0.0, "glitch_carry_down_lsb_us": 0.0,
-                     "glitch_carry_lsb_us": 0.0})
+                     "glitch_carry_lsb_us": 0.0, "glitch_worst_lsb_us": 0.0})
+
+    # Rounding picks the worst of equal zeros, so only its step is checked here
+    steps = list(zip([255] + [code for code, _, _ in Run().sequence], [code for code, _, _ in Run().sequence]))
+    assert (result["glitch_worst_from"], result["glitch_worst_to"]) in steps
+    expected.update({"glitch_worst_from": result["glitch_worst_from"],
+                     "glitch_worst_to": result["glitch_worst_to"]})
+    expected.update({f"dip_step{number}_lsb": 0.0 for number in range(1, 9)})
+    expected.update({"dip_worst_lsb": 0.0, "dip_worst_from": result["dip_worst_from"],
+                     "dip_worst_to": result["dip_worst_to"]})
+    assert (result["dip_worst_from"], result["dip_worst_to"]) in steps
 
     # ready rises 1 us after each change, timed from the change's first bit edge (3 ns a bit),
     # and falls 2 ns after the change
@@ -581,6 +591,69 @@ def test_glitch_below_code_zero(tmp_path):
     result = figures.dac_figures(Run(pulses={0: (1.0, 0.1, -300.0)}).wave(tmp_path))
     assert result["glitch_step1_lsb_us"] == pytest.approx(30.0, rel=1e-5)
     assert result["glitch_step2_lsb_us"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("pulses, worst", [
+    ({1: (1.0, 0.5, 12.0), 3: (1.0, 0.25, -20.0)}, (0, 37)),
+    ({1: (1.0, 0.2, 12.0), 3: (1.0, 0.5, -20.0)}, (255, 200)),
+], ids=["first-worse", "second-worse"])
+def test_glitch_worst_in_both_orders(tmp_path, pulses, worst):
+    # An overshoot above 37 on 0 to 37 and a dip below 200 on 255 to 200
+    run = Run(pulses=pulses)
+    result = figures.dac_figures(run.wave(tmp_path))
+    first, second = (pulse_impulse(run, index, *pulses[index][1:]) for index in (1, 3))
+    assert (first, second) == (pytest.approx(12 * pulses[1][1]), pytest.approx(20 * pulses[3][1]))
+    assert result["glitch_step2_lsb_us"] == pytest.approx(first, rel=1e-5)
+    assert result["glitch_step4_lsb_us"] == pytest.approx(second, rel=1e-5)
+    assert result["glitch_worst_lsb_us"] == pytest.approx(max(first, second), rel=1e-5)
+    assert (result["glitch_worst_from"], result["glitch_worst_to"]) == worst
+
+
+def pulse_dip(run, index, offset):
+    # A pulse's depth below the lower of the step's settled currents, in full-scale LSB
+    (code_before, _, error_before), (code_after, _, error_after) = run.sequence[index - 1:index + 1]
+    before = run.code_current(code_before, error_before)
+    after = run.code_current(code_after, error_after)
+    lsb = run.final / 255
+    return max(min(before, after) - (after + offset * lsb), 0.0) / lsb
+
+
+@pytest.mark.parametrize("pulses, dips, worst", [
+    ({1: (1.0, 0.3, -40.0), 3: (1.0, 0.3, -10.0)}, {2: 2.9, 4: 10.0}, (255, 200)),
+    ({1: (1.0, 0.3, -60.0), 3: (1.0, 0.3, -10.0)}, {2: 22.9, 4: 10.0}, (0, 37)),
+    ({1: (1.0, 0.3, -30.0), 3: (1.0, 0.3, 70.0)}, {2: 0.0, 4: 0.0}, (255, 0)),
+], ids=["down-step-deeper", "up-step-deeper", "inside-band-or-above"])
+def test_dip_known_answers(tmp_path, pulses, dips, worst):
+    # On 0 to 37 the lower current is code 0's, 37.1 LSB below 37's, so only the part of a
+    # pulse beyond that counts; on 255 to 200 it is code 200's own, and an overshoot counts nothing
+    run = Run(pulses=pulses)
+    result = figures.dac_figures(run.wave(tmp_path))
+    for number, dip in dips.items():
+        assert pulse_dip(run, number - 1, pulses[number - 1][2]) == pytest.approx(dip, abs=0.2)
+        assert result[f"dip_step{number}_lsb"] == pytest.approx(
+            pulse_dip(run, number - 1, pulses[number - 1][2]), rel=1e-6, abs=1e-9)
+    for number in set(range(1, 9)) - set(dips):
+        assert result[f"dip_step{number}_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert result["dip_worst_lsb"] == pytest.approx(max(result[f"dip_step{number}_lsb"] for number in dips),
+                                                    rel=1e-9, abs=1e-9)
+    if max(dips.values()) > 0:
+        assert (result["dip_worst_from"], result["dip_worst_to"]) == worst
+
+
+def test_dip_below_code_zero(tmp_path):
+    # A pulse 300 LSB below code 0's current during 255 to 0 takes iout below zero
+    result = figures.dac_figures(Run(pulses={0: (1.0, 0.1, -300.0)}).wave(tmp_path))
+    assert result["iout_lowest_ua"] < -30.0
+    assert result["dip_step1_lsb"] == pytest.approx(300.0, rel=1e-6)
+    assert result["dip_step2_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert (result["dip_worst_from"], result["dip_worst_to"]) == (255, 0)
+
+
+def test_worst_of_steps_needs_steps():
+    with pytest.raises(FigureError, match="no code step for the worst dip"):
+        figures.worst_of_steps([], "dip", "lsb")
+    assert figures.worst_of_steps([(1, 2, 3.0), (4, 5, 3.0)], "dip", "lsb") == {
+        "dip_worst_lsb": 3.0, "dip_worst_from": 1, "dip_worst_to": 2}
 
 
 def test_step_not_settled_reads_whole_interval(tmp_path):
@@ -713,6 +786,18 @@ def test_dac_post_prints_carry_glitch(tmp_path):
     assert result.returncode == 0, result.stderr
     assert printed["glitch_carry_down_lsb_us"] == pytest.approx(2.0, rel=1e-5)
     assert printed["glitch_carry_lsb_us"] == pytest.approx(2.0, rel=1e-5)
+
+
+def test_dac_post_prints_worst_glitch_and_dip(tmp_path):
+    # An 8 LSB dip below 127 for 0.25 us on 128 to 127, the only glitch of the run
+    write_op(tmp_path / "op.txt", rep=0.8)
+    write_wrdata(tmp_path / "dac_wave.txt", Run(pulses={7: (1.0, 0.25, -8.0)}).build())
+    result, printed = run_post("dac_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed["glitch_worst_lsb_us"] == pytest.approx(2.0, rel=1e-5)
+    assert (printed["glitch_worst_from"], printed["glitch_worst_to"]) == (128, 127)
+    assert printed["dip_worst_lsb"] == pytest.approx(8.0, rel=1e-5)
+    assert (printed["dip_worst_from"], printed["dip_worst_to"]) == (128, 127)
 
 
 def test_dac_post_needs_both_carries(tmp_path):

@@ -54,11 +54,26 @@ PATCHES = {
         "ready <= settle_done && quiet_next == QUIET_WIDTH'(STEP);",
         "ready <= settle_done && (ready || quiet_next == QUIET_WIDTH'(STEP));",
     ),
+    "flag_ignored": ("if (en && (regulated || !cold) && count != WIDTH'(LAST))",
+                     "if (en && count != WIDTH'(LAST))"),
+    "cold_cleared_by_clock": (
+        "    always_ff @(negedge pd or posedge por) begin\n"
+        "        if (por)\n"
+        "            cold <= 1'b1;\n"
+        "        else\n"
+        "            cold <= 1'b0;\n",
+        "    always_ff @(posedge clk or posedge por) begin\n"
+        "        if (por)\n"
+        "            cold <= 1'b1;\n"
+        "        else if (pd)\n"
+        "            cold <= 1'b0;\n",
+    ),
+    "por_not_in_reset": ("assign reset = pd | por;", "assign reset = pd;"),
     "step_12": ("parameter int STEP   = 20", "parameter int STEP   = 12"),
     "step_8": ("parameter int STEP   = 20", "parameter int STEP   = 8"),
     "quiet_outside_reset": (
-        "    always_ff @(posedge clk or posedge pd) begin\n"
-        "        if (pd)\n"
+        "    always_ff @(posedge clk or posedge reset) begin\n"
+        "        if (reset)\n"
         "            quiet <= QUIET_WIDTH'(STEP);\n"
         "        else\n"
         "            quiet <= quiet_next;\n",
@@ -94,7 +109,8 @@ def runs(tmp_path_factory):
     # Every run is independent, so they share the machine four at a time
     top = tmp_path_factory.mktemp("logic")
     cases = {"clean": []}
-    for name in ("hold_one_short", "one_stage_synchroniser", "ready_not_falling_on_a_change"):
+    for name in ("hold_one_short", "one_stage_synchroniser", "ready_not_falling_on_a_change", "flag_ignored",
+                 "cold_cleared_by_clock"):
         cases[name] = ["--rtl", patched_rtl(top / name, *PATCHES[name]), "--params", TT, "--part", "logic"]
     cases["planted_fault"] = ["--rtl", faulted(top / "fault"), "--params", TT, "--part", "logic"]
     # The bench is told STEP = 12, so only the iout checks can fail
@@ -104,6 +120,8 @@ def runs(tmp_path_factory):
                        "--part", "logic", "--plusarg", f"step={count}"]
     cases["quiet_outside_reset"] = ["--rtl", patched_rtl(top / "quiet", *PATCHES["quiet_outside_reset"]),
                                     "--params", TT, "--part", "reset"]
+    cases["por_not_in_reset"] = ["--rtl", patched_rtl(top / "por", *PATCHES["por_not_in_reset"]),
+                                 "--params", TT, "--part", "reset"]
     cases["missing_params"] = ["--params", top / "absent.txt"]
     for damage in ("truncated", "word_in_a_table"):
         cases[damage] = ["--params", garbled(top / damage, damage)]
@@ -118,12 +136,13 @@ def test_bench_passes_on_the_rtl(runs):
     assert code == 0
     assert figures["failures"] == 0
     assert figures["reset_unknowns"] == 0
-    # Flops that pd never resets must show as unknown, or the test could see nothing
-    assert figures["pd_low_unknowns"] > 0
+    # With pd low from power-up, the power-on reset alone must leave no unknown
+    assert figures["pd_low_unknowns"] == 0
 
 
 @pytest.mark.parametrize("name", ["hold_one_short", "one_stage_synchroniser",
-                                  "ready_not_falling_on_a_change", "planted_fault"])
+                                  "ready_not_falling_on_a_change", "flag_ignored",
+                                  "cold_cleared_by_clock", "planted_fault"])
 def test_bench_fails_on_a_slip(runs, name):
     code, figures, _ = runs[name]
     assert code == 0
@@ -154,6 +173,13 @@ def test_reset_test_counts_quiet_left_out_of_reset(runs):
     code, figures, _ = runs["quiet_outside_reset"]
     assert code == 0
     assert figures["reset_unknowns"] > 0
+
+
+def test_reset_test_counts_pd_low_without_the_power_on_reset(runs):
+    # Flops that only pd resets power up unknown while pd stays low
+    code, figures, _ = runs["por_not_in_reset"]
+    assert code == 0
+    assert figures["pd_low_unknowns"] > 0
 
 
 def test_missing_parameter_file_fails(runs):

@@ -21,7 +21,7 @@ from test_figures import Run, write_wrdata  # noqa: E402
 UNIT = 125e-9
 CORNERS = ("tt", "ss_cold", "ff_hot")
 PICTURES = ("wakeup_corners.png", "linearity_worst.png", "fullscale_supply.png", "loop_bode.png",
-            "psrr.png", "noise.png")
+            "psrr.png", "noise.png", "compliance.png")
 
 
 def binary_bits(unit=UNIT):
@@ -180,11 +180,32 @@ def write_runs(root):
                                                 "density_128_pa": 30 / np.sqrt(1 + frequency / 1e4)})
     (folder / "cells.spice").write_text(view)
 
+    for corner in CORNERS:
+        folder = root / "compliance" / corner
+        folder.mkdir(parents=True)
+        write_wrdata(folder / "sweep.txt", compliance_ramps())
+        write_columns(folder / "compliance.txt", COMPLIANCE_POINTS)
+        (folder / "cells.spice").write_text(view)
+
     for number in (1, 2):
         folder = root / "linearity" / f"tt_sample_{number}"
         folder.mkdir(parents=True)
         shutil.copy(CASES / "bits_echo.txt", folder / "bits.txt")
         (folder / "cells.spice").write_text(view)
+
+
+COMPLIANCE_POINTS = {"vfs": [0.835], "compliance_128": [1.36], "compliance_255": [1.26],
+                     "start_255": [0.0], "stop_255": [20e-3], "start_128": [20.2e-3], "stop_128": [40.2e-3]}
+
+
+def compliance_ramps(supply=1.8):
+    # Code 255 ramps first, then V(iout) returns to 0 V and bits 0 to 6 fall for code 128
+    time = np.linspace(0, 40.2e-3, 403)
+    voltage = np.interp(time, [0, 20e-3, 20.05e-3, 20.2e-3, 40.2e-3], [0, supply, 0, 0, supply])
+    low = np.where(time < 20.06e-3, supply, 0.0)
+    code = np.where(low > 0, 255, 128)
+    fall = np.clip((voltage - 1.3) / (supply - 1.3), 0, 1) ** 2
+    return {"time": time, "v(pin)": voltage, "i(vout)": code * UNIT * (1 - fall), "v(low)": low}
 
 
 def write_columns(path, columns):
@@ -212,7 +233,8 @@ def test_script_draws_every_plot(tmp_path):
 @pytest.mark.parametrize("missing", ["dac/ss_cold/dac_wave.txt", "linearity/tt_sample_2/bits.txt",
                                      "fullscale/ff_hot/supply.txt", "loop/tt/bode_255.txt",
                                      "loop/ss_cold/cells.spice", "dac/ff_hot", "psrr/ss_cold/psrr_curves.txt",
-                                     "noise/tt/noise_curves.txt"])
+                                     "noise/tt/noise_curves.txt", "compliance/ss_cold/sweep.txt",
+                                     "compliance/tt/compliance.txt"])
 def test_script_names_missing_input(tmp_path, missing):
     write_runs(tmp_path / "runs")
     path = tmp_path / "runs" / missing
@@ -236,3 +258,30 @@ def test_script_rejects_garbled_bode(tmp_path):
     assert result.returncode != 0
     assert "bode_0.txt:21" in result.stderr
     assert not (tmp_path / "doc").exists()
+
+
+# Output compliance
+
+def test_compliance_ramps_split_by_code(tmp_path):
+    write_wrdata(tmp_path / "sweep.txt", compliance_ramps())
+    write_columns(tmp_path / "compliance.txt", COMPLIANCE_POINTS)
+    points = plots.read_compliance_points(tmp_path / "compliance.txt")
+    ramps = plots.read_compliance_ramps(tmp_path / "sweep.txt", points)
+    assert ramps[255][1][0] == pytest.approx(255 * UNIT)
+    assert ramps[128][1][0] == pytest.approx(128 * UNIT)
+    assert ramps[255][0][-1] == pytest.approx(1.8)
+    assert ramps[128][0][0] == pytest.approx(0.0)
+
+
+def test_compliance_below_vfs_fails(tmp_path):
+    write_columns(tmp_path / "compliance.txt", {**COMPLIANCE_POINTS, "compliance_255": [0.8]})
+    with pytest.raises(FigureError, match="code 255"):
+        plots.read_compliance_points(tmp_path / "compliance.txt")
+
+
+def test_compliance_ramp_window_off_the_ramp_fails(tmp_path):
+    # A window that takes in the return to 0 V must not pass as a rising ramp
+    write_wrdata(tmp_path / "sweep.txt", compliance_ramps())
+    points = {**{name: values[0] for name, values in COMPLIANCE_POINTS.items()}, "stop_255": 20.1e-3}
+    with pytest.raises(FigureError, match="code 255"):
+        plots.read_compliance_ramps(tmp_path / "sweep.txt", points)
