@@ -32,6 +32,11 @@ Xc2 c2 codebit first=1
 Xc1 c1 codebit first=0
 Xc0 c0 codebit first=1
 
+* Power-on reset released and flag low from the start
+* The wake-up here starts from a fall of pd, which keeps the fixed count whatever the flag does.
+Vpor por 0 0
+Vflag flag 0 0
+
 * Sequencer with its bridges
 * The compiled sequencer is read from ../build/rtl/khaviq_seq_cosim.vvp,
 * relative to this deck's folder, where the control section moves before
@@ -40,8 +45,8 @@ Xc0 c0 codebit first=1
 .model seq_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=200p t_fall=200p)
 .model seq_cosim d_cosim(simulation="ivlng" sim_args=["../build/rtl/khaviq_seq_cosim.vvp"] delay=300p)
-Aseq_in [c7 c6 c5 c4 c3 c2 c1 c0 pd clk] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpd dclk] seq_in
-Aseq [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpd dclk] [dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0 den dready] seq_cosim
+Aseq_in [c7 c6 c5 c4 c3 c2 c1 c0 flag por pd clk] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dflag dpor dpd dclk] seq_in
+Aseq [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dflag dpor dpd dclk] [dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0 den dready] seq_cosim
 Aseq_out [dsw7 dsw6 dsw5 dsw4 dsw3 dsw2 dsw1 dsw0 den dready] [sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0 en ready] seq_out
 
 * Sum the switch enables as a code, and every output

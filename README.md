@@ -46,7 +46,7 @@ Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signo
 | Sequencer active current at 4 MHz (reported) | | 7.21 µA | typical Liberty |
 | Sequencer leakage (reported) | | 812 nA | ff_100C_1v95 Liberty |
 
-The mean − 3σ of the full-scale error sits 0.09% inside its limit. The OTA's tail current grew by 1.8 times in the gate-bus repair while its pair stayed at 24/4 µm, which raised σ from 0.80 to 0.94%. A pair scaled with the tail brought σ to 0.86% but cut the phase margin at ff_hot to 55.7°, so it was not taken (note on the full-scale spread).
+The mean − 3σ of the full-scale error sits 0.09% inside its limit, and 100 samples with other seeds put it at −2.71% (note on the full-scale spread). The OTA's tail current grew by 1.8 times in the gate-bus repair while its pair stayed at 24/4 µm, which raised σ from 0.80 to 0.94%. A pair scaled with the tail brought σ to 0.86% but cut the phase margin at ff_hot to 55.7°, so it was not taken (note on the full-scale spread).
 
 The project's own rows hold the design's internal margins, the repairs of the second stage, the ready mode of the third and the gate bus of the fourth.
 
@@ -61,6 +61,7 @@ The project's own rows hold the design's internal margins, the repairs of the se
 | Longest code-step settling to 1 LSB | 3.5 µs | 2.33 µs (64 to 191) | ss_cold |
 | Major-carry glitch impulse, 127 to 128 | 16 LSB·µs | 39.3 LSB·µs (open) | ss_cold |
 | Major-carry glitch impulse, 128 to 127 | 16 LSB·µs | 27.3 LSB·µs (open) | ss_cold |
+| Largest glitch impulse over the dac bench's steps | 16 LSB·µs | 39.3 LSB·µs, 127 to 128 (open) | ss_cold |
 | iout per volt of vdda, code 255 or 128, 100 kHz to 4 MHz | 8 µA/V | 14.8 µA/V (open) | ff_hot |
 | Direct capacitance from vdda to iout at 10 MHz (reported) | | 457 fF | tt |
 | iout noise, 1 kHz to 1 MHz, codes 255 and 128 (reported) | | 0.157 and 0.070 LSB | tt |
@@ -72,12 +73,28 @@ The project's own rows hold the design's internal margins, the repairs of the se
 | Array alone: worst bit weight | 0.2 LSB | 0.0036 LSB | ss_cold |
 | Array: bit and replica centroid offsets | 0.01 µm | 0 µm | drawn |
 | Array: vdda from pin to farthest unit | 10 Ω | 6.43 Ω | drawn |
+| Compliance above the 4/1 driver's full-scale voltage, codes 255 and 128 | 100 mV | 355 mV | ss_cold |
+| Power-up with pd low: highest iout before the code is released | 1 LSB | 0.50 LSB | ff_hot |
+| Power-up with pd low: en high before the reset releases | 0 µs | 0 µs | every order |
+| Power-up: later supply at the reset's release (macro bench) | 1.05 to 1.6 V | 1.13 to 1.52 V | ff_hot, ss_cold |
+| Power-up: clock edges from the flag to ready | 63 or more | 63 | tt, ss_cold |
+| Power-up: both supplies valid to ready, iref 40 µs late | 70 µs | 62.1 µs | ff_hot |
+| Power-up: iout from every rise of ready | 1 LSB | 0.0002 LSB | ff_hot |
+| Power-up with iref absent: rises of ready | 0 | 0 | every corner |
+| Slow ramps: later supply at the reset's release | 1.05 to 1.6 V | 1.12 to 1.46 V | ff_hot, ss_cold |
+| Slow ramps: clock edges from the flag to ready, rises of ready | 63, 1 | 63, 1 | every corner |
+| Power-on reset alone: power-down current | 10 nA | 0.71 nA | ff_hot |
+| Power-on reset alone: current with the flag up | 0.2 µA | 0.168 µA | tt |
+| Power-on reset alone: flag window, mean − 3σ of the smaller half | 20 mV | 34.9 mV | tt, 30 samples |
+| Power-on reset alone: iref at which the flag rises | 0.3 to 0.8 µA | 0.61 to 0.69 µA | ss_cold, ff_hot |
+| Power-on reset alone: vdda and vccd release levels | 1.05 to 1.6 V | 1.14 to 1.46 V | ff_hot, ss_cold |
+| Reset test, power-up with pd low, unknown outputs | 0 | 0 | RTL and model |
 
 Three project rows stay on the pending list with the analysis and attempts of their notes: the major carry's glitch impulse both ways (note on the carry glitch) and the supply rejection between 1 and 2 MHz (note on supply rejection). The sequencer's leakage from the fast hot Liberty is far above the analog blocks' power-down current. It is reported apart, as the specification asks, because the analog blocks need no vccd in power-down.
 
 ## Running
 
-The main job is the whole macro at tt on the extracted array: power-down, release of `pd` between clock edges, wake-up at code 255, then the codes 0, 255, 127, 128, 127, 64 and 191, each held 7 µs. It takes about six minutes of one core and writes `doc/dac_wakeup.png`.
+The main job is the whole macro at tt on the extracted array: power-down, release of `pd` between clock edges, wake-up at code 255, then the codes 0, 255, 4, 255, 127, 128, 127, 64 and 191, each held 7 µs. It takes about six minutes of one core and writes `doc/dac_wakeup.png`.
 
 ```
 make dac
@@ -87,7 +104,11 @@ Each bench's CPU time at tt on one core, from `signoff sim signoff/khaviq.toml B
 
 | Bench | CPU time | Runs in it |
 |---|---|---|
-| dac | 343 s | whole-macro transient, 70 µs simulated |
+| dac | 346 s | whole-macro transient, 84 µs simulated |
+| por | 1444 s | four whole-macro transients of 50 to 125 µs, one for each power-up order |
+| por_ramps | 308 s | six runs of the sequencer side alone, 100 µs and 1 ms ramps |
+| compliance | 64 s | operating point and two V(iout) ramps |
+| porblock | 16 s | the power-on reset alone, ramps and DC sweeps |
 | linearity | 508 s | 30 mismatch samples |
 | model | 250 s | block runs, core operating point, model runs |
 | flow | 102 s | OpenROAD flow of the sequencer |
@@ -135,8 +156,9 @@ Four more records are too long for CI and are run by hand. `make crossings` runs
 | khaviq_driver | xschem | eight inverters (0.42/0.5), each driving its switch gates through 11 µm of res_xhigh_po, with pfet pads that give every bit the load of bit 7's gates and wiring, and a second inverter per bit that drives 2^k MIM capacitors of 5.4 fF into gbus |
 | khaviq_levelshift | xschem | nine latch shifters from vccd to vdda (en, sw[7:0]) with pfet_01v8_hvt 0.42/1, and a detector of vccd on vdda that clears every output while vccd is absent |
 | khaviq_array | SPICE, drawn | 255 units in binary groups, 8 replica units with switches on, 82 dummies, one instance per unit, and 10 pF of pfet_01v8_lvt MOS capacitor from gbus to vdda |
-| khaviq_core | SPICE | array, OTA, diodes, pull-up and drivers; `khaviq_core_open` brings out the OTA's in+ gate for the loop benches |
-| khaviq_dac | SPICE | core, level shifters, sequencer through d_cosim, and kit output buffers for the sequencer |
+| khaviq_por | xschem | power-on reset from two cross-supply detectors, each a latch with a 200 fF ramp capacitor, and the regulation flag (iref copy, rep window, ref floor) on a supply switched by en, shifted to vccd |
+| khaviq_core | SPICE | array, OTA, diodes, pull-up and drivers; `khaviq_core_open` brings out rep and the OTA's in+ gate as separate pins |
+| khaviq_dac | SPICE | `khaviq_control` (sequencer through d_cosim, kit output buffers, level shifters, power-on reset) and `khaviq_core_open`, with rep joined to the OTA's in+ here |
 | khaviq_seq | SystemVerilog | synchroniser, HOLD = 40 and SETTLE = 19 cycles, code release, ready with STEP = 20 cycles after each code change |
 | khaviq_dac_model | SystemVerilog (real) | the macro's real-number model, with the sequencer's RTL inside |
 
@@ -197,7 +219,7 @@ The extracted wiring (`signoff extract signoff/khaviq_array.toml khaviq_array`) 
 | iref | input | 1 µA reference sunk into the macro from the host's own supply; it may stay on in power-down and must be on before pd falls |
 | iout | output | DAC current, sourced into the driver's mirror input |
 | clk | input | 4 MHz clock |
-| pd | input | power-down, active high, asynchronous; it is the sequencer's only reset, so hold it high while vccd ramps |
+| pd | input | power-down, active high, asynchronous; the sequencer is also held in reset by the power-on reset, so pd may be at either level while the supplies ramp |
 | code0 … code7 | input | DAC code, sampled on the rising edge of clk |
 | ready | output | high only when the wake-up count (HOLD + SETTLE) has ended and STEP = 20 cycles have passed since the switches last took a new code; iout is then within 1 LSB of that code's current. It falls on the edge that passes a new code to the switches, and on pd. A write of the code already on the switches changes nothing |
 
@@ -206,6 +228,14 @@ The extracted wiring (`signoff extract signoff/khaviq_array.toml khaviq_array`) 
 When pd falls, en rises after two clock edges and closes the loop with the switches off. The sequencer passes the code to the switches after HOLD = 40 cycles. A HOLD sweep at ss_cold, before the gate-bus repair, showed the loop settled well before 24 cycles, so HOLD leaves a wide margin. At release, iout overshoots to 1.15 to 1.33 times full scale for about a microsecond before it settles, and gbus dips by 6 to 12 mV.
 
 A counter in the sequencer counts the clock edges since the switches last took a new code, and ready is high only when the wake-up count of HOLD + SETTLE cycles has ended and that counter has reached STEP = 20. With a code other than 0 at release, ready therefore rises 20 cycles after the release (15.4 µs after pd falls). SETTLE = 19 still covers the release kick at ss_cold, and with code 0 it sets the rise. ready falls on the edge that passes a new code to the switches and rises 20 cycles (5.0 µs) later. The slowest step found, 64 to 191, settles to 1 LSB in 2.33 µs at ss_cold and 2.66 µs at the crossing ss, −20 °C, 1.62 V, high R, so STEP leaves 88% of margin (design review, Slowest code steps). The counter leaves pd at STEP and holds that value until the switches change, so no flop but the synchroniser's first changes state on the first edges after pd falls. The flow relies on this to leave pd untimed against clk.
+
+### Power-up
+
+khaviq_por holds the sequencer in reset until both supplies are up, whatever pd does, and draws only leakage (0.52 to 0.71 nA, `porblock`). Each supply is judged from the other by a pair of nfets on the sensed supply against an hvt pull-up from the other supply, which is off once both are in range, so no static current flows. A 200 fF capacitor to the sensed supply holds each detector at "bad" while both supplies ramp together, and a weak pull-up latches it there until the pair wins. The reset releases between 1.12 and 1.52 V over every order and ramp of the benches and trips again below 0.77 to 1.02 V, or on the return of a deeper dip (note on the power-on reset). The sequencer's bridge reads por at 0.3 V, below the 0.63 V from which the level shifters pass their inputs.
+
+A reset released with pd low gives iref no edge to arrive before, so the sequencer marks it. en then rises two edges after the release as usual, but the count waits until the regulation flag has been seen: iref present (a 1/20 copy of Dref's current against a 30 nA resistor current, trip 0.61 to 0.69 µA), rep within ±51 to ±56 mV of ref (a 1:4 lvt pair each way), and V(ref) above about 0.5 V. The flag is biased from en and iref only, draws 0.17 µA at tt, and is synchronised by two flops and held from its first rise until pd or the reset. The fall of pd clears the mark, with or without a clock, so every wake-up from pd keeps the fixed count and its 20 µs. With iref 40 µs late, ready rises 57.7 µs (tt), 58.6 µs (ss_cold) and 62.1 µs (ff_hot) after both supplies are valid, 63 edges or more after the flag, and iout is within 0.0002 LSB of its settled value from every rise of ready (`por`). With iref absent ready never rises.
+
+The flag can't yet tell a loop whose OTA has run out of headroom from a regulating one at ss and sf, −20 °C, with vdda between 1.30 and 1.56 V (pending `flag_starved_loop`), so a host that powers up with pd low on a slowly rising vdda must hold vdda in range before iref arrives.
 
 ### Model
 
@@ -252,7 +282,7 @@ The script compiles both testbenches with `iverilog -g2012`, runs the logic benc
 |---|---|---|
 | `failures` | logic_bench, 0 | Failed checks of the logic bench, summed over the tt and ss_cold runs |
 | `reset_unknowns` | logic_reset, 0 | X or Z on en, sw or ready and NaN on iout after the supply ramp, pd high at power-up |
-| `pd_low_unknowns` | none | The same count for a power-up with pd low, printed for information |
+| `pd_low_unknowns` | logic_pd_low, 0 | The same count for a power-up with pd low, held by the power-on reset |
 
 #### Logic bench
 
@@ -268,6 +298,8 @@ The script compiles both testbenches with `iverilog -g2012`, runs the logic benc
 | Same code | The code written again after ready, and a glitch to 0 between two edges |
 | Every cycle | Twelve changes on consecutive edges, after ready and from HOLD into SETTLE |
 | After ready | Seven changes 30 edges apart, among them 127 to 128 and 63 to 192 |
+| vccd dip, pd low | vccd at 0.8 V for 10 µs while the macro runs: por holds everything off, and the wake-up counts HOLD from two edges after the edge that first sees the regulation flag |
+| vccd dip, pd high, clock stopped | pd released before the clock restarts: the fall of pd clears the power-up mark, so the wake-up keeps the fixed count |
 
 A check that can't run counts as a failure: an X where a value is compared, a run that the model stops, or a run still going after 4 ms of simulated time. The counts can be changed with `+hold=`, `+settle=` and `+step=` (the script's `--plusarg step=12`), so that a test can leave only the iout checks to catch a short count.
 
@@ -275,11 +307,11 @@ A check that can't run counts as a failure: an X where a value is compared, a ru
 
 `tb/khaviq_reset_tb.sv` powers up three models at once with pd and code unknown for the first 1.06 µs, which stands for the supply ramp and is not counted. Two then get pd high, one with its clock running and one with its clock stopped until 3.7 µs. Both release pd at code 0 and run to the end of SETTLE plus STEP, then take one change to code 128 and run STEP plus 10 edges more. A code of 0 at release leaves the quiet count at its reset value until that change, so a quiet count left out of the pd reset shows as an unknown ready from the end of SETTLE on. Unknowns are counted on the sequencer's en, sw and ready, on the model's ready and as NaN on iout, at every rising edge of each model's clock and at the end of each phase.
 
-The third model gets pd low at the end of the ramp and never sees it high. Its flops have no value, so ready and the counters stay unknown. This is the macro's documented limitation that pd must be high while vccd ramps, and its count is not judged.
+The third model gets pd low at the end of the ramp and never sees it high. vccd ramps from 0 V over the supply ramp, so the model's power-on reset holds every model, and the third's count is held by the row logic_pd_low. tests/test_logic.py shows a copy whose reset ignores the power-on reset leaving unknowns there.
 
 #### Planted logic fault
 
-`tests/faults/ready_from_stored_quiet.patch` decodes ready from the stored quiet count in place of its next value. Ready then falls one edge after the switches take a new code and rises one edge late, which the logic bench must catch (row logic_bench). `tests/test_logic.py` also runs the bench on copies of the sequencer with HOLD one short, a one-stage synchroniser, a ready that does not fall on a change and STEP = 12 at ss_cold, and the reset test on a copy whose quiet count is left out of the pd reset.
+`tests/faults/ready_from_stored_quiet.patch` decodes ready from the stored quiet count in place of its next value. Ready then falls one edge after the switches take a new code and rises one edge late, which the logic bench must catch (row logic_bench). `tests/test_logic.py` also runs the bench on copies of the sequencer with HOLD one short, a one-stage synchroniser, a ready that does not fall on a change and STEP = 12 at ss_cold, and the reset test on a copy whose quiet count is left out of the pd reset. Three more copies cover the power-up: a count that ignores the regulation flag and a power-up mark cleared only by a clock edge, both of which the logic bench must catch, and a reset that leaves out the power-on reset, which the reset test must count.
 
 #### Results
 
@@ -287,11 +319,11 @@ Every figure below comes from `signoff sim signoff/khaviq.toml logic --corner tt
 
 | Run | Checks | Failed | iout furthest from settled while ready |
 |---|---|---|---|
-| Logic bench, tt parameters | 610 | 0 | 0.312 LSB (release at code 85) |
-| Logic bench, ss_cold parameters | 610 | 0 | 0.670 LSB (release at code 128) |
+| Logic bench, tt parameters | 638 | 0 | 0.201 LSB (code changes after ready, code 0) |
+| Logic bench, ss_cold parameters | 638 | 0 | 0.081 LSB (code changes after ready, code 0) |
 | Logic bench, STEP = 12, ss_cold parameters | 610 | 18 | 5.47 LSB (63 to 192 in cycle 9 of SETTLE) |
 | Reset test, pd high at power-up | | 0 unknowns | |
-| Reset test, pd low at power-up | | 302 unknowns (information) | |
+| Reset test, pd low at power-up | | 0 unknowns | |
 
 The STEP = 12 failures are all iout checks, because the bench is told the same count, so the model's code-step kicks at ss_cold make a too-short STEP visible. The planted fault gives 176 failed checks with both parameter sets (`python3 tb/run_logic.py` on a patched copy).
 
@@ -316,7 +348,7 @@ The active current is that of a wake-up at 4 MHz and 1.8 V from the typical Libe
 | fullscale | core, driver load | `error_pct`, `supply_change_pct`, headroom margins (Ms and Msw on a unit copy at the array's bias) |
 | linearity | core, driver load | `dnl_lsb`, `inl_lsb` from the eight bit currents, each measured alone |
 | loop | core, loop broken at the OTA's in+ gate | `pm_deg`, `crossover_khz` at codes 0 and 255 |
-| dac | whole macro with the sequencer, codes 255 at wake-up, then 0, 255, 127, 128, 127, 64, 191 | `wakeup_us`, `code_error_lsb`, `iq_ua`, `ipd_na`, release dip and overshoot, `peak_ratio`, `step_peak_ratio`, `iout_lowest_ua`, each step's settling and glitch impulse and the worst, `glitch_carry_up_lsb_us` and `glitch_carry_down_lsb_us`, `ready_rises` and `ready_cycles_N` for each change, `ready_fall_ns`, and `ready_error_lsb` wherever ready is high; it fails when a rise of ready is missing or a code is held too briefly after it |
+| dac | whole macro with the sequencer, codes 255 at wake-up, then 0, 255, 4, 255, 127, 128, 127, 64, 191 | `wakeup_us`, `code_error_lsb`, `iq_ua`, `ipd_na`, release dip and overshoot, `peak_ratio`, `step_peak_ratio`, `iout_lowest_ua`, each step's settling and glitch impulse and the worst, `glitch_carry_up_lsb_us` and `glitch_carry_down_lsb_us`, `ready_rises` and `ready_cycles_N` for each change, `ready_fall_ns`, and `ready_error_lsb` wherever ready is high; it fails when a rise of ready is missing or a code is held too briefly after it |
 | model | block runs at the corner, the model in Icarus, the whole core at code 255 | `fs_agree_pct`, `fs_error_pct` (the model's own), the model's and the core's full scale and gbus, the model's wake-up |
 | modelfs | the static block runs, the model's static solution, the whole core at code 255 | `fs_error_pct` (the model's own), `fs_agree_pct` |
 | psrr | core at codes 255 and 128, loop closed, 1 V AC on vdda, then 1 nA AC into gbus | iout per volt at 100 kHz, 1, 4 and 10 MHz and the largest from 100 kHz to 4 MHz, v(gbus)/v(vdda), and the direct capacitance from vdda to iout once the gbus term is taken out |
@@ -334,6 +366,11 @@ The active current is that of a wake-up at 4 MHz and 1.8 V from the typical Libe
 | unitsweep | one unit at the corner's gbus | change of its current over V(iout) from 0.35 to 0.9 V, run by hand |
 | unitsupply | one unit with gbus riding on vdda's ripple | iout of 255 such units per volt of vdda at 1 and 4 MHz, run by hand |
 | slow_steps | whole macro, the model's ten slowest steps and the major carry | as dac, in `crossings/khaviq_crossings.toml`, run by `make slow-steps` |
+| glitch_steps | whole macro, the model's five worst pairs for impulse and for dip, the major carry and the review's steps | each step's impulse and dip and the worst, run by hand (note on the worst glitch step) |
+| por | whole macro with pd low, `order` 0 vdda first, 1 vccd first, 2 both together and a vccd dip to 0.5 V once ready, 3 as 2 with iref absent; each supply ramps in 10 µs and iref arrives 40 µs after both | `iout_before_release_lsb`, `en_before_release_us`, `supply_at_release_v`, `flag_to_ready_cycles`, `valid_to_ready_us`, `ready_error_lsb` (judged with both supplies in range), `ready_rises` |
+| por_ramps | `khaviq_control` with Dr and Dref fed from sources, 100 µs and 1 ms ramps in both orders and vdda creeping to 1.62 V | the figures of `por` that need no core |
+| porblock | khaviq_por alone | trip levels of both supplies, power-down current, current with the flag up, the flag's window, iref trip |
+| compliance | core at codes 255 and 128, V(iout) forced through 100 Ω | output resistance at the 4/1 driver's full-scale voltage, compliance voltage, `compliance_margin_mv`, and the full-scale voltage of denser drivers |
 
 `benches/dac.sp` and `benches/slow_steps.sp` differ only in their code sequence, and share the timing, clock, power-down, macro and measurement of `benches/khaviq_steps.spice`. The DNL, INL, wake-up and step figures are computed by `benches/khaviq_figures.py`, which `tests/test_figures.py` checks on signals with known answers. Every bench fails when a node leaves the rails by more than 0.1 V. The switching benches integrate with gear.
 

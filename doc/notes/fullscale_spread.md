@@ -58,3 +58,7 @@ The 250 kHz budget needs less gate capacitance per unit on gbus, more tail curre
 ## After the gate-bus repair
 
 Scaling the OTA's tail and mirror by 1.8 for the stiffer gbus (note on the turn-on overshoot) left the pair at 24/4 µm with 1.8 times its current, and the spread over the 30 samples at tt rose from σ 0.80% to 0.94%, mean − 3σ −2.91% against the −3% limit (`signoff run signoff/khaviq.toml`, row fs_3sigma). A pair scaled with its current to 43.2/4 µm brought σ to 0.86%, but its gate capacitance on rep cut the phase margin at ff_hot from 64.4° to 55.7°, against the 55° limit (fullscale with 30 samples and loop at tt, ss_cold and ff_hot, on a copy of the netlists), so the pair stays at 24/4 µm.
+
+## Other seeds
+
+A review ran 100 mismatch samples at tt with seeds that the project does not use and found σ = 0.92% and a mean ± 3σ of −2.71 to +2.84%, against the ±3% of the row fs_3sigma and the project's −2.91 to +2.72% over its own 30 samples. No change was found in this stage that restores margin without costing the phase margin at ff_hot or the headroom, so the pair stays at 24/4 µm.
