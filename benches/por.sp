@@ -17,12 +17,14 @@ Khaviq power-up with pd low
 .param tiref={tvalid + 40u}
 .param irefon={order == 3 ? 0 : 1}
 
-* Wake-up after the reference: about 5 us of loop settling, then 62 cycles to ready
-* The dip comes 10 us after that ready and takes vccd to 0.5 V for 10 us, below the reset's falling
-* trip at every corner (0.53 V at the lowest), and the wake-up repeats.
-.param tdip={tiref + 35u}
+* Wake-up after the reference: up to 6 us of loop settling to the flag, then 63 edges to ready,
+* and 2 us of ready for its error and the settled current
+* The dip comes then and takes vccd to 0.5 V for 10 us, below the reset's falling trip at every
+* corner (0.53 V at the lowest), and the wake-up repeats.
+.param twake=26u
+.param tdip={tiref + twake}
 .param tdipwidth=10u
-.param tstop={order == 2 ? tdip + tdipwidth + 35u : (order == 3 ? tvalid + 40u : tiref + 35u)}
+.param tstop={order == 2 ? tdip + tdipwidth + 1u + twake : (order == 3 ? tvalid + 40u : tiref + twake)}
 
 vdda vdda 0 pwl(0 0 {tvdda} 0 {tvdda + tramp} {vdd})
 vccd vccd 0 pwl(0 0 {tvccd} 0 {tvccd + tramp} {vccd}

@@ -636,7 +636,7 @@ A review of the built design with runs of its own found findings F1 to F4. The p
      - A window of a few mV fails on the loop's own offset, and a level check re-arms at every release kick.
      - major
      - Window of ±51 to ±56 mV from a 1:4 lvt pair, latched by the sequencer from its first rise until pd or the reset.
-     - ``porblock``, 30 samples at tt: smaller half-width 34.9 to 66.5 mV at mean ± 3σ (row ``por_window``); σ about 5.3 mV, so the nominal 52 mV exceeds 20 mV plus 4σ. The logic bench's dip case checks the latch.
+     - ``porblock``, 30 samples at tt: smaller half-width 30.8 to 66.6 mV at mean ± 3σ (row ``por_window``); σ about 6.0 mV, so the nominal 52 mV exceeds 20 mV plus 4σ (44 mV). The logic bench's dip case checks the latch.
    * - U4
      - A wait in series with the count breaks the 20 µs wake-up.
      - major
@@ -646,7 +646,7 @@ A review of the built design with runs of its own found findings F1 to F4. The p
      - The loop detectors have almost no room in the active budget.
      - minor
      - The flag's copies of Dref run at 1/20 of its current and the flag's supply is switched by en.
-     - ``porblock``: 0.168, 0.137 and 0.247 µA with the flag up (row ``por_flag_current`` at tt); ``dac`` iq 7.77 µA at tt.
+     - ``porblock``: 0.168, 0.137 and 0.247 µA with the flag up (row ``por_flag_current`` at tt); ``dac`` iq 7.93 µA at tt.
    * - P1
      - At ss and sf, −20 °C, vdda 1.30 to 1.56 V, the OTA's output runs out of headroom while V(rep) stays within 39 mV of V(ref), so the flag rises with the replica 25% low to 18% high.
      - critical
@@ -686,4 +686,6 @@ A review of the built design with runs of its own found findings F1 to F4. The p
      - The on-level generator and the flag together push the active current past 8 µA.
      - minor
      - The generator was not taken.
-     - ``dac`` iq 7.77 µA at tt.
+     - ``dac`` iq 7.93 µA at tt.
+
+The power-on reset's own bench was run once at the eighteen crossings with the resistor factor (``BENCHES=porblock bash crossings/run.sh``). Its releases stay between 1.08 and 1.51 V, its power-down current at or below 0.87 nA, the flag's window between ±45 and ±62 mV and its iref trip between 0.62 and 0.69 µA (note on the power-on reset). The macro's power-up benches were not run at the crossings.

@@ -22,11 +22,11 @@ module khaviq_dac_model (
     localparam int    MAXGRID  = 16;
 
     // Power-on reset thresholds and regulation flag limits
-    // They are those of the power-on reset block at tt, rounded (README, Power-up).
-    localparam real POR_RISE_V    = 1.45;
-    localparam real POR_FALL_V    = 1.35;
-    localparam real FLAG_IREF_A   = 0.5e-6;
-    localparam real FLAG_WINDOW_V = 0.04;
+    // They are those of the power-on reset block's bench at tt, rounded (README, Power-up).
+    localparam real POR_RISE_V    = 1.3;
+    localparam real POR_FALL_V    = 0.8;
+    localparam real FLAG_IREF_A   = 0.65e-6;
+    localparam real FLAG_WINDOW_V = 0.05;
     localparam real FLAG_FLOOR_V  = 0.5;
 
     // Tables and grids from the block runs

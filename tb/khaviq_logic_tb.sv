@@ -466,7 +466,7 @@ module khaviq_logic_tb;
     endtask
 
     // Dip vccd while the macro runs with pd low, then wake up from the power-on reset
-    // The dip stands below the reset's falling threshold for 10 us. The wake-up that follows must
+    // The dip to 0.5 V stands below the reset's falling threshold for 10 us. The wake-up that follows must
     // wait for the regulation flag before it counts HOLD.
     task automatic supply_dip_case;
         int start;
@@ -474,7 +474,7 @@ module khaviq_logic_tb;
         release_pd(8'd200);
         after_edge(first_ready(2 + hold) + 5);
         to_phase(60.0);
-        vccd = 0.8;
+        vccd = 0.5;
         #(LEAK_NS + 20.0);
         check(dut.por === 1'b1 && en === 1'b0 && sw === 8'd0 && ready === 1'b0,
               $sformatf("in the dip por %b en %b sw %h ready %b", dut.por, en, sw, ready));
@@ -507,7 +507,7 @@ module khaviq_logic_tb;
         code = 8'd255;
         to_phase(60.0);
         running = 0;
-        vccd = 0.8;
+        vccd = 0.5;
         #(10000.0);
         vccd = 1.8;
         wait (dut.por === 1'b0);

@@ -17,7 +17,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
                                                                 └─► ready          └─► switch drivers ──► swb[7:0]
 ```
 
-You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met yet. Every row of the specification is met, and the three that fail are the project's own aims for the major carry's glitch impulse, both ways, and for the supply rejection. CI (`.ci/run`) took 11 min 48 s, 10 min 21 s and 10 min 53 s on 8 cores in three runs on a fresh clone with an empty HOME, the first with about 1.3 minutes of unit tests, 7.6 minutes for the macro's rows and 1.2 for its three planted faults, and under 3 minutes for the array's configuration (checks running side by side).
+You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met yet. Every row of the specification is met, and the four that fail are the project's own aims for the glitch impulse (the major carry both ways and the worst step of the dac bench) and for the supply rejection. CI_TIME_PLACEHOLDER
 
 ## Results
 
@@ -31,20 +31,20 @@ Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signo
 | Full-scale change, 1.62 to 1.98 V (stretch) | 0.5% | 0.057% | ss_cold |
 | DNL, worst of 30 samples | 0.8 LSB | 0.37 LSB | tt |
 | INL (endpoint), worst of 30 samples | 1.5 LSB | 0.19 LSB | tt |
-| Active current, analog blocks | 10 µA | 7.77 µA | tt |
-| Power-down current, analog blocks, iref on | 100 nA | 2.03 nA | ff_hot |
+| Active current, analog blocks | 10 µA | 7.93 µA | tt |
+| Power-down current, analog blocks, iref on | 100 nA | 2.21 nA | ff_hot |
 | Wake-up, pd release to 1 LSB of full scale | 20 µs | 12.5 µs | ss_cold |
 | Bias-loop phase margin, codes 0 and 255 | 55° | 64.4° | ff_hot |
-| Whole macro, settled codes against their endpoint line | 1.5 LSB | 0.049 LSB | tt |
-| Whole macro, the same at every corner | 1.5 LSB | 0.057 LSB | ff_hot |
+| Whole macro, settled codes against their endpoint line | 1.5 LSB | 0.064 LSB | tt |
+| Whole macro, the same at every corner | 1.5 LSB | 0.075 LSB | ff_hot |
 | Model's full scale against the transistors | 1% | 0.0095% | ff_hot |
 | Sequencer's self-checking bench, failed checks | 0 | 0 | RTL and model, tt and ss_cold parameters |
 | Sequencer's reset test, unknown outputs | 0 | 0 | RTL and model |
-| Routed sequencer, worst setup slack (slow and fast, 5% derate) | 0 ns | 9.13 ns | Liberty |
-| Routed sequencer, worst hold slack (slow and fast, 5% derate) | 0 ns | 0.140 ns | Liberty |
+| Routed sequencer, worst setup slack (slow and fast, 5% derate) | 0 ns | 8.80 ns | Liberty |
+| Routed sequencer, worst hold slack (slow and fast, 5% derate) | 0 ns | 0.105 ns | Liberty |
 | Routed sequencer, routing DRC and antenna violations | 0 | 0 | |
-| Sequencer active current at 4 MHz (reported) | | 7.21 µA | typical Liberty |
-| Sequencer leakage (reported) | | 812 nA | ff_100C_1v95 Liberty |
+| Sequencer active current at 4 MHz (reported) | | 7.68 µA | typical Liberty |
+| Sequencer leakage (reported) | | 854 nA | ff_100C_1v95 Liberty |
 
 The mean − 3σ of the full-scale error sits 0.09% inside its limit, and 100 samples with other seeds put it at −2.71% (note on the full-scale spread). The OTA's tail current grew by 1.8 times in the gate-bus repair while its pair stayed at 24/4 µm, which raised σ from 0.80 to 0.94%. A pair scaled with the tail brought σ to 0.86% but cut the phase margin at ff_hot to 55.7°, so it was not taken (note on the full-scale spread).
 
@@ -58,7 +58,7 @@ The project's own rows hold the design's internal margins, the repairs of the se
 | Highest iout over settled full scale, wake-up and code steps | 1.6 | 1.33 | ff_hot |
 | Highest iout over settled full scale, code steps only | 1.6 | 1.33 | ff_hot |
 | Lowest iout, wake-up and code steps | −1 µA | −0.85 µA | ff_hot |
-| Longest code-step settling to 1 LSB | 3.5 µs | 2.33 µs (64 to 191) | ss_cold |
+| Longest code-step settling to 1 LSB | 3.5 µs | 2.31 µs (64 to 191) | ss_cold |
 | Major-carry glitch impulse, 127 to 128 | 16 LSB·µs | 39.3 LSB·µs (open) | ss_cold |
 | Major-carry glitch impulse, 128 to 127 | 16 LSB·µs | 27.3 LSB·µs (open) | ss_cold |
 | Largest glitch impulse over the dac bench's steps | 16 LSB·µs | 39.3 LSB·µs, 127 to 128 (open) | ss_cold |
@@ -67,7 +67,7 @@ The project's own rows hold the design's internal margins, the repairs of the se
 | iout noise, 1 kHz to 1 MHz, codes 255 and 128 (reported) | | 0.157 and 0.070 LSB | tt |
 | Model's own full-scale error | ±3% | −0.12% | ss_cold |
 | vccd at 0 V or ramping with pd high: highest iout | 1 LSB | 0.080 LSB | ff_hot |
-| vccd at 0 V or ramping with pd high: supply current | 100 nA | 7.9 nA | ff_hot |
+| vccd at 0 V or ramping with pd high: supply current | 100 nA | 8.3 nA | ff_hot |
 | Level shifters' own power-down current | 10 nA | 0.61 nA | ff_hot |
 | Array alone: full scale over replica against 255/8 | ±1% | 5e-9 % | tt |
 | Array alone: worst bit weight | 0.2 LSB | 0.0036 LSB | ss_cold |
@@ -85,12 +85,12 @@ The project's own rows hold the design's internal margins, the repairs of the se
 | Slow ramps: clock edges from the flag to ready, rises of ready | 63, 1 | 63, 1 | every corner |
 | Power-on reset alone: power-down current | 10 nA | 0.71 nA | ff_hot |
 | Power-on reset alone: current with the flag up | 0.2 µA | 0.168 µA | tt |
-| Power-on reset alone: flag window, mean − 3σ of the smaller half | 20 mV | 34.9 mV | tt, 30 samples |
+| Power-on reset alone: flag window, mean − 3σ of the smaller half | 20 mV | 30.8 mV | tt, 30 samples |
 | Power-on reset alone: iref at which the flag rises | 0.3 to 0.8 µA | 0.61 to 0.69 µA | ss_cold, ff_hot |
 | Power-on reset alone: vdda and vccd release levels | 1.05 to 1.6 V | 1.14 to 1.46 V | ff_hot, ss_cold |
 | Reset test, power-up with pd low, unknown outputs | 0 | 0 | RTL and model |
 
-Three project rows stay on the pending list with the analysis and attempts of their notes: the major carry's glitch impulse both ways (note on the carry glitch) and the supply rejection between 1 and 2 MHz (note on supply rejection). The sequencer's leakage from the fast hot Liberty is far above the analog blocks' power-down current. It is reported apart, as the specification asks, because the analog blocks need no vccd in power-down.
+Four project rows stay on the pending list with the analysis and attempts of their notes: the major carry's glitch impulse both ways and the largest impulse over the dac bench's steps (notes on the carry glitch and on the worst glitch step), and the supply rejection between 1 and 2 MHz (note on supply rejection). The list also holds what is not built or not met outside the rows: the regulation flag's blind spot for a starved loop, the switch's and the unit's margins at the mixed-process crossings, the loop's crossover budget, and the model's settling and glitch agreement. The sequencer's leakage from the fast hot Liberty is far above the analog blocks' power-down current. It is reported apart, as the specification asks, because the analog blocks need no vccd in power-down.
 
 ## Running
 
@@ -105,7 +105,7 @@ Each bench's CPU time at tt on one core, from `signoff sim signoff/khaviq.toml B
 | Bench | CPU time | Runs in it |
 |---|---|---|
 | dac | 346 s | whole-macro transient, 84 µs simulated |
-| por | 1444 s | four whole-macro transients of 50 to 125 µs, one for each power-up order |
+| por | 1355 s | four whole-macro transients of 51 to 114 µs, one for each power-up order |
 | por_ramps | 308 s | six runs of the sequencer side alone, 100 µs and 1 ms ramps |
 | compliance | 64 s | operating point and two V(iout) ramps |
 | porblock | 16 s | the power-on reset alone, ramps and DC sweeps |
@@ -140,10 +140,11 @@ After `make check` (or `signoff run signoff/khaviq.toml`), `make plots` draws th
 | `doc/loop_bode.png` | loop at tt, ss_cold, ff_hot | loop gain and phase at codes 0 and 255 (`bode_0.txt`, `bode_255.txt`) with crossover and phase margin |
 | `doc/psrr.png` | psrr at tt, ss_cold, ff_hot | iout per volt of vdda ripple and gbus's departure from vdda at codes 255 and 128 (`psrr_curves.txt`) |
 | `doc/noise.png` | noise at tt | iout noise density at codes 255 and 128 (`noise_curves.txt`) |
+| `doc/compliance.png` | compliance at tt, ss_cold, ff_hot | iout against V(iout) at codes 255 and 128, with the 4/1 driver's full-scale voltage |
 
 `make model-params` runs the model bench at tt and ss_cold and keeps its parameter files in `model/params/` for the logic bench. `make model-records` runs the 256-code transfer curve and a wake-up at every code on the model at every corner and writes `doc/model_records.md`. `make flow` runs the sequencer through the stock OpenROAD flow into `build/flow`.
 
-Four more records are too long for CI and are run by hand. `make crossings` runs the block benches at the ten crossings of process, supply, temperature and resistance, on the extracted array with the resistor temperature factor that ngspice drops, and `make hold-sweep` runs the whole macro at ss_cold for HOLD = 24, 32 and 40. `make model-search` steps the model between every pair of codes at tt and ss_cold and writes its section of `doc/model_records.md`, and `make slow-steps` runs the model's ten slowest steps on transistors at ss_cold and the cold crossings. Their results are in the design review (doc/design_review.rst).
+Four more records are too long for CI and are run by hand. `make crossings` runs the block benches and the compliance bench at the eighteen crossings of process, supply, temperature and resistance, the sf and fs ones at both ends of the supply and of temperature among them, on the extracted array with the resistor temperature factor that ngspice drops, and `make hold-sweep` runs the whole macro at ss_cold for HOLD = 24, 32 and 40. `make model-search` steps the model between every pair of codes at tt and ss_cold and writes its section of `doc/model_records.md`, and `make slow-steps` runs the model's ten slowest steps on transistors at ss_cold and the cold crossings. Their results are in the design review (doc/design_review.rst).
 
 ## Design
 
@@ -250,6 +251,7 @@ The flag can't yet tell a loop whose OTA has run out of headroom from a regulati
 | Loop settling | gbus slews at I_tail / C_gbus, then settles as a two-pole loop with the crossover (1/fc interpolated between codes 0 and 255) and the damping of the phase margin | OTA tail; gbus capacitance of the array, the drivers' cancelling capacitors and the pull-up over gbus, switches on and off; the loop bench at codes 0 and 255 |
 | Output node | V(iout) is a state on the array's output capacitance and the driver's diode and wiring; the pin carries the units' current less what charges the array's side | the array's capacitance on iout with the switches off; the driver's diode and wiring |
 | Power-down | gbus = vdda, every unit at its leakage | one unit alone, gate and switch at vdda |
+| Power-up | por from vdda and vccd against the reset's release and trip at tt (1.3 and 0.8 V), raised once at time zero; the flag once en is high, iref is above 0.65 µA, V(ref) above 0.5 V and the replica's drain at the present gbus within 50 mV of V(ref), evaluated only while the sequencer waits for it | the power-on reset's bench at tt, rounded; the replica grid spans ±30 mV, so the model's flag rises a little late |
 
 The model bench feeds the model the iref that reaches the core past the bench source's 100 MΩ, and prints `fs_agree_pct` against a whole-core operating point at code 255 with the same driver load (row `model`, 0.0063 to 0.0095% over the corners). Every block deck runs at the corner's own vdda. The model's own full-scale solution is also a short bench of its own, `modelfs` (`model_bench.py --static`), which runs only the static block runs and the core's operating point and holds the row `model_fs_error`. The planted fault `tests/faults/ota_mirror_resistor.patch`, a decimal slip in the OTA mirror's output-side resistor (76.7 to 7.67 µm), moves that error to −26.5 to −31.0% over the corners, and the row catches it. `tests/test_model.py` checks the model on a synthetic parameter set with a known solution, shows the agreement failing when the replica's current is scaled by 7/8, as a replica of seven units, and checks the static mode.
 
@@ -298,7 +300,7 @@ The script compiles both testbenches with `iverilog -g2012`, runs the logic benc
 | Same code | The code written again after ready, and a glitch to 0 between two edges |
 | Every cycle | Twelve changes on consecutive edges, after ready and from HOLD into SETTLE |
 | After ready | Seven changes 30 edges apart, among them 127 to 128 and 63 to 192 |
-| vccd dip, pd low | vccd at 0.8 V for 10 µs while the macro runs: por holds everything off, and the wake-up counts HOLD from two edges after the edge that first sees the regulation flag |
+| vccd dip, pd low | vccd at 0.5 V for 10 µs while the macro runs: por holds everything off, and the wake-up counts HOLD from two edges after the edge that first sees the regulation flag |
 | vccd dip, pd high, clock stopped | pd released before the clock restarts: the fall of pd clears the power-up mark, so the wake-up keeps the fixed count |
 
 A check that can't run counts as a failure: an X where a value is compared, a run that the model stops, or a run still going after 4 ms of simulated time. The counts can be changed with `+hold=`, `+settle=` and `+step=` (the script's `--plusarg step=12`), so that a test can leave only the iout checks to catch a short count.

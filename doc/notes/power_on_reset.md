@@ -37,6 +37,8 @@ From `signoff sim signoff/khaviq.toml porblock --corner C --samples 0`:
 | Flag window, rep about ref (mV) | ±52.3 | ±55.8 | ±51.3 |
 | iref at which the flag rises (µA) | 0.663 | 0.613 | 0.693 |
 
-Over 30 mismatch samples at tt the window's smaller half-width has mean ± 3σ from 34.9 to 66.5 mV, so σ is about 5.3 mV and the nominal 52 mV is above 20 mV plus 4σ (41 mV).
+Over 30 mismatch samples at tt (the `porblock` run of `signoff run signoff/khaviq.toml`) the window's smaller half-width has mean ± 3σ from 30.8 to 66.6 mV, so σ is about 6.0 mV and the nominal 52 mV is above 20 mV plus 4σ (44 mV).
 
 One weak point was found outside the benches. With both supplies ramping together over 1 ms at ff 85 °C, the latch gives way early and the reset releases with vdda near 0.69 V. The sequencer's count then waits for the regulation flag, which needs the loop, but the logic runs at a supply below its reliable level for that time. The project's slow-ramp bench ramps one supply after the other and does not show it.
+
+At the eighteen crossings (`BENCHES=porblock bash crossings/run.sh`, resistor factor applied), the releases stay between 1.08 V (vccd at sf, 85 °C, 1.62 V) and 1.51 V (vccd at fs, −20 °C, 1.98 V), the power-down current at or below 0.87 nA, the window between ±45 and ±62 mV, the flag's current at or below 0.28 µA and the iref trip between 0.62 and 0.69 µA.
