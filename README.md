@@ -17,7 +17,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 that sets the bias of the 
                                                                 └─► ready          └─► switch drivers ──► swb[7:0]
 ```
 
-You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met yet. Every row of the specification is met, and the four that fail are the project's own aims for the glitch impulse (the major carry both ways and the worst step of the dac bench) and for the supply rejection. CI_TIME_PLACEHOLDER
+You need the `signoff` command, which judges every figure below against the specification's limits, and the tools of this machine image: ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today the drawn array's configuration ends `SIGNOFF PASS`, and the macro's ends `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not met yet. Every row of the specification is met, and the four that fail are the project's own aims for the glitch impulse (the major carry both ways and the worst step of the dac bench) and for the supply rejection. CI (`.ci/run`) took 21 min 46 s on 8 cores on a fresh clone with an empty HOME, with about 1 minute of unit tests, 18 minutes for the macro's rows (the power-up bench's four whole-macro transients at three corners are the longest) and 1 minute for its four planted faults, and under 3 minutes for the array's configuration (checks running side by side). The run before the power-up bench's holds were shortened took 25 min 28 s.
 
 ## Results
 
