@@ -779,21 +779,14 @@ def test_dac_post_cli(tmp_path):
     assert printed["glitch_step8_lsb_us"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_dac_post_prints_carry_glitch(tmp_path):
+def test_dac_post_prints_carry_and_worst_glitch_and_dip(tmp_path):
+    # An 8 LSB dip below 127 for 0.25 us on 128 to 127, the only glitch of the run
     write_op(tmp_path / "op.txt", rep=0.8)
     write_wrdata(tmp_path / "dac_wave.txt", Run(pulses={7: (1.0, 0.25, -8.0)}).build())
     result, printed = run_post("dac_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert printed["glitch_carry_down_lsb_us"] == pytest.approx(2.0, rel=1e-5)
     assert printed["glitch_carry_lsb_us"] == pytest.approx(2.0, rel=1e-5)
-
-
-def test_dac_post_prints_worst_glitch_and_dip(tmp_path):
-    # An 8 LSB dip below 127 for 0.25 us on 128 to 127, the only glitch of the run
-    write_op(tmp_path / "op.txt", rep=0.8)
-    write_wrdata(tmp_path / "dac_wave.txt", Run(pulses={7: (1.0, 0.25, -8.0)}).build())
-    result, printed = run_post("dac_post.py", tmp_path)
-    assert result.returncode == 0, result.stderr
     assert printed["glitch_worst_lsb_us"] == pytest.approx(2.0, rel=1e-5)
     assert (printed["glitch_worst_from"], printed["glitch_worst_to"]) == (128, 127)
     assert printed["dip_worst_lsb"] == pytest.approx(8.0, rel=1e-5)
