@@ -29,7 +29,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 for the transmit driver of
 | iref | input (current) | 1 µA sunk into the macro, node near 0.8 V | reference from your own supply, with an output resistance of 100 MΩ or more; it may stay on in power-down and must be on before pd falls |
 | iout | output (current) | 0 to 31.875 µA, node 0.35 to 0.9 V | sourced into the driver's diode-connected mirror input |
 | clk | input | vccd logic | 4 MHz clock |
-| pd | input | vccd logic, active high | power-down, asynchronous; either level while the supplies ramp |
+| pd | input | vccd logic, active high | power-down, asynchronous; its level while the supplies ramp is given under Operating conditions |
 | code0 … code7 | input | vccd logic | DAC code, sampled on the rising edge of clk |
 | ready | output | vccd logic | high when iout is within 1 LSB of the current of the code on the switches (see below) |
 
@@ -46,7 +46,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 for the transmit driver of
 | iref | 1 µA, output resistance 100 MΩ or more |
 | Load | nfet_01v8 diode, W/L = 4/1 µm, with up to 0.2 pF of wiring on iout |
 
-A power-on reset holds the sequencer until both supplies are up, so you may ramp vdda and vccd in either order or together with pd at either level. iref must be on before pd falls, because the loop takes its bias from it. If you power up with pd low, iref may come later: the macro then waits for it (Power-up, below).
+A power-on reset holds the sequencer in reset while the supplies come up. You may ramp vdda and vccd in either order, or together within 10 µs, with pd at either level. If both ramp together more slowly, hold pd high until both are in range. iref must be on before pd falls, because the loop takes its bias from it. If you power up with pd low, iref may come later as a step to its value, and the macro then waits for it (Power-up, below). A reference that rises slowly can raise the regulation flag before the loop has settled, and at ss_cold ready has then risen with iout far from the current that iref calls for. With such a reference, hold pd high until iref is at its value.
 
 ## Electrical characteristics
 
@@ -105,12 +105,12 @@ The sequencer needs no clock in power-down. pd clears every flop at once, even a
 
 ## Power-up
 
-A power-on reset judges each supply from the other and holds the sequencer in reset, with en and every switch off, until both are up. It releases the later supply between 1.12 and 1.52 V and draws only leakage, 0.71 nA at ff_hot, which the power-down current above includes. If pd is high as the reset releases, nothing changes: the next fall of pd starts the wake-up above, with its fixed count. If pd is low, en rises two clock edges after the release, and the count waits until a regulation flag rises: iref present at about 0.6 µA or more, rep within about ±50 mV of ref, and V(ref) above about 0.5 V. HOLD then counts from two edges after the flag is first seen, and the flag is held until pd or the next reset, so the release kick can't restart the wait. With iref absent, ready never rises.
+A power-on reset judges each supply from the other and holds the sequencer in reset, with en and every switch off, while the supplies come up. It releases the later supply between 1.12 and 1.52 V when the supplies ramp one after the other or together within 10 µs. On a slower common ramp the reset can release with both supplies below 1 V. It draws only leakage, 0.71 nA at ff_hot, which the power-down current above includes. If pd is high as the reset releases, nothing changes: the next fall of pd starts the wake-up above, with its fixed count. If pd is low, en rises two clock edges after the release, and the count waits until a regulation flag rises: rep within about ±50 mV of ref and V(ref) above about 0.5 V, with iref present. The flag checks that the loop follows the reference, not the size of iref, so with a rising reference it can rise with iref still well below 1 µA. HOLD then counts from two edges after the flag is first seen, and the flag is held until pd or the next reset, so the release kick can't restart the wait. With iref absent, ready never rises.
 
 | Power-up with pd low | Value | Corner | View | Run |
 |---|---|---|---|---|
 | Later supply at the reset's release, 10 µs ramps | 1.13 to 1.52 V | ff_hot, ss_cold | extracted | por |
-| Later supply at the reset's release, 100 µs and 1 ms ramps | 1.12 to 1.46 V | ff_hot, ss_cold | schematic | por_ramps |
+| Later supply at the reset's release, 100 µs and 1 ms ramps, one supply after the other | 1.12 to 1.46 V | ff_hot, ss_cold | schematic | por_ramps |
 | Highest iout before the code is released | 0.50 LSB | ff_hot | extracted | por |
 | Clock edges from the flag to ready | 63 | tt, ss_cold | extracted | por |
 | Both supplies valid to ready, iref 40 µs after the supplies | 62.1 µs | ff_hot | extracted | por |
@@ -190,7 +190,7 @@ The noise figures are a .noise estimate with iout held at the driver's full-scal
 
 ## Feeding iref and sizing the driver's mirror
 
-Sink 1 µA from iref to your own supply, never from vdda, with an output resistance of 100 MΩ or more. Every LSB is iref/8, so a 1% error in iref moves every code by 1%. The reference diode Dref inside the macro is an nfet_01v8 of W/L = 2.5/20 µm. Its node sits near 0.8 V at tt, so your source needs about 1 V of compliance below the supply it runs from. A source with 100 MΩ of output resistance loses 0.8% of its current to that node, which the figures above include.
+Sink 1 µA from iref to your own supply, never from vdda, with an output resistance of 100 MΩ or more. Every LSB is iref/8, so a 1% error in iref moves every code by 1%. The reference diode Dref inside the macro is an nfet_01v8 of W/L = 2.5/20 µm. Its node sits near 0.8 V at tt, so your source needs about 1 V of compliance below the supply it runs from. A source with 100 MΩ of output resistance loses 0.8% of its current to that node. The full-scale current above includes that loss, but the full-scale error and its spread are against 255/8 of the current that reaches iref, so the source's loss comes on top of them.
 
 Size the driver's mirror input as an nfet_01v8 diode at W/L = 4/1 µm for full scale. The replica's drain is loaded by Dr, which has 8/255 of that diode's W/L at a longer length, so the replica sits near the output's voltage at full scale and the array copies it there. A mirror input at another current density moves V(iout) away from the replica's drain. The unit's cascode switch holds the change small (30 to 37 ppm over V(iout) from 0.35 to 0.9 V), but keep V(iout) at 0.9 V or below at full scale, so that every switch stays a cascode.
 
