@@ -688,9 +688,9 @@ A review of the built design with runs of its own found findings F1 to F4. The p
      - The generator was not taken.
      - ``dac`` iq 7.93 µA at tt.
    * - D1
-     - The datasheet and README overstated the reset on slow common ramps, the flag's iref check (no 1/20 copy, also in U5), a late reference's rise and what the full-scale error is against.
+     - The datasheet and README overstated the reset on slow common ramps, the flag's iref check (no 1/20 copy, also U5), a late reference's rise and the full-scale error's reference.
      - minor
      - Both reworded.
-     - None, documents only.
+     - Runs outside the benches, not kept.
 
 The power-on reset's own bench was run once at the eighteen crossings with the resistor factor (``BENCHES=porblock bash crossings/run.sh``). Its releases stay between 1.08 and 1.51 V, its power-down current at or below 0.87 nA, the flag's window between ±45 and ±62 mV and its iref trip between 0.62 and 0.69 µA (note on the power-on reset). The macro's power-up benches were not run at the crossings.

@@ -46,7 +46,7 @@ Every figure comes from `signoff run signoff/khaviq.toml` (the macro) and `signo
 | Sequencer active current at 4 MHz (reported) | | 7.68 µA | typical Liberty |
 | Sequencer leakage (reported) | | 854 nA | ff_100C_1v95 Liberty |
 
-The full-scale error is measured against 255/8 of the current that reaches iref past the bench source's 100 MΩ, so the 0.8% that such a source loses to the node comes on top of it. The mean − 3σ of the full-scale error sits 0.09% inside its limit, and 100 samples with other seeds put it at −2.71% (note on the full-scale spread). The OTA's tail current grew by 1.8 times in the gate-bus repair while its pair stayed at 24/4 µm, which raised σ from 0.80 to 0.94%. A pair scaled with the tail brought σ to 0.86% but cut the phase margin at ff_hot to 55.7°, so it was not taken (note on the full-scale spread).
+The full-scale error is measured against 255/8 of the current that reaches iref past the bench source's 100 MΩ, so the 0.8% that such a source loses to the node (design review, M5) comes on top of it. The mean − 3σ of the full-scale error sits 0.09% inside its limit, and 100 samples with other seeds put it at −2.71% (note on the full-scale spread). The OTA's tail current grew by 1.8 times in the gate-bus repair while its pair stayed at 24/4 µm, which raised σ from 0.80 to 0.94%. A pair scaled with the tail brought σ to 0.86% but cut the phase margin at ff_hot to 55.7°, so it was not taken (note on the full-scale spread).
 
 The project's own rows hold the design's internal margins, the repairs of the second stage, the ready mode of the third and the gate bus of the fourth.
 
@@ -220,7 +220,7 @@ The extracted wiring (`signoff extract signoff/khaviq_array.toml khaviq_array`) 
 | iref | input | 1 µA reference sunk into the macro from the host's own supply; it may stay on in power-down and must be on before pd falls |
 | iout | output | DAC current, sourced into the driver's mirror input |
 | clk | input | 4 MHz clock |
-| pd | input | power-down, active high, asynchronous; the sequencer is also held in reset by the power-on reset, so pd may be at either level while the supplies ramp one after the other or together within 10 µs. On a slower common ramp pd must be held high until both supplies are in range |
+| pd | input | power-down, active high, asynchronous; the sequencer is also held in reset by the power-on reset, so pd may be at either level while the supplies ramp, within the limits given under Power-up |
 | code0 … code7 | input | DAC code, sampled on the rising edge of clk |
 | ready | output | high only when the wake-up count (HOLD + SETTLE) has ended and STEP = 20 cycles have passed since the switches last took a new code; iout is then within 1 LSB of that code's current. It falls on the edge that passes a new code to the switches, and on pd. A write of the code already on the switches changes nothing |
 
@@ -232,7 +232,7 @@ A counter in the sequencer counts the clock edges since the switches last took a
 
 ### Power-up
 
-khaviq_por holds the sequencer in reset while the supplies come up, whatever pd does, and draws only leakage (0.52 to 0.71 nA, `porblock`). Each supply is judged from the other by a pair of nfets on the sensed supply against an hvt pull-up from the other supply, which is off once both are in range, so no static current flows. A 200 fF capacitor to the sensed supply holds each detector at "bad" while both supplies ramp together within about 10 µs, and a weak pull-up latches it there until the pair wins. The reset releases between 1.12 and 1.52 V over every order and ramp of the benches, which ramp both supplies together only in 10 µs, and trips again below 0.77 to 1.02 V, or on the return of a deeper dip (note on the power-on reset). On a slower common ramp the capacitor's current is too small to hold the latch, and the reset can release with both supplies below 1 V, so a host that ramps them together slowly must hold pd high until both are in range. The sequencer's bridge reads por at 0.3 V, below the 0.63 V from which the level shifters pass their inputs.
+khaviq_por holds the sequencer in reset while the supplies come up, whatever pd does, and draws only leakage (0.52 to 0.71 nA, `porblock`). Each supply is judged from the other by a pair of nfets on the sensed supply against an hvt pull-up from the other supply, which is off once both are in range, so no static current flows. A 200 fF capacitor to the sensed supply holds each detector at "bad" while both supplies ramp together within about 10 µs, and a weak pull-up latches it there until the pair wins. The reset releases between 1.12 and 1.52 V over every order and ramp of the benches, which ramp both supplies together only in 10 µs, and trips again below 0.77 to 1.02 V, or on the return of a deeper dip (note on the power-on reset). On a slower common ramp the capacitor's current is too small to hold the latch, and the reset can release with both supplies below 1 V (same note, schematic), so a host that ramps them together slowly must hold pd high until both are in range. The sequencer's bridge reads por at 0.3 V, below the 0.63 V from which the level shifters pass their inputs.
 
 A reset released with pd low gives iref no edge to arrive before, so the sequencer marks it. en then rises two edges after the release as usual, but the count waits until the regulation flag has been seen: rep within ±51 to ±56 mV of ref (a 1:4 lvt pair each way) and V(ref) above about 0.5 V, with iref present (a copy of Dref's current against a 30 nA resistor current). Both checks of the reference compare V(ref) with a threshold, so with the loop following a rising reference the flag rises as soon as V(ref) clears them, with iref still well below 1 µA. The iref trip of `porblock` holds rep at V(ref) of the 1 µA reference, so it gives the iref at which ref comes within the window of that fixed rep, not the level of the iref check. The flag is biased from en and iref only, draws 0.17 µA at tt, and is synchronised by two flops and held from its first rise until pd or the reset. The fall of pd clears the mark, with or without a clock, so every wake-up from pd keeps the fixed count and its 20 µs. With iref 40 µs late, ready rises 57.7 µs (tt), 58.6 µs (ss_cold) and 62.1 µs (ff_hot) after both supplies are valid, 63 edges or more after the flag, and iout is within 0.0002 LSB of its settled value from every rise of ready (`por`). With iref absent ready never rises. The bench brings iref in as a 1 µs step. A reference that rises over tens of microseconds can raise the flag before the loop has settled, so a host with such a reference must hold pd high until iref is at its value.
 

@@ -46,7 +46,7 @@ Khaviq is an 8-bit current-output DAC macro in SKY130 for the transmit driver of
 | iref | 1 µA, output resistance 100 MΩ or more |
 | Load | nfet_01v8 diode, W/L = 4/1 µm, with up to 0.2 pF of wiring on iout |
 
-A power-on reset holds the sequencer in reset while the supplies come up. You may ramp vdda and vccd in either order, or together within 10 µs, with pd at either level. If both ramp together more slowly, hold pd high until both are in range. iref must be on before pd falls, because the loop takes its bias from it. If you power up with pd low, iref may come later as a step to its value, and the macro then waits for it (Power-up, below). A reference that rises slowly can raise the regulation flag before the loop has settled, and at ss_cold ready has then risen with iout far from the current that iref calls for. With such a reference, hold pd high until iref is at its value.
+A power-on reset holds the sequencer in reset while the supplies come up. You may ramp vdda and vccd in either order, or together within 10 µs, with pd at either level. If both ramp together more slowly, hold pd high until both are in range. iref must be on before pd falls, because the loop takes its bias from it. If you power up with pd low, iref may come later as a step to its value, and the macro then waits for it (Power-up, below). A reference that rises slowly can raise the regulation flag before the loop has settled, and at ss_cold ready has then risen with iout far from the current that iref calls for (a whole-macro run outside the benches). With such a reference, hold pd high until iref is at its value.
 
 ## Electrical characteristics
 
@@ -105,7 +105,7 @@ The sequencer needs no clock in power-down. pd clears every flop at once, even a
 
 ## Power-up
 
-A power-on reset judges each supply from the other and holds the sequencer in reset, with en and every switch off, while the supplies come up. It releases the later supply between 1.12 and 1.52 V when the supplies ramp one after the other or together within 10 µs. On a slower common ramp the reset can release with both supplies below 1 V. It draws only leakage, 0.71 nA at ff_hot, which the power-down current above includes. If pd is high as the reset releases, nothing changes: the next fall of pd starts the wake-up above, with its fixed count. If pd is low, en rises two clock edges after the release, and the count waits until a regulation flag rises: rep within about ±50 mV of ref and V(ref) above about 0.5 V, with iref present. The flag checks that the loop follows the reference, not the size of iref, so with a rising reference it can rise with iref still well below 1 µA. HOLD then counts from two edges after the flag is first seen, and the flag is held until pd or the next reset, so the release kick can't restart the wait. With iref absent, ready never rises.
+A power-on reset judges each supply from the other and holds the sequencer in reset, with en and every switch off, while the supplies come up. It releases the later supply between 1.12 and 1.52 V when the supplies ramp one after the other or together within 10 µs. On a slower common ramp the reset can release with both supplies below 1 V (note on the power-on reset, schematic). It draws only leakage, 0.71 nA at ff_hot, which the power-down current above includes. If pd is high as the reset releases, nothing changes: the next fall of pd starts the wake-up above, with its fixed count. If pd is low, en rises two clock edges after the release, and the count waits until a regulation flag rises: rep within about ±50 mV of ref and V(ref) above about 0.5 V, with iref present. The flag checks that the loop follows the reference, not the size of iref, so with a rising reference it can rise with iref still well below 1 µA. HOLD then counts from two edges after the flag is first seen, and the flag is held until pd or the next reset, so the release kick can't restart the wait. With iref absent, ready never rises.
 
 | Power-up with pd low | Value | Corner | View | Run |
 |---|---|---|---|---|
@@ -190,7 +190,7 @@ The noise figures are a .noise estimate with iout held at the driver's full-scal
 
 ## Feeding iref and sizing the driver's mirror
 
-Sink 1 µA from iref to your own supply, never from vdda, with an output resistance of 100 MΩ or more. Every LSB is iref/8, so a 1% error in iref moves every code by 1%. The reference diode Dref inside the macro is an nfet_01v8 of W/L = 2.5/20 µm. Its node sits near 0.8 V at tt, so your source needs about 1 V of compliance below the supply it runs from. A source with 100 MΩ of output resistance loses 0.8% of its current to that node. The full-scale current above includes that loss, but the full-scale error and its spread are against 255/8 of the current that reaches iref, so the source's loss comes on top of them.
+Sink 1 µA from iref to your own supply, never from vdda, with an output resistance of 100 MΩ or more. Every LSB is iref/8, so a 1% error in iref moves every code by 1%. The reference diode Dref inside the macro is an nfet_01v8 of W/L = 2.5/20 µm. Its node sits near 0.8 V at tt, so your source needs about 1 V of compliance below the supply it runs from. A source with 100 MΩ of output resistance loses 0.8% of its current to that node (design review, M5). The full-scale current above includes that loss, but the full-scale error and its spread are against 255/8 of the current that reaches iref, so the source's loss comes on top of them.
 
 Size the driver's mirror input as an nfet_01v8 diode at W/L = 4/1 µm for full scale. The replica's drain is loaded by Dr, which has 8/255 of that diode's W/L at a longer length, so the replica sits near the output's voltage at full scale and the array copies it there. A mirror input at another current density moves V(iout) away from the replica's drain. The unit's cascode switch holds the change small (30 to 37 ppm over V(iout) from 0.35 to 0.9 V), but keep V(iout) at 0.9 V or below at full scale, so that every switch stays a cascode.
 
